@@ -1,0 +1,60 @@
+input_match: differential S11 of the LNA at the RF pins
+.include ../spice/tokl1fe.spice
+.include ../spice/board.spice
+
+* supplies and board ground
+VSUP supply board {vdd}
+VCCL supply_lna board {vdd}
+XPVDD supply VDD GND pin
+XPVCC supply_lna VCCLNA GND pin
+XPGND board ground_pin
+
+* trim pins, 1.2 V CMOS from 1 kohm, set by the code on VCODE
+VCODE code GND 8
+BT3 drive3 GND v={vlogic}*floor(v(code)/8+0.01)
+BT2 drive2 GND v={vlogic}*(floor(v(code)/4+0.01)-2*floor(v(code)/8+0.01))
+BT1 drive1 GND v={vlogic}*(floor(v(code)/2+0.01)-2*floor(v(code)/4+0.01))
+BT0 drive0 GND v={vlogic}*(floor(v(code)+0.01)-2*floor(v(code)/2+0.01))
+RT3 drive3 TRIM3 1k
+RT2 drive2 TRIM2 1k
+RT1 drive1 TRIM1 1k
+RT0 drive0 TRIM0 1k
+
+* 100 ohm differential port through a balun of controlled sources
+VRF srcp board dc 0 ac 0.5
+ERF srcn board srcp board -1
+RSP srcp SP 50
+RSN srcn SN 50
+
+* front end on its board parts
+XIN SP SN RFP RFN GND rf_input
+XL LEP LEN LOUTP LOUTN VCCLNA GND lna_inductors
+XFE RFP RFN LEP LEN LOUTP LOUTN VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
+
+* quiet LO from 50 ohm
+RLOP LOP GND 50
+RLON LON GND 50
+
+* baseband load
+CBBP BBP GND 2p
+CBBN BBN GND 2p
+RBB BBP BBN 20k
+
+.control
+.include production_trim.inc
+let code = $trim_code
+print code
+
+op
+let ica = @q.xfe.xlna.xq2a.qnpn13g2[ic]*1e3
+let icb = @q.xfe.xlna.xq2b.qnpn13g2[ic]*1e3
+echo "lna_ic_a_ma = $&ica"
+echo "lna_ic_b_ma = $&icb"
+
+ac lin 81 1.555e9 1.595e9
+let s11db = db(2*(v(sp)-v(sn)) - 1)
+let ratio = db((v(rfp)-v(rfn))/(v(sp)-v(sn)))
+meas ac s11_max_db max s11db from=1.565e9 to=1.585e9
+meas ac rfp_over_source_db find ratio at=1.575e9
+.endc
+.end

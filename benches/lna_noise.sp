@@ -1,0 +1,62 @@
+lna_noise: LNA noise figure at 1.575 GHz with the mixer as its load
+.include ../spice/tokl1fe.spice
+.include ../spice/board.spice
+
+* supplies and board ground
+VSUP supply board {vdd}
+VCCL supply_lna board {vdd}
+XPVDD supply VDD GND pin
+XPVCC supply_lna VCCLNA GND pin
+XPGND board ground_pin
+
+* trim pins, 1.2 V CMOS from 1 kohm, set by the code on VCODE
+VCODE code GND 8
+BT3 drive3 GND v={vlogic}*floor(v(code)/8+0.01)
+BT2 drive2 GND v={vlogic}*(floor(v(code)/4+0.01)-2*floor(v(code)/8+0.01))
+BT1 drive1 GND v={vlogic}*(floor(v(code)/2+0.01)-2*floor(v(code)/4+0.01))
+BT0 drive0 GND v={vlogic}*(floor(v(code)+0.01)-2*floor(v(code)/2+0.01))
+RT3 drive3 TRIM3 1k
+RT2 drive2 TRIM2 1k
+RT1 drive1 TRIM1 1k
+RT0 drive0 TRIM0 1k
+
+* 100 ohm differential source through a balun of controlled sources
+* the source resistors are noiseless and their 290 K noise is added from the gain,
+* because ngspice-45 puts a resistor with temp=16.85 at 317 K in .noise
+VRF srcp board dc 0 ac 1
+ERF srcn board srcp board -1
+RSP srcp SP 50 noisy=0
+RSN srcn SN 50 noisy=0
+
+* front end on its board parts
+XIN SP SN RFP RFN GND rf_input
+XL LEP LEN LOUTP LOUTN VCCLNA GND lna_inductors
+XFE RFP RFN LEP LEN LOUTP LOUTN VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
+
+* quiet LO from 50 ohm
+RLOP LOP GND 50
+RLON LON GND 50
+
+* baseband load
+CBBP BBP GND 2p
+CBBN BBN GND 2p
+RBB BBP BBN 20k
+
+.control
+.include production_trim.inc
+let code = $trim_code
+print code
+
+op
+let ica = @q.xfe.xlna.xq2a.qnpn13g2[ic]*1e3
+let icb = @q.xfe.xlna.xq2b.qnpn13g2[ic]*1e3
+echo "lna_ic_a_ma = $&ica"
+echo "lna_ic_b_ma = $&icb"
+
+* differential source emf is 2 vrf, so F = 1 + inoise^2 / (k 290 K 100 ohm)
+noise v(loutp,loutn) vrf dec 1 1.575e9 1.575e9
+setplot noise1
+let nf = 10*log10(1 + inoise_spectrum^2/(1.380649e-23*290*100))
+echo "nf_db = $&nf"
+.endc
+.end

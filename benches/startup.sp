@@ -1,0 +1,66 @@
+startup: PTAT bias and LNA from a 10 us supply ramp
+.include ../spice/board.spice
+
+* supplies ramp from zero
+VSUP supply board dc {vdd} pwl(0 0 10u {vdd})
+XPVDD supply VDD GND pin
+XPVCC supply VCCLNA GND pin
+XPGND board ground_pin
+
+* trim code 8, logic supply ramps with the rest
+VT3 logic GND dc {vlogic} pwl(0 0 10u {vlogic})
+RT3 logic TRIM3 1k
+RT2 TRIM2 GND 1k
+RT1 TRIM1 GND 1k
+RT0 TRIM0 GND 1k
+
+* quiet rf source, 50 ohm a side
+RSP SP board 50
+RSN SN board 50
+XIN SP SN RFP RFN GND rf_input
+XL LEP LEN LOUTP LOUTN VCCLNA GND lna_inductors
+
+XLNA RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB VDD GND lna
+XBIAS VB IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 VDD GND ptat_bias
+
+* mixer and lo buffer references
+XQMIX IMIX IMIX GND GND npn13G2 Nx=1
+XQLO ILO ILO GND GND npn13G2 Nx=1
+XWMIX IMIX GND cparasitic c=40f
+XWLO ILO GND cparasitic c=40f
+XWVB VB GND cparasitic c=15f
+
+* die temperature, for the dead-cell check
+BTEMP temperature GND v=temper
+
+.control
+save v(temperature) v(xbias.a) @q.xqmix.qnpn13g2[ic] @q.xlna.xq2a.qnpn13g2[ic]
+op
+let ptat_op = @q.xqmix.qnpn13g2[ic]
+let lna_op = @q.xlna.xq2a.qnpn13g2[ic]
+let core_op = v(xbias.a)
+let ideal_op = 1.1e-3 * (v(temperature) + 273.15) / 300
+echo "op: ptat $&ptat_op A, lna $&lna_op A, core $&core_op V, ideal lna $&ideal_op A"
+set ptat_op = $&ptat_op
+set lna_op = $&lna_op
+set core_op = $&core_op
+set ideal_op = $&ideal_op
+
+tran 5n 16u
+let ptat_error = abs(@q.xqmix.qnpn13g2[ic] / $ptat_op - 1)
+let lna_error = abs(@q.xlna.xq2a.qnpn13g2[ic] / $lna_op - 1)
+meas tran ptat_out when ptat_error=0.02 cross=last
+meas tran lna_out when lna_error=0.02 cross=last
+meas tran lna_end find @q.xlna.xq2a.qnpn13g2[ic] at=16u
+let settle = (max(ptat_out, lna_out) - 10u) * 1e6
+if settle < 0
+  let settle = 0
+end
+* a cell that never started is within 2 % of its own dead state, so it is failed here
+if ($core_op < 0.9) or (lna_end < 0.5 * $ideal_op) or ($lna_op < 0.5 * $ideal_op)
+  echo "startup: bias cell not conducting"
+  let settle = 1000
+end
+echo "settle_us = $&settle"
+.endc
+.end

@@ -1,0 +1,121 @@
+Design review findings
+======================
+
+The architecture was reviewed against the specification before any circuit was drawn,
+and a second review of the plan and the specification followed. Each finding below is a
+failing case worked by hand. The fix is carried in the circuits and benches, and the last
+column names the test or run that shows it. Figures quoted in the right column come from
+the schematic runs listed in the README's results table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The 50 ohm source reaches each LNA base through Lb, the bond wire and the pad, all
+       DC paths, and pulls the base to a few millivolts, so the LNA is off.
+     - high
+     - cap_cmim DC blocks between RFP/RFN and the bases inside the lna cell, with the
+       20 kOhm resistors on the base side. Every LNA bench keeps the whole source network.
+     - input_match, lna_noise, stability, headroom, startup, trim and conversion all run
+       with the source network attached; the trim bench prints each device's current.
+   * - 2
+     - Gain referred to the source side of Lb reads about 6 dB higher than gain referred to
+       RFP/RFN when Lb is large and Le small.
+     - high
+     - Gain is referred to RFP/RFN. A large on-chip Le with a base-emitter cap_cmim and a
+       small Lb keeps V(RFP/RFN) within 1.5 dB of the source side.
+     - conversion prints ``rf_ratio_db`` beside ``gain_db``.
+   * - 3
+     - A beta helper driving VB forms a loop with the VB decoupling that has little or
+       negative phase margin near 150 to 190 MHz.
+     - high
+     - No beta helper. The reference HBT is diode-connected through its matched 80 kOhm
+       base resistor and the base-current error is trimmed out.
+     - bias_loop at every corner, startup at -20 and 85 C.
+   * - 4
+     - A beta helper stacks two Vbe on the reference, a PTAT core HBT on a diode-connected
+       PMOS sits near VDD - Vsg, and divider diodes at a lower density push the cascode to
+       1.46 V. Each is near or over the 1.5 V limit.
+     - high
+     - Diode-connected reference, a cascode on every PTAT core HBT, divider diodes at the
+       cascode's current density, every HBT listed by the headroom bench.
+     - headroom at 2.25 and 2.75 V by -20 and 85 C at every corner, printing every HBT's
+       Vce (``tokl1fe.headroom``).
+   * - 5
+     - With 8 units a device the pair's own area mismatch is 2.5 % sigma, and the worst of
+       20 samples alone takes 3.7 % of the 5 % current budget.
+     - high
+     - 32 separate unit instances a device.
+     - trim at every corner with 20 mismatch samples, both devices judged.
+   * - 6
+     - A plain SAR ends up to one step from the target, and with small unit counts the
+       spread exceeds what 4 bits can span.
+     - high
+     - Larger reference and core unit counts, SAR followed by a choice between the code and
+       its neighbour, end codes reported.
+     - pytest cases of the trim procedure (answer one code above the plain SAR, end codes),
+       and the trim bench.
+   * - 7
+     - With a 0.40 V mixer load drop the chain reaches only about 22 dB after the corner
+       allowance.
+     - medium
+     - 0.5 V load drop and a low-pass series resistor of at most 500 ohm.
+     - mixer_alone block bench and conversion.
+   * - 8
+     - The IIP3 budget counted the mixer alone, while the LNA's own cubic term brings the
+       cascade below the limit at the corners.
+     - medium
+     - IIP3 is budgeted as a cascade, and the LNA's cubic term gets its own block bench.
+     - Not built yet: the model and its LNA two-tone bench are listed in signoff/pending.
+   * - 9
+     - The delta-Vbe loop has positive feedback below unity and no crossing, so a phase
+       margin is undefined.
+     - medium
+     - The bias cell is judged by its peak loop gain over frequency, at most -6 dB.
+     - bias_loop at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - A start-up circuit that fails at slow and cold leaves the PTAT cell at zero. A
+       settling band centred on the run's own last value then reads as settled at once,
+       and bias_loop also passes on a dead cell.
+     - high
+     - The startup bench centres its 2 % band on the conducting operating point of the same
+       corner and fails the run when the final LNA current is below half of
+       1.1 mA x T/300 K.
+     - startup at -20 and 85 C at every corner.
+   * - 11
+     - Fifteen steps of 2.3 % span about +-17 %, while rppd at -10 % and three sigma of the
+       random term give about +21 %, and the end codes were rejected outright.
+     - high
+     - Trim step and unit counts sized to span the spread, and an end code reported out of
+       range only when it leaves more than half a step of error.
+     - trim at every corner with 20 samples, and the trim procedure's end-code tests.
+   * - 12
+     - RF benches at the middle code judge an untrimmed part, whose mixer and LO currents
+       differ from the trimmed part's by up to 10 % at the process corners.
+     - medium
+     - Every RF bench first runs the trim procedure at 27 C and 2.5 V on the same corner
+       and sample, then measures at the code it returns.
+     - conversion, lna_noise, input_match, stability and headroom print the ``code`` they
+       ran at.

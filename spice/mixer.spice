@@ -1,0 +1,81 @@
+.subckt mixer RFP RFN LOP LON IFP IFN IMIX VDD GND
+
+* input coupling
+XCP RFP BP cap_cmim w=26u l=26u $ 1 pF against 70 fF at the base, 0.6 dB of loss
+XCN RFN BN cap_cmim w=26u l=26u $ as XCP
+XRBP IMIX BP GND rppd w=1u l=19.19u b=0 $ 5 kohm, light on the LNA tank
+XRBN IMIX BN GND rppd w=1u l=19.19u b=0 $ as XRBP
+
+* bias reference, one unit at IMIX
+* The pair's base current is taken from IMIX, so 19 units rather than 18 give 1.8 mA a side.
+XRBREF IMIX BREF GND rppd w=1u l=369.4u b=0 $ 95 kohm, 19 x XRBP so the base-current drops match
+XQREF IMIX BREF EREF GND npn13G2 Nx=1 $ unit device
+XREREF EREF GND GND rppd w=2u l=4.74u b=0 $ 646 ohm, 19 x XREP at the same length
+XCREF IMIX GND cap_cmim w=36u l=36u $ 2 pF, holds the bias node quiet at RF
+
+* RF pair, 19 units a side
+XQ1P1 CP BP EP GND npn13G2 Nx=1 $ 19 x 95 uA, mirror ratio to XQREF
+XQ1P2 CP BP EP GND npn13G2 Nx=1
+XQ1P3 CP BP EP GND npn13G2 Nx=1
+XQ1P4 CP BP EP GND npn13G2 Nx=1
+XQ1P5 CP BP EP GND npn13G2 Nx=1
+XQ1P6 CP BP EP GND npn13G2 Nx=1
+XQ1P7 CP BP EP GND npn13G2 Nx=1
+XQ1P8 CP BP EP GND npn13G2 Nx=1
+XQ1P9 CP BP EP GND npn13G2 Nx=1
+XQ1P10 CP BP EP GND npn13G2 Nx=1
+XQ1P11 CP BP EP GND npn13G2 Nx=1
+XQ1P12 CP BP EP GND npn13G2 Nx=1
+XQ1P13 CP BP EP GND npn13G2 Nx=1
+XQ1P14 CP BP EP GND npn13G2 Nx=1
+XQ1P15 CP BP EP GND npn13G2 Nx=1
+XQ1P16 CP BP EP GND npn13G2 Nx=1
+XQ1P17 CP BP EP GND npn13G2 Nx=1
+XQ1P18 CP BP EP GND npn13G2 Nx=1
+XQ1P19 CP BP EP GND npn13G2 Nx=1
+
+XQ1N1 CN BN EN GND npn13G2 Nx=1 $ 19 x 95 uA, mirror ratio to XQREF
+XQ1N2 CN BN EN GND npn13G2 Nx=1
+XQ1N3 CN BN EN GND npn13G2 Nx=1
+XQ1N4 CN BN EN GND npn13G2 Nx=1
+XQ1N5 CN BN EN GND npn13G2 Nx=1
+XQ1N6 CN BN EN GND npn13G2 Nx=1
+XQ1N7 CN BN EN GND npn13G2 Nx=1
+XQ1N8 CN BN EN GND npn13G2 Nx=1
+XQ1N9 CN BN EN GND npn13G2 Nx=1
+XQ1N10 CN BN EN GND npn13G2 Nx=1
+XQ1N11 CN BN EN GND npn13G2 Nx=1
+XQ1N12 CN BN EN GND npn13G2 Nx=1
+XQ1N13 CN BN EN GND npn13G2 Nx=1
+XQ1N14 CN BN EN GND npn13G2 Nx=1
+XQ1N15 CN BN EN GND npn13G2 Nx=1
+XQ1N16 CN BN EN GND npn13G2 Nx=1
+XQ1N17 CN BN EN GND npn13G2 Nx=1
+XQ1N18 CN BN EN GND npn13G2 Nx=1
+XQ1N19 CN BN EN GND npn13G2 Nx=1
+
+* degeneration
+XREP EP GND GND rppd w=38u l=4.74u b=0 $ 34 ohm, 19 x the reference width
+XREN EN GND GND rppd w=38u l=4.74u b=0 $ as XREP
+
+* switching quad
+XQ2P1 IFP LOP CP GND npn13G2 Nx=1 $ two units a device keep 0.9 mA each well below ikf
+XQ2P2 IFP LOP CP GND npn13G2 Nx=1
+XQ3P1 IFN LON CP GND npn13G2 Nx=1
+XQ3P2 IFN LON CP GND npn13G2 Nx=1
+XQ2N1 IFN LOP CN GND npn13G2 Nx=1
+XQ2N2 IFN LOP CN GND npn13G2 Nx=1
+XQ3N1 IFP LON CN GND npn13G2 Nx=1
+XQ3N2 IFP LON CN GND npn13G2 Nx=1
+
+* loads
+XRLP VDD IFP GND rppd w=8u l=8.34u b=0 $ 278 ohm, 0.5 V at 1.8 mA
+XRLN VDD IFN GND rppd w=8u l=8.34u b=0 $ as XRLP
+
+* est. wire
+CWCP CP GND 10f $ est. RF pair to quad
+CWCN CN GND 10f $ est. as CWCP
+CWIFP IFP GND 15f $ est. loads to the low-pass
+CWIFN IFN GND 15f $ est. as CWIFP
+
+.ends mixer

@@ -1,0 +1,69 @@
+import pytest
+
+from tokl1fe import corner_code, trim
+
+
+def table(currents):
+    return "\n".join(f"{code} {current:.6e}" for code, current in enumerate(currents)) + "\n"
+
+
+RISING = [1.6e-3 + 0.045e-3 * code for code in range(16)]
+
+
+def test_known_code():
+    # 1.6 + 0.045 * 13 = 2.185 mA, 14 gives 2.23 mA, so 13 is nearest 2.2 mA
+    assert corner_code.choose(table(RISING)).code == 13
+
+
+def test_raw_file_round_trip(tmp_path):
+    (tmp_path / "table.txt").write_text(table(RISING))
+    assert corner_code.main([str(tmp_path / "table.txt"), str(tmp_path / "code.raw")]) == 0
+    raw = (tmp_path / "code.raw").read_text()
+    assert "\ttrimcode\t" in raw
+    assert raw.split("Values:\n")[1].split() == ["0", "13", "0"]
+
+
+def test_order_of_lines_does_not_matter():
+    lines = table(RISING).splitlines()
+    assert corner_code.choose("\n".join(reversed(lines))).code == 13
+
+
+def test_out_of_range_flag(tmp_path):
+    low = [current * 0.7 for current in RISING]
+    (tmp_path / "table.txt").write_text(table(low))
+    assert corner_code.main([str(tmp_path / "table.txt"), str(tmp_path / "code.raw")]) == 0
+    assert (tmp_path / "code.raw").read_text().split("Values:\n")[1].split() == ["0", "15", "1"]
+
+
+def test_missing_code_fails():
+    lines = table(RISING).splitlines()
+    with pytest.raises(trim.ReadingError, match=r"\[7\]"):
+        corner_code.choose("\n".join(lines[:7] + lines[8:]))
+
+
+def test_garbled_line_fails():
+    text = table(RISING).replace("5 1.825000e-03", "5 1.8250x0e-03")
+    with pytest.raises(trim.ReadingError, match="line 6"):
+        corner_code.choose(text)
+
+
+def test_repeated_code_fails():
+    with pytest.raises(trim.ReadingError):
+        corner_code.choose(table(RISING) + "3 1.7e-3\n")
+
+
+def test_command_fails_without_table(tmp_path, capsys):
+    assert corner_code.main([str(tmp_path / "none.txt"), str(tmp_path / "code.raw")]) == 1
+    assert "corner_code:" in capsys.readouterr().err
+    assert not (tmp_path / "code.raw").exists()
+
+
+def test_wrdata_columns():
+    text = "".join(f" {code:.8e}  {current:.8e} \n" for code, current in enumerate(RISING))
+    assert corner_code.choose(text).code == 13
+
+
+def test_code_between_integers_fails():
+    text = table(RISING).replace("\n3 ", "\n3.5 ")
+    with pytest.raises(trim.ReadingError, match="line 4"):
+        corner_code.choose(text)

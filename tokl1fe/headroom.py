@@ -1,0 +1,101 @@
+"""Collector-emitter voltage of every HBT at the operating point, from an ngspice run.
+
+The deck writes the expanded netlist (``listing e``) and the operating point as an
+ASCII raw file. Each bipolar instance is found in the listing with its collector and
+emitter nodes, and Vce is taken between those terminals, so the ohmic drops in rcx,
+rci and re count against the limit.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+
+class ReadError(ValueError):
+    """A listing or raw file that can't be read as ngspice writes it."""
+
+
+def bipolars(listing):
+    """{device: (collector, emitter)} of every bipolar instance in an expanded listing."""
+    found = {}
+    for line in listing.splitlines():
+        match = re.match(r"\s*\d+\s*:\s*(q\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s", line, re.I)
+        if match:
+            found[match[1].lower()] = (match[2].lower(), match[4].lower())
+    if not found:
+        raise ReadError("the listing names no bipolar device")
+    return found
+
+
+def operating_point(raw):
+    """{node: volts} from an ASCII raw file of one operating point."""
+    names, values, section = [], [], ""
+    for line in raw.splitlines():
+        if re.match(r"(?i)variables:", line):
+            section = "variables"
+        elif re.match(r"(?i)values:", line):
+            section = "values"
+        elif re.match(r"(?i)no\. points:\s*(\d+)", line) and int(line.split(":")[1]) != 1:
+            raise ReadError("the raw file holds more than one point")
+        elif section == "variables" and line.strip():
+            words = line.split()
+            if len(words) < 3 or not words[0].isdigit():
+                raise ReadError(f"unreadable variable line: {line.strip()!r}")
+            names.append((words[1].lower(), words[2].lower()))
+        elif section == "values" and line.strip():
+            word = line.split()[-1]
+            try:
+                values.append(float(word))
+            except ValueError:
+                raise ReadError(f"unreadable value: {word!r}") from None
+    if not names or len(values) != len(names):
+        raise ReadError(f"{len(names)} variables but {len(values)} values")
+    nodes = {"0": 0.0, "gnd": 0.0}
+    for (name, kind), value in zip(names, values):
+        match = re.fullmatch(r"v\((.*)\)", name)
+        if kind == "voltage" and match:
+            nodes[match[1]] = value
+        elif kind == "voltage":
+            nodes[name] = value
+    return nodes
+
+
+def collector_emitter(listing, raw):
+    """[(device, vce)] for every bipolar, highest first."""
+    nodes = operating_point(raw)
+    table = []
+    for device, (collector, emitter) in bipolars(listing).items():
+        if collector not in nodes or emitter not in nodes:
+            raise ReadError(f"{device}: no voltage for node {collector if collector not in nodes else emitter}")
+        vce = nodes[collector] - nodes[emitter]
+        if not math.isfinite(vce):
+            raise ReadError(f"{device}: Vce is not finite")
+        table.append((device, vce))
+    return sorted(table, key=lambda pair: -pair[1])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--listing", default="listing.txt")
+    parser.add_argument("--raw", default="op.raw")
+    args = parser.parse_args(argv)
+    folder = Path(args.dir)
+    try:
+        table = collector_emitter((folder / args.listing).read_text(), (folder / args.raw).read_text())
+    except (OSError, ReadError) as error:
+        print(f"headroom: {error}", file=sys.stderr)
+        return 1
+    for device, vce in table:
+        print(f"vce {device} {vce:.4f} V")
+    print(f"hbt_count = {len(table)}")
+    print(f"vce_max_v = {table[0][1]:.5f}")
+    print(f"vce_min_v = {table[-1][1]:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
