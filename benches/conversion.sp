@@ -22,6 +22,7 @@ RT3 drive3 TRIM3 1k
 RT2 drive2 TRIM2 1k
 RT1 drive1 TRIM1 1k
 RT0 drive0 TRIM0 1k
+BTEMP trim_temperature GND v=temper
 
 * rf source, -50 dBm available from 100 ohm differential
 VRFP srcp_emf board dc 0 sin(0 1.4142m {frf})
@@ -53,7 +54,7 @@ BSRS src_s GND v={(v(SP)-v(SN))*sin(2*pi*frf*time)}
 BBBC bbc GND v={(v(BBP)-v(BBN))*cos(2*pi*fif*time)}
 BBBS bbs GND v={(v(BBP)-v(BBN))*sin(2*pi*fif*time)}
 
-.save v(rfc) v(rfs) v(src_c) v(src_s) v(bbc) v(bbs) i(vsup) i(vccl) v(code)
+.save v(rfc) v(rfs) v(src_c) v(src_s) v(bbc) v(bbs) i(vsup) i(vccl) v(code) v(trim_temperature)
 
 * trapezoidal steps of 20 ps hold 31 points an RF period with no rejected steps,
 * where gear at reltol 1e-4 took four times as long

@@ -21,6 +21,7 @@ RT3 drive3 TRIM3 1k
 RT2 drive2 TRIM2 1k
 RT1 drive1 TRIM1 1k
 RT0 drive0 TRIM0 1k
+BTEMP trim_temperature GND v=temper
 
 * rf source, -50 dBm available from 100 ohm differential
 VRFP srcp_emf board dc 0 sin(0 1.4142m {frf})

@@ -19,6 +19,7 @@ RT3 drive3 TRIM3 1k
 RT2 drive2 TRIM2 1k
 RT1 drive1 TRIM1 1k
 RT0 drive0 TRIM0 1k
+BTEMP trim_temperature GND v=temper
 
 * 100 ohm differential port through a balun of controlled sources
 VRF srcp board dc 0 ac 0.5

@@ -19,6 +19,7 @@ RT3 drive3 TRIM3 1k
 RT2 drive2 TRIM2 1k
 RT1 drive1 TRIM1 1k
 RT0 drive0 TRIM0 1k
+BTEMP trim_temperature GND v=temper
 
 * 100 ohm differential source through a balun of controlled sources
 * the source resistors are noiseless and their 290 K noise is added from the gain,
@@ -55,7 +56,6 @@ echo "lna_ic_b_ma = $&icb"
 
 * differential source emf is 2 vrf, so F = 1 + inoise^2 / (k 290 K 100 ohm)
 noise v(loutp,loutn) vrf dec 1 1.575e9 1.575e9
-setplot noise1
 let nf = 10*log10(1 + inoise_spectrum^2/(1.380649e-23*290*100))
 echo "nf_db = $&nf"
 .endc

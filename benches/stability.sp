@@ -19,6 +19,7 @@ RT3 drive3 TRIM3 1k
 RT2 drive2 TRIM2 1k
 RT1 drive1 TRIM1 1k
 RT0 drive0 TRIM0 1k
+BTEMP trim_temperature GND v=temper
 
 * port 1, 100 ohm differential through a balun of controlled sources
 VRF srcp board dc 0 ac 0.5
@@ -57,13 +58,14 @@ echo "lna_ic_b_ma = $&icb"
 
 * one ac run for each driven port
 ac dec 40 1e8 1e10
+set port1_plot = $curplot
 let port1 = v(sp)-v(sn)
 let port2 = v(loutp)-v(loutn)
 alter @vrf[acmag]=0
 alter @iport[acmag]=0.01
 ac dec 40 1e8 1e10
-let s11 = 2*ac1.port1 - 1
-let s21 = 2*ac1.port2
+let s11 = 2*{$port1_plot}.port1 - 1
+let s21 = 2*{$port1_plot}.port2
 let s12 = 2*(v(sp)-v(sn))
 let s22 = 2*(v(loutp)-v(loutn)) - 1
 let delta = s11*s22 - s12*s21

@@ -67,3 +67,23 @@ def test_code_between_integers_fails():
     text = table(RISING).replace("\n3 ", "\n3.5 ")
     with pytest.raises(trim.ReadingError, match="line 4"):
         corner_code.choose(text)
+
+
+def test_target_follows_ptat():
+    assert corner_code.target(27) == pytest.approx(2.2e-3)
+    assert corner_code.target(85) == pytest.approx(2.2e-3 * 358.15 / 300.15)
+    assert corner_code.target(-20) < 2.2e-3 < corner_code.target(85)
+
+
+def test_hot_deck_picks_a_higher_current():
+    # 85 C asks for 2.625 mA: 1.6 + 0.045 * 23 is beyond the table, so code 15 at 2.275 mA
+    # is out of range, while at 27 C the same table gives 13
+    assert corner_code.choose(table(RISING), 85).code == 15
+    assert corner_code.choose(table(RISING), 85).out_of_range
+    hot = [current * 358.15 / 300.15 for current in RISING]
+    assert corner_code.choose(table(hot), 85).code == 13
+
+
+def test_temperature_out_of_range_fails():
+    with pytest.raises(trim.TrimError):
+        corner_code.target(300)

@@ -13,6 +13,8 @@ from pathlib import Path
 
 from tokl1fe import trim
 
+TESTER_TEMPERATURE = 27.0
+
 RAW = """Title: trim code
 Date: none
 Plotname: trim code
@@ -49,18 +51,26 @@ def read_table(text, bits=trim.BITS):
     return table
 
 
-def choose(text):
+def target(temperature):
+    """The VCCLNA current that the tester's target at 27 C becomes at this temperature."""
+    if not math.isfinite(temperature) or not -60 <= temperature <= 150:
+        raise trim.TrimError(f"temperature {temperature} C is outside the range a deck can run at")
+    return trim.TARGET * (temperature + 273.15) / (TESTER_TEMPERATURE + 273.15)
+
+
+def choose(text, temperature=TESTER_TEMPERATURE):
     table = read_table(text)
-    return trim.trim(table.__getitem__)
+    return trim.trim(table.__getitem__, target(temperature))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--temperature", type=float, default=TESTER_TEMPERATURE, help="deck temperature in C")
     parser.add_argument("table", type=Path)
     parser.add_argument("raw", type=Path)
     args = parser.parse_args(argv)
     try:
-        result = choose(args.table.read_text())
+        result = choose(args.table.read_text(), args.temperature)
     except (OSError, trim.TrimError) as error:
         print(f"corner_code: {error}", file=sys.stderr)
         return 1
