@@ -12,7 +12,7 @@ def read(name):
 
 
 def test_known_answer_highest_first():
-    table = headroom.collector_emitter(read("headroom_listing.txt"), read("headroom_op.raw"))
+    table = headroom.collector_emitter(read("headroom_listing.txt"), read("headroom_op.txt"))
     assert [device for device, _ in table] == ["q.xp.x1.qnpn13g2", "q.xp.x2.qnpn13g2"]
     assert table[0][1] == pytest.approx(1.2, abs=1e-9)
     assert table[1][1] == pytest.approx(0.95, abs=1e-9)
@@ -22,12 +22,12 @@ def test_order_of_devices_does_not_pick_the_worst():
     lines = read("headroom_listing.txt").splitlines()
     first = [line for line in lines if "q.xp.x1" in line and line.strip().split()[2].startswith("q.")]
     rest = [line for line in lines if line not in first]
-    table = headroom.collector_emitter("\n".join(rest + first), read("headroom_op.raw"))
+    table = headroom.collector_emitter("\n".join(rest + first), read("headroom_op.txt"))
     assert table[0] == ("q.xp.x1.qnpn13g2", pytest.approx(1.2))
 
 
 def test_emitter_above_ground_lowers_vce():
-    raw = read("headroom_op.raw").replace("2.500000000000000e-01", "-2.500000000000000e-01")
+    raw = read("headroom_op.txt").replace("2.500000000000000e-01", "-2.500000000000000e-01")
     table = dict(headroom.collector_emitter(read("headroom_listing.txt"), raw))
     assert table["q.xp.x2.qnpn13g2"] == pytest.approx(1.45)
 
@@ -35,24 +35,24 @@ def test_emitter_above_ground_lowers_vce():
 def test_missing_node_fails():
     listing = read("headroom_listing.txt").replace("c b xp.e2", "c b xp.e9")
     with pytest.raises(headroom.ReadError, match="xp.e9"):
-        headroom.collector_emitter(listing, read("headroom_op.raw"))
+        headroom.collector_emitter(listing, read("headroom_op.txt"))
 
 
 def test_garbled_value_fails():
-    raw = read("headroom_op.raw").replace("8.003001677491911e-01", "8.0030x1677e-01")
+    raw = read("headroom_op.txt").replace("8.003001677491911e-01", "8.0030x1677e-01")
     with pytest.raises(headroom.ReadError):
         headroom.collector_emitter(read("headroom_listing.txt"), raw)
 
 
 def test_truncated_raw_fails():
-    raw = "\n".join(read("headroom_op.raw").splitlines()[:-2])
+    raw = "\n".join(read("headroom_op.txt").splitlines()[:-2])
     with pytest.raises(headroom.ReadError):
         headroom.collector_emitter(read("headroom_listing.txt"), raw)
 
 
 def test_listing_without_bipolars_fails():
     with pytest.raises(headroom.ReadError):
-        headroom.collector_emitter("   1 : title\n  196 : v1 c 0 1.2\n", read("headroom_op.raw"))
+        headroom.collector_emitter("   1 : title\n  196 : v1 c 0 1.2\n", read("headroom_op.txt"))
 
 
 def test_command_fails_on_missing_file(tmp_path, capsys):
@@ -62,7 +62,7 @@ def test_command_fails_on_missing_file(tmp_path, capsys):
 
 def test_command_prints_figures(tmp_path, capsys):
     (tmp_path / "listing.txt").write_text(read("headroom_listing.txt"))
-    (tmp_path / "op.raw").write_text(read("headroom_op.raw"))
+    (tmp_path / "op.raw").write_text(read("headroom_op.txt"))
     assert headroom.main(["--dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "vce_max_v = 1.20000" in out
