@@ -49,8 +49,9 @@ set ideal_op = $&ideal_op
 tran 5n 16u
 let ptat_error = abs(@q.xqmix.qnpn13g2[ic] / $ptat_op - 1)
 let lna_error = abs(@q.xlna.xq2a.qnpn13g2[ic] / $lna_op - 1)
-meas tran ptat_out when ptat_error=0.02 cross=last
-meas tran lna_out when lna_error=0.02 cross=last
+* last time outside the band; a current that never settles leaves at the end of the run
+let ptat_out = vecmax(time * (ptat_error gt 0.02))
+let lna_out = vecmax(time * (lna_error gt 0.02))
 meas tran lna_end find @q.xlna.xq2a.qnpn13g2[ic] at=16u
 let settle = (max(ptat_out, lna_out) - 10u) * 1e6
 if settle < 0

@@ -35,14 +35,14 @@ First review
        small Lb keeps V(RFP/RFN) within 1.5 dB of the source side.
      - conversion prints ``rf_ratio_db`` beside ``gain_db``.
    * - 3
-     - A beta helper driving VB forms a loop with the VB decoupling that has little or
+     - An emitter-follower base-current buffer driving VB forms a loop with the VB decoupling that has little or
        negative phase margin near 150 to 190 MHz.
      - high
-     - No beta helper. The reference HBT is diode-connected through its matched 80 kOhm
+     - No base-current buffer. The reference HBT is diode-connected through its matched 80 kOhm
        base resistor and the base-current error is trimmed out.
      - bias_loop at every corner, startup at -20 and 85 C.
    * - 4
-     - A beta helper stacks two Vbe on the reference, a PTAT core HBT on a diode-connected
+     - A base-current buffer stacks two Vbe on the reference, a PTAT core HBT on a diode-connected
        PMOS sits near VDD - Vsg, and divider diodes at a lower density push the cascode to
        1.46 V. Each is near or over the 1.5 V limit.
      - high

@@ -74,3 +74,111 @@ Trim code search
    of a source that drives the four trim pins, at 27 C and 2.5 V, which continues from
    point to point and takes seconds. ``signoff sim headroom`` at tt (258 s before,
    29 s after, with the shorter transient).
+
+Operating point at fast_hot
+   Fresh operating points of the whole chain fail now and then at ff: gmin and source
+   stepping fail, and ngspice's fallback transient stops on a too small timestep in an
+   LNA input unit, with NaN reported by the temperature limiting function. The same
+   circuit converges at other codes, supplies or orders of analysis, so each single cure
+   tried only moved the failure: loose absolute tolerances, another sweep order, a node
+   shunt and nodesets. A fallback transient that ramps the supplies (``optran`` with a
+   ramp time) converged, but the DC sweeps after it read VDD at a few nanovolts, so it
+   was dropped. Turning avalanche off in the LNA input units of a scratch copy took the
+   failing sweep further, so the Newton steps through the avalanche term are part of it.
+   The RF decks sweep the trim code at their own temperature, because a fresh operating
+   point at 27 C inside a temperature sweep failed there, and the trim bench reads its
+   supplies and temperatures by DC sweeps, which need fewer fresh operating points. Trim
+   samples at fast_hot whose sweeps still fail stand as errors under the open trim row.
+   Scratch sweeps on the decks of failing trim runs and ``signoff sim`` of the RF decks
+   and the trim bench at fast_hot.
+
+PTAT bias
+---------
+
+Operating point stalled by cascode self-heating
+   In the first full run, 5 of 60 trim samples and several RF decks at fast_hot lost
+   their operating point: ngspice reported NaN in the temperature limiting function,
+   gmin and source stepping failed, and the transient fallback stopped on a too small
+   timestep. The deck of one failing sample (fast_hot, sample 14) converged once
+   self-heating was off in the core cascodes XQC1 and XQC2 (Nx = 8) and the cascode-gate
+   diode XQPC (Nx = 4), and failed with it on in every HBT. These three dissipate a few
+   microwatts, under 20 mK of rise, so their selft is 0 and every other HBT keeps it.
+   Scratch operating points on that sample's deck.
+
+Trim bench run time
+   The trim bench first ran a separate operating point for each code it read and for
+   each supply, each starting from nothing, which took 29 s a sample at tt and several
+   minutes where an operating point had to be retried. The bench now reads all 16 codes
+   in one DC sweep of the code source and the three supplies in one DC sweep at each
+   temperature, and the trim procedure reads the code table as the tester reads the
+   part. ``signoff sim trim`` at tt: the same figures (9.87 %, code 7) in 14 s.
+
+Non-binary trim steps
+   The first trim segments were single rppd resistors of binary lengths. The contact
+   head resistance of about 70 ohm a micrometre of width made the code 7 to 8 step only
+   1.3 %. Each segment is now 1, 2, 4 or 8 identical 109 ohm units in series. Code sweep
+   of a scratch deck at tt.
+
+Dead bias cell at ff and -20 C
+   The first start-up circuit sensed the core node with an NMOS. Leakage in a dead cell
+   floated that node to 0.69 V, enough to turn the sense device on, so the start-up let
+   go and the cell stayed at zero current (VB at 0.53 V). The start-up now senses the
+   mirror current with a quarter-unit PMOS into an NMOS mirror. The fast_hot trim run
+   showed the dead cell.
+
+Operating point of the trim bench
+   The trim bench's operating point failed at ff, 85 C and 2.75 V, and results depended
+   on the path taken. A 1 Gohm shunt on every node cured it but moved the pre-trim figure
+   by 3 %, so it was dropped. A failed sweep is retried once in the deck loaded again
+   with a 100 Gohm node shunt toggled, which moves the LNA current by about 0.03 %.
+   Trim runs at fast_hot and tt.
+
+Start-up operating point at zero supply
+   The first startup deck found its operating point at zero supply, because the value of
+   a PWL source at time zero is also its DC value. The supply source carries ``dc {vdd}``
+   beside its ramp. First startup run at tt.
+
+Start-up file under libngspice
+   libngspice ignores SPICE_USERINIT_DIR, so the kit's OSDI models were missing in the
+   trim bench. The bench sends the start-up file's lines to ngspice as commands. First
+   trim run at tt.
+
+Trimmed LNA current over supply, attempt 1
+   The trim row reads 9.9 % at tt, 6.0 % at slow_cold and 19.0 % at fast_hot against the
+   5 % limit (trim bench without mismatch, ``signoff sim trim`` at each corner). At
+   2.5 V every corner and temperature is within 2.2 %, and the PTAT law is tracked within
+   0.3 % from -20 to 85 C. The error comes with the supply: each LNA device moves about
+   -3 % at 2.25 V and +5 to +19 % at 2.75 V while VB holds within 0.3 mV. The cascode
+   divider lifts Q1's Vce with VDD (1.05 to 1.40 V), and weak avalanche at a Vcb near
+   0.5 V cuts the net base current of a 32-unit device by up to 14 %. Its 2 uA base
+   current through the 20 kOhm isolation resistor is a 40 mV drop, so a 14 % change
+   moves Vbe by several millivolts. The diode-connected reference sits at a Vcb near zero
+   and can't copy the change. A Q1 Vce that doesn't follow the supply is blocked by the
+   1.5 V limit on the cascode at 2.75 V, so the next attempt must give the reference
+   branch Q1's collector voltage (a replica cascode) without a loop that the plan's
+   review rejected. The row stays open.
+
+Mixer, LO buffer and low-pass
+-----------------------------
+
+RF pair current
+   With 18 units a side the RF pair ran at 1.72 mA rather than 1.8 mA, because its base
+   current comes out of IMIX. It has 19 units a side with the resistors scaled to match.
+   Scratch .op at tt.
+
+Mixer degeneration
+   Re of 32 ohm gave 9.8 dB. It was raised to 34 ohm, which lands near 9 dB and keeps
+   more degeneration for IIP3. First scratch transient at tt.
+
+LO swing
+   LO buffer loads of 210 ohm gave 547 mVpp at the quad. They were cut to 195 ohm, with
+   the common resistor at 373 ohm to hold the VDD - 0.55 V common mode. Same run.
+
+Low-pass corner
+   Four 60 um cap_cmim squares put the corner at 4.82 MHz. They were shrunk to 59 um,
+   giving 4.97 MHz at tt (4.22 MHz at slow_cold, 5.92 MHz at fast_hot). Scratch .ac.
+
+LO input bias headroom
+   A plain mirror unit for the VDD - 0.60 V input bias would sit at a Vce of 1.8 to
+   1.9 V. A diode-connected unit above it takes one Vbe off. Found in the hand analysis
+   before simulation.

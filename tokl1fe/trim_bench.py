@@ -1,4 +1,4 @@
-"""Trim bench of the LNA bias, run in one libngspice session for each corner and sample."""
+"""Trim bench of the LNA bias, run in one libngspice instance for each corner and sample."""
 
 import ctypes
 import os
@@ -21,18 +21,19 @@ DECK = """trim: LNA and PTAT bias on their board parts
 .include {root}/spice/board.spice
 .temp {temperature}
 
-* supplies and board ground
+* supplies and board ground; VCCB measures the VCCLNA current as the tester does
 VDDB supply_dd board {{vdd}}
-VCCB supply_cc board {{vdd}}
+VCCB supply_dd supply_cc 0
 XPVDD supply_dd VDD GND pin
 XPVCC supply_cc VCCLNA GND pin
 XPGND board ground_pin
 
-* trim pins from core logic
-VT3 logic3 GND {{vlogic}}
-VT2 logic2 GND 0
-VT1 logic1 GND 0
-VT0 logic0 GND 0
+* trim pins from core logic, set by the code on VCODE
+VCODE code GND {middle}
+BT3 logic3 GND v={{vlogic}}*floor(v(code)/8+0.01)
+BT2 logic2 GND v={{vlogic}}*(floor(v(code)/4+0.01)-2*floor(v(code)/8+0.01))
+BT1 logic1 GND v={{vlogic}}*(floor(v(code)/2+0.01)-2*floor(v(code)/4+0.01))
+BT0 logic0 GND v={{vlogic}}*(floor(v(code)+0.01)-2*floor(v(code)/2+0.01))
 RT3 logic3 TRIM3 1k
 RT2 logic2 TRIM2 1k
 RT1 logic1 TRIM1 1k
@@ -78,7 +79,7 @@ class SimulationError(RuntimeError):
 
 
 class Ngspice:
-    """A libngspice session driven by commands, with its output kept for the caller."""
+    """A libngspice instance driven by commands, with its output kept for the caller."""
 
     def __init__(self):
         self.library = ctypes.CDLL("libngspice.so.0")
@@ -87,7 +88,7 @@ class Ngspice:
         printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
         status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
         leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
-        # the callbacks must outlive the session, so they are kept on the instance
+        # the callbacks must outlive the instance, so they are kept on the instance
         self.callbacks = (printer(self._print), status(lambda *_: 0), leave(self._exit))
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.library.ngSpice_Init(*self.callbacks, None, None, None, None)
@@ -109,67 +110,76 @@ class Ngspice:
             raise SimulationError(f"'{text}' failed: " + ("; ".join(bad) or "ngspice stopped"))
         return output
 
-    def values(self, names):
-        found = {}
-        for line in self.command("print " + " ".join(names)):
-            match = re.match(r"(?:stdout )?\s*(\S+)\s*=\s*(\S+)", line)
-            if match:
-                found[match[1].lower()] = float(match[2])
-        missing = [name for name in names if name.lower() not in found]
-        if missing:
-            raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
-        return [found[name.lower()] for name in names]
-
 
 class Bench:
-    """The circuit at one temperature, with its trim code and supply set by alter."""
+    """The circuit at one temperature. The code and the supply are swept by DC analyses,
+    which continue from point to point where separate operating points would each start
+    from nothing."""
 
-    def __init__(self, spice, folder, vlogic):
+    def __init__(self, spice, folder):
         self.spice = spice
         self.folder = folder
-        self.vlogic = vlogic
-        self.supply = self.temperature = self.code = self.vb = None
+        self.temperature = self.shunt = None
+        self.code, self.supply = MIDDLE_CODE, None
 
     def load(self, temperature, shunt=False):
-        # The deck is loaded again for each temperature, because an op after 'option temp'
-        # fails to converge where the same circuit read with its own .temp does not. Its
-        # .temp overrides the header's, and the header's seed draws the same mismatch again.
+        # The deck's .temp overrides the header's, and the header's seed draws the same
+        # mismatch again when the deck is loaded a second time.
         deck = self.folder / f"trim_{temperature}c.sp"
         deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                    root=ROOT, temperature=temperature, options=SHUNT if shunt else ""))
+                                    root=ROOT, temperature=temperature, middle=MIDDLE_CODE,
+                                    options=SHUNT if shunt else ""))
         self.spice.command(f"source {deck}")
         self.temperature, self.shunt = temperature, shunt
-        self.supply = self.code = None
+        self.spice.command(f"alter vcode dc={self.code}")
+        if self.supply is not None:
+            self.spice.command(f"alter vddb dc={self.supply}")
 
     def set(self, code=None, supply=None):
-        if code is not None and code != self.code:
-            for bit in range(BITS):
-                level = self.vlogic if code >> bit & 1 else 0
-                self.spice.command(f"alter vt{bit} dc={level}")
+        if code is not None:
+            self.spice.command(f"alter vcode dc={code}")
             self.code = code
-        if supply is not None and supply != self.supply:
+        if supply is not None:
             self.spice.command(f"alter vddb dc={supply}")
-            self.spice.command(f"alter vccb dc={supply}")
             self.supply = supply
 
-    def operating_point(self):
+    def sweep(self, analysis, points):
+        """(sweep value, PROBES values) for each point of a DC sweep."""
         try:
-            self.spice.command("op")
+            self.spice.command(analysis)
         except SimulationError:
-            code, supply = self.code, self.supply
             self.load(self.temperature, shunt=not self.shunt)
-            print(f"op failed at code {code}, {supply} V, {self.temperature} C, retried "
+            print(f"'{analysis}' failed at code {self.code}, {self.temperature} C, retried "
                   + ("with" if self.shunt else "without") + " the node shunt")
-            self.set(code, supply)
-            self.spice.command("op")
-        supply, device_p, device_n, core, vb = self.spice.values(list(PROBES.values()))
-        where = f"code {self.code}, {self.supply} V, {self.temperature} C"
+            self.spice.command(analysis)
+        rows = self.columns(points)
+        where = f"'{analysis}' at code {self.code}, {self.temperature} C"
         # gmin and source stepping may fail on the way and the fallback transient can
         # leave the loop off, so the operating point is judged by the cell itself
-        if core < 0.9 or vb < 0.5:
-            raise SimulationError(f"the bias cell is not conducting at {where} (A at {core:.3f} V, VB at {vb:.3f} V)")
-        self.vb = vb
-        return -supply, device_p, device_n
+        for _, (supply, device_p, device_n, core, vb) in rows:
+            if core < 0.9 or vb < 0.5:
+                raise SimulationError(f"the bias cell is not conducting in {where} (A at {core:.3f} V, VB at {vb:.3f} V)")
+        return rows
+
+    def columns(self, points):
+        table = self.folder / "sweep.txt"
+        table.unlink(missing_ok=True)
+        self.spice.command(f"wrdata {table} " + " ".join(PROBES.values()))
+        rows = []
+        for line in table.read_text().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            try:
+                numbers = [float(word) for word in words]
+            except ValueError:
+                raise SimulationError(f"unreadable line in {table.name}: {line.strip()!r}") from None
+            if len(numbers) != 2 * len(PROBES):
+                raise SimulationError(f"{len(numbers)} columns in {table.name}, not {2 * len(PROBES)}")
+            rows.append((numbers[0], numbers[1::2]))
+        if len(rows) != points:
+            raise SimulationError(f"the sweep gave {len(rows)} points, not {points}")
+        return rows
 
 
 def ideal(temperature):
@@ -182,7 +192,6 @@ def error_pct(current, temperature):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vlogic = float(os.environ["SIGNOFF_VLOGIC"])
 
     spice = Ngspice()
     # libngspice skips the start-up file that SPICE_USERINIT_DIR names, so its lines
@@ -192,40 +201,48 @@ def main():
         if line.strip() and not line.lstrip().startswith("*"):
             spice.command(line)
     os.chdir(folder)
-    bench = Bench(spice, folder, vlogic)
+    bench = Bench(spice, folder)
     bench.load(TEST_TEMPERATURE)
     bench.set(supply=TEST_SUPPLY)
 
-    # trim as the tester does
-    devices = {}
+    # every code at the tester's condition, then trim as the tester does
+    rows = [values for _, values in bench.sweep(f"dc vcode 0 {(1 << BITS) - 1} 1", 1 << BITS)]
+    reads = []
 
     def read(code):
-        bench.set(code=code)
-        supply, device_p, device_n = bench.operating_point()
-        devices[code] = (device_p, device_n)
+        reads.append(code)
+        supply = rows[code][0]
         print(f"trim read: code {code:2d}  VCCLNA {supply * 1e3:.4f} mA")
         return supply
 
     result = trim(read, TARGET)
-    if MIDDLE_CODE not in devices:
-        read(MIDDLE_CODE)
-    pretrim = sum(error_pct(current, TEST_TEMPERATURE) for current in devices[MIDDLE_CODE]) / 2
+    pretrim = sum(error_pct(current, TEST_TEMPERATURE) for current in rows[MIDDLE_CODE][1:3]) / 2
     print(f"trim result: code {result.code}, {result.current * 1e3:.4f} mA, "
-          + ("out of range" if result.out_of_range else "in range"))
+          + ("out of range" if result.out_of_range else "in range") + f", {len(reads)} readings")
 
     # trimmed part over supply and temperature
+    # A fresh operating point away from the temperature the deck was read at can fail at
+    # ff, so each supply starts at 27 C and the temperature is swept from there in 1 K steps.
+    bench.set(code=result.code)
+    step = (SUPPLIES[-1] - SUPPLIES[0]) / (len(SUPPLIES) - 1)
+    found = {}
+    for end in (TEMPERATURES[-1], TEMPERATURES[0]):
+        count = abs(end - TEST_TEMPERATURE) + 1
+        sweep = f"dc temp {TEST_TEMPERATURE} {end} {1 if end > TEST_TEMPERATURE else -1} vddb {SUPPLIES[0]} {SUPPLIES[-1]} {step}"
+        points = bench.sweep(sweep, count * len(SUPPLIES))
+        for index, supply in enumerate(SUPPLIES):
+            for temperature, (_, device_p, device_n, _, vb) in (points[index * count], points[(index + 1) * count - 1]):
+                found[temperature, supply] = (device_p, device_n, vb)
     worst = 0.0
     for temperature in TEMPERATURES:
-        if temperature != bench.temperature:
-            bench.load(temperature)
-        bench.set(code=result.code)
         for supply in SUPPLIES:
-            bench.set(supply=supply)
-            _, device_p, device_n = bench.operating_point()
+            if (temperature, supply) not in found:
+                raise SimulationError(f"no point at {temperature} C and {supply} V in the sweeps")
+            device_p, device_n, vb = found[temperature, supply]
             errors = [error_pct(current, temperature) for current in (device_p, device_n)]
             worst = max(worst, *map(abs, errors))
             print(f"trimmed: {temperature:4d} C {supply:.2f} V  LEP {device_p * 1e3:.4f} mA ({errors[0]:+.2f} %)"
-                  f"  LEN {device_n * 1e3:.4f} mA ({errors[1]:+.2f} %)  VB {bench.vb:.4f} V")
+                  f"  LEN {device_n * 1e3:.4f} mA ({errors[1]:+.2f} %)  VB {vb:.4f} V")
 
     print(f"current_error_pct = {worst:.4f}")
     print(f"pretrim_error_pct = {pretrim:.4f}")

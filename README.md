@@ -1,0 +1,113 @@
+# tokl1fe
+
+tokl1fe is a GPS L1 receive front end, delivered as a hard macro for a fitness-watch SoC on
+IHP SG13G2. It takes the 1.575 GHz antenna signal from a 100 ohm differential source to a
+zero-IF I-channel baseband. A differential npn13G2 cascode LNA with inductive emitter
+degeneration drives one Gilbert mixer through cap_cmim coupling. A resistively loaded LO
+buffer switches the mixer, and a first-order RC low-pass filter drives the baseband pins. A
+PTAT bias cell with a 4-bit trim of its reference resistor sets the LNA current, and a Python
+procedure picks the trim code on the tester from the VCCLNA supply current.
+
+```
+ RFP/RFN ── Lb ── bond ── pad ──┐                        ┌── Ld ── VCCLNA
+                                ▼                        │
+                          ┌───────────┐  cmim   ┌──────────────┐    ┌──────────┐
+                          │    lna    ├────────►│    mixer     ├───►│ lowpass  ├──► BBP/BBN
+                          └─────┬─────┘         └──────▲───────┘    └──────────┘
+                            Le  │  VB, 20 kOhm a side  │ quad bases
+                          ┌─────┴─────┐         ┌──────┴───────┐
+        TRIM3..TRIM0 ────►│ ptat_bias ├────────►│  lo_buffer   │◄── LOP/LON
+                          └───────────┘ IMIX,ILO└──────────────┘
+```
+
+The LNA bias current comes from a reference branch inside ptat_bias that copies one LNA
+device at a quarter of its size: 8 unit HBTs at the LNA's emitter density, diode-connected
+through an 80 kOhm base resistor matched to the LNA's 20 kOhm isolation resistors, over an
+emitter resistor of four times the series resistance of Le. The base-current drop, the beta
+spread and the Le loss cancel to first order, and what is common is trimmed at 27 C.
+
+## Results
+
+All figures are from the schematic netlists (no block is drawn yet), simulated by
+`signoff run signoff/tokl1fe.toml` in the CI run of this commit's parent. Each RF bench first
+runs the production trim procedure on its own corner and sample, and measures at the code it
+returns. The model rows have no model yet.
+
+| Row | Figure (worst) | Limit | Status | From |
+|---|---|---|---|---|
+| conversion_gain_typical | 26.85 dB at tt | at least 22 dB | met | schematic |
+| conversion_gain | RESULT | at least 22 dB | RESULT | schematic |
+| supply_current | 7.54 mA at tt | at most 14 mA | met | schematic |
+| lna_noise_figure | RESULT | at most 3.0 dB | RESULT | schematic |
+| input_match | RESULT | at most -10 dB | RESULT | schematic |
+| lna_stability | RESULT | at least 1 | RESULT | schematic |
+| hbt_vce | RESULT | at most 1.5 V | RESULT | schematic |
+| lna_current_trimmed | RESULT | at most 5 % | open | schematic |
+| lna_current_pretrim (stretch) | RESULT | printed | measured | schematic |
+| bias_startup | RESULT | at most 2 us | RESULT | schematic |
+| bias_loop_stability | RESULT | at most -6 dB | RESULT | schematic |
+| iip3 | not built | at least -18 dBm | open | model |
+| iip3_stretch (stretch) | not built | at least -14 dBm | open | model |
+| dsb_noise_figure (stretch) | not built | at most 3.5 dB | open | model |
+| model_agreement | not built | at most 1.0 dB | open | model |
+
+At tt the conversion ran at trim code 7, with 1.58 mV differential at RFP/RFN for -50 dBm
+available, 1.48 dB above the source side of Lb, and 34.7 mV differential at BBP/BBN. Every
+open item, with its reason, is in signoff/pending, and doc/failures.rst records each design
+failure and each attempt at an open row.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFP, RFN | input | RF input, AC coupled inside; conversion gain is referred to these pins |
+| LEP, LEN | inout | LNA emitters, to the emitter inductors (3.0 nH each) |
+| LOUTP, LOUTN | inout | LNA collectors, to the centre-tapped load inductor (8 nH) |
+| VCCLNA | supply | load-inductor centre tap, decoupled in the core; carries only the LNA collector current, which the trim reads |
+| LOP, LON | input | LO, 1.575 GHz, 500 mVpp differential from 50 ohm a side |
+| BBP, BBN | output | I baseband, into 2 pF on each pin and 20 kOhm differential |
+| TRIM3..TRIM0 | input | trim code, 1.2 V CMOS levels, TRIM3 the MSB; a higher code gives a higher current |
+| VDD, GND | supply | 2.25 to 2.75 V |
+
+## Production trim
+
+The tester holds the part at 27 C and 2.5 V, reads the VCCLNA current for each code that the
+procedure asks for, and programs the code it returns:
+
+```python
+from tokl1fe.trim import trim
+
+result = trim(read_vcclna_amps)  # read_vcclna_amps(code) -> current in A
+result.code, result.current, result.out_of_range
+```
+
+The search is a successive approximation from the MSB towards 2.2 mA, followed by a choice
+between the code found and the next one up. An end code is reported out of range only when it
+still leaves more than half a step of error. A missing, non-finite, non-positive or
+implausible reading raises `tokl1fe.trim.ReadingError`.
+
+## Set-up and use
+
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command,
+which are part of the machine image, and Python 3.9 or newer. Each of these commands installs
+the Python package and its test dependency first.
+
+| Command | What it does |
+|---|---|
+| `make conversion` | runs the whole front end at tt and prints `gain_db` (about 10 CPU minutes) |
+| `make test` | runs the tests of the trim procedure and of the measurement scripts |
+| `make signoff` | runs `signoff run signoff/tokl1fe.toml`, every bench at every corner |
+
+`signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is
+signed off. While items stand in signoff/pending a clean run ends in `SIGNOFF OPEN`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block (lna, ptat_bias, mixer, lo_buffer, lowpass), the top level tokl1fe.spice and the board parts board.spice used by the benches |
+| benches/ | ngspice decks, one a bench, and the production-trim step that the RF decks include |
+| tokl1fe/ | the trim procedure, the trim bench, and the measurement scripts that benches call |
+| tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
+| signoff/ | the configuration, the specification's limits and the list of open items |
+| doc/ | the design review findings and the design failures |
