@@ -96,14 +96,16 @@ PTAT bias
 ---------
 
 Operating point stalled by cascode self-heating
-   In the first full run, 5 of 60 trim samples and several RF decks at fast_hot lost
-   their operating point: ngspice reported NaN in the temperature limiting function,
-   gmin and source stepping failed, and the transient fallback stopped on a too small
-   timestep. The deck of one failing sample (fast_hot, sample 14) converged once
-   self-heating was off in the core cascodes XQC1 and XQC2 (Nx = 8) and the cascode-gate
-   diode XQPC (Nx = 4), and failed with it on in every HBT. These three dissipate a few
-   microwatts, under 20 mK of rise, so their selft is 0 and every other HBT keeps it.
-   Scratch operating points on that sample's deck.
+   In the first full run, 5 of 60 trim samples lost their operating point. The deck of
+   one of them (fast_hot, sample 14) converged once self-heating was off in the core
+   cascodes XQC1 and XQC2 (Nx = 8) and the cascode-gate diode XQPC (Nx = 4), which
+   dissipate a few microwatts. The next full run showed the cost: with those three at
+   selft = 0 every transient timepoint of the whole chain took three times as long (81 s
+   against 27 s for the first 50 ns at fast_hot), and the conversion at fast_hot ran
+   past its 30 minute time-out. Self-heating is back on in every HBT, and the samples
+   whose operating point fails stand as errors under the open trim row. Scratch
+   operating points on the sample's deck, the second full CI run, and scratch 50 ns
+   transients of the fast_hot conversion deck.
 
 Trim bench run time
    The trim bench first ran a separate operating point for each code it read and for

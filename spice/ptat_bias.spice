@@ -151,10 +151,8 @@ XQ2_127 C2 BASE E2 GND npn13G2 Nx=1
 XQ2_128 C2 BASE E2 GND npn13G2 Nx=1
 
 * core cascodes
-* Self-heating is off in the cascodes and the cascode-gate diode. They dissipate a few uW
-* (below 20 mK), and their thermal nodes stalled the operating point at zero current.
-XQC1 A A BASE GND npn13G2 Nx=8 selft=0 $ diode, sets A at 2 Vbe so that Q1 and Q2 both sit one Vbe high
-XQC2 PG A C2 GND npn13G2 Nx=8 selft=0 $ same size as XQC1, holds Q2's Vce near Q1's
+XQC1 A A BASE GND npn13G2 Nx=8 $ diode, sets A at 2 Vbe so that Q1 and Q2 both sit one Vbe high
+XQC2 PG A C2 GND npn13G2 Nx=8 $ same size as XQC1, holds Q2's Vce near Q1's
 
 * trimmed PTAT resistor
 * a set TRIM bit shorts its segment, so the current rises with the code
@@ -194,7 +192,7 @@ XMPL SL PG VDD VDD sg13_hv_pmos w=320u l=2u ng=32 as=64.6p ad=60.8p ps=352.92u p
 XMCL ILO PC SL VDD sg13_hv_pmos w=320u l=1u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ as XMC1
 
 * cascode gate
-XQPC DPC BASE GND GND npn13G2 Nx=4 selft=0 $ a quarter of Q1, 3.1 uA
+XQPC DPC BASE GND GND npn13G2 Nx=4 $ a quarter of Q1, 3.1 uA
 XRPC PC DPC GND rppd w=0.5e-6 l=25e-6 b=9 $ 130 kohm, 0.4 V drop keeps XQPC below 1.2 V at 2.75 V
 XMPB PC PC VDD VDD sg13_hv_pmos w=2u l=3u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ Vsg = Vth + 0.5 V, cascodes a third of the way into their window
 
