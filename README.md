@@ -29,32 +29,37 @@ spread and the Le loss cancel to first order, and what is common is trimmed at 2
 ## Results
 
 All figures are from the schematic netlists (no block is drawn yet), simulated by
-`signoff run signoff/tokl1fe.toml` in the CI run of this commit's parent. Each RF bench first
+`signoff run signoff/tokl1fe.toml` in the CI run of commit a6ed11d. Each RF bench first
 runs the production trim procedure on its own corner and sample, and measures at the code it
 returns. The model rows have no model yet.
 
 | Row | Figure (worst) | Limit | Status | From |
 |---|---|---|---|---|
 | conversion_gain_typical | 26.85 dB at tt | at least 22 dB | met | schematic |
-| conversion_gain | RESULT | at least 22 dB | RESULT | schematic |
+| conversion_gain | 25.09 dB at fast_hot | at least 22 dB | met | schematic |
 | supply_current | 7.54 mA at tt | at most 14 mA | met | schematic |
-| lna_noise_figure | RESULT | at most 3.0 dB | RESULT | schematic |
-| input_match | RESULT | at most -10 dB | RESULT | schematic |
-| lna_stability | RESULT | at least 1 | RESULT | schematic |
-| hbt_vce | RESULT | at most 1.5 V | RESULT | schematic |
-| lna_current_trimmed | RESULT | at most 5 % | open | schematic |
-| lna_current_pretrim (stretch) | RESULT | printed | measured | schematic |
-| bias_startup | RESULT | at most 2 us | RESULT | schematic |
-| bias_loop_stability | RESULT | at most -6 dB | RESULT | schematic |
+| lna_noise_figure | 2.84 dB at tt | at most 3.0 dB | met | schematic |
+| input_match | -13.59 dB at fast_hot | at most -10 dB | met | schematic |
+| lna_stability | 250 at slow_cold | at least 1 | met | schematic |
+| hbt_vce | 1.415 V at fast_hot over 11 of 12 points; at tt, -20 C and 2.75 V the operating point did not converge | at most 1.5 V | missed (no value at one point) | schematic |
+| lna_current_trimmed | 13.6 % at tt (19 of 20 samples), 7.7 % at slow_cold (20 of 20), 21.3 % at fast_hot (5 of 20; the others lost their operating point) | at most 5 % | open | schematic |
+| lna_current_pretrim (stretch) | mean +1.0 %, sigma 1.8 % at tt; -9.8 %, 1.4 % at slow_cold; +12.4 %, 3.3 % at fast_hot | printed | not judged (samples missing) | schematic |
+| bias_startup | 0.18 us at fast_hot, 85 C | at most 2 us | met | schematic |
+| bias_loop_stability | -9.71 dB at slow_cold | at most -6 dB | met | schematic |
 | iip3 | not built | at least -18 dBm | open | model |
 | iip3_stretch (stretch) | not built | at least -14 dBm | open | model |
 | dsb_noise_figure (stretch) | not built | at most 3.5 dB | open | model |
 | model_agreement | not built | at most 1.0 dB | open | model |
 
 At tt the conversion ran at trim code 7, with 1.58 mV differential at RFP/RFN for -50 dBm
-available, 1.48 dB above the source side of Lb, and 34.7 mV differential at BBP/BBN. Every
-open item, with its reason, is in signoff/pending, and doc/failures.rst records each design
-failure and each attempt at an open row.
+available (1.48 dB above the source side of Lb) and 34.7 mV differential at BBP/BBN. The
+trimmed LNA current misses its limit because the LNA current rises with the supply at
+2.75 V, which the reference branch does not copy; doc/failures.rst gives the analysis. The
+headroom bench lists every HBT's Vce; the lowest is the cascode-gate diode of ptat_bias at
+0.36 V at slow_cold, 2.25 V and 85 C. Every open item, with its reason, is in
+signoff/pending. The operating point of the whole chain is fragile at 2.75 V: in that run the
+headroom deck lost it at one point, so CI fails on hbt_vce until it is made robust
+(doc/failures.rst, "Headroom operating point at 2.75 V").
 
 ## Pins
 
