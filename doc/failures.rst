@@ -97,7 +97,8 @@ Headroom operating point at 2.75 V
    2.75 V (the fallback transient stopped in an LNA input unit), a point that had
    converged in the first two runs with other trim steps. A shunt from every node to
    ground of 1 Tohm let that point converge (LNA at 2.009 mA) but lost the one at
-   fast_hot, 85 C and 2.75 V, and 0.1 and 10 Tohm lost fast_hot too. The deck carries
+   fast_hot, 85 C and 2.75 V. 10 Tohm lost fast_hot too, and 0.1 Tohm lost slow_cold,
+   -20 C and 2.75 V. Every lost point is at 2.75 V. The deck carries
    no shunt, and hbt_vce fails at the one point until the operating point of the whole
    chain is made robust. Scratch copy of the CI run's deck, then ``signoff sim headroom``
    at the three corners for each shunt.
