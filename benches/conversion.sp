@@ -56,8 +56,8 @@ BBBS bbs GND v={(v(BBP)-v(BBN))*sin(2*pi*fif*time)}
 
 .save v(rfc) v(rfs) v(src_c) v(src_s) v(bbc) v(bbs) i(vsup) i(vccl) v(code) v(trim_temperature)
 
-* trapezoidal steps of 20 ps hold 31 points an RF period with no rejected steps,
-* where gear at reltol 1e-4 took four times as long
+* 20 ps steps hold 31 points an RF period; gear at reltol 1e-4 took 3.5 times as long
+* as the default tolerance on a 100 ns copy of this deck
 .options method=trap reltol=1e-3
 
 .control
