@@ -98,10 +98,39 @@ Headroom operating point at 2.75 V
    converged in the first two runs with other trim steps. A shunt from every node to
    ground of 1 Tohm let that point converge (LNA at 2.009 mA) but lost the one at
    fast_hot, 85 C and 2.75 V. 10 Tohm lost fast_hot too, and 0.1 Tohm lost slow_cold,
-   -20 C and 2.75 V. Every lost point is at 2.75 V. The deck carries
-   no shunt, and hbt_vce fails at the one point until the operating point of the whole
-   chain is made robust. Scratch copy of the CI run's deck, then ``signoff sim headroom``
-   at the three corners for each shunt.
+   -20 C and 2.75 V. Every lost point is at 2.75 V. Scratch copy of the CI run's deck,
+   then ``signoff sim headroom`` at the three corners for each shunt.
+
+Operating point of the whole chain
+   A fresh operating point of the whole chain is chaotic: whether gmin and source
+   stepping succeed changes with any small change of the netlist. The fourth full CI run
+   lost the operating point of the short transient that followed the headroom deck's
+   ``op`` at tt, -20 C and 2.75 V, after the ``op`` itself had converged by source
+   stepping. In a scratch matrix of fresh operating points (three corners, -20, 27 and
+   85 C, 2.25, 2.5 and 2.75 V, codes 0, 8 and 15, one supply for VDD and VCCLNA) 9 of 81
+   failed, and 6 of 81 with node sets on the bias cell. The same 81 points reached from
+   0 V by a DC sweep of the supply in 10 mV steps all converged, to the same currents
+   as the fresh points that converged. A ramp that used a controlled source on the
+   supply instead failed once at 0.41 V (input_match at tt), and a ramp run as the
+   second analysis of a deck ended at tt, -20 C and 2.25 V on a branch with the core off
+   and the start-up part on (0.25 mA in the LNA). That branch is unstable: a transient
+   started from it with the bias cell's nodes held reached 1.83 mA within 5 us, so it
+   is a limit of DC continuation and not a state the part can hang in. A table read at
+   the end of a supply ramp for each code, in one nested DC sweep, crawled in a fallback
+   transient at tt in input_match. Fix, in the headroom deck alone: one board supply
+   for VDD and VCCLNA with a 0 V meter in VCCLNA; the trim table is read on one path
+   from 0 V (VCODE from -250 to 0 drives the supply up through a controlled source,
+   then steps the codes); the circuit is parsed afresh before the measurement, which
+   reaches the corner's supply by a ramp from 0 V and reads Vce at its end; a run whose
+   LNA current is below half of 2 x 1.1 mA x T/300 K writes no operating point, so it
+   gives no figure. This converged at all 12 headroom points. The trim procedure also
+   rejects a reading outside half to twice its target. The other RF decks keep the
+   two board supplies and the fresh operating point at 2.5 V at their own corner
+   temperature, which converged in every full CI run; the matrix and these trials show
+   that a change to their netlist can lose it, so each change to an RF deck needs its
+   three corners run again. Scratch matrices of 81 operating points and ramps,
+   ``signoff sim input_match lna_noise stability`` at tt, and ``signoff sim headroom``
+   at the three corners.
 
 PTAT bias
 ---------

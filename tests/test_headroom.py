@@ -67,3 +67,36 @@ def test_command_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "vce_max_v = 1.20000" in out
     assert "hbt_count = 2" in out
+
+
+def test_sweep_takes_its_final_point():
+    # the first point holds the higher Vce, so a reader that took the first point or the
+    # worst point of the sweep would give 1.6 V
+    table = headroom.collector_emitter(read("headroom_listing.txt"), read("headroom_sweep.txt"), last=True)
+    assert table == [("q.xp.x1.qnpn13g2", pytest.approx(1.3)), ("q.xp.x2.qnpn13g2", pytest.approx(1.05))]
+
+
+def test_sweep_without_last_point_fails():
+    with pytest.raises(headroom.ReadError, match="2 points"):
+        headroom.collector_emitter(read("headroom_listing.txt"), read("headroom_sweep.txt"))
+
+
+def test_sweep_short_of_its_point_count_fails():
+    raw = read("headroom_sweep.txt").replace("No. Points: 2", "No. Points: 3")
+    with pytest.raises(headroom.ReadError, match="of 3 points"):
+        headroom.collector_emitter(read("headroom_listing.txt"), raw, last=True)
+
+
+def test_sweep_point_out_of_order_fails():
+    raw = read("headroom_sweep.txt").replace(" 1\t2.5", " 0\t2.5")
+    with pytest.raises(headroom.ReadError, match="out of order"):
+        headroom.collector_emitter(read("headroom_listing.txt"), raw, last=True)
+
+
+def test_command_prints_end_of_sweep(tmp_path, capsys):
+    (tmp_path / "listing.txt").write_text(read("headroom_listing.txt"))
+    (tmp_path / "op.raw").write_text(read("headroom_sweep.txt"))
+    assert headroom.main(["--dir", str(tmp_path), "--last-point"]) == 0
+    out = capsys.readouterr().out
+    assert "vce_max_v = 1.30000" in out
+    assert "sweep_end_v = 2.5000" in out

@@ -120,6 +120,9 @@ def test_missing_reading():
     (0.0, "not a positive current"),
     (-2.2e-3, "not a positive current"),
     (2.2, "implausible"),
+    (0.25e-3, "implausible"),  # a part-started cell, as a DC sweep found at tt and -20 C
+    (0.9e-3, "implausible"),
+    (4.9e-3, "implausible"),
 ])
 def test_garbled_reading(value, words):
     tester = TableReader(table("trim_rising_exact"), bad={8: value})

@@ -30,31 +30,49 @@ def bipolars(listing):
     return found
 
 
-def operating_point(raw):
-    """{node: volts} from an ASCII raw file of one operating point."""
-    names, values, section = [], [], ""
+def operating_point(raw, last=False):
+    """{node: volts} from an ASCII raw file of one operating point.
+
+    With last, the file may hold a DC sweep, and its final point is taken: the deck
+    reaches its supply by continuation from 2.5 V, each point starting from the one
+    before, where a fresh operating point at the corner's supply can fail.
+    """
+    names, points, section, count = [], [], "", None
     for line in raw.splitlines():
         if re.match(r"(?i)variables:", line):
             section = "variables"
         elif re.match(r"(?i)values:", line):
             section = "values"
-        elif re.match(r"(?i)no\. points:\s*(\d+)", line) and int(line.split(":")[1]) != 1:
-            raise ReadError("the raw file holds more than one point")
+        elif section == "" and re.match(r"(?i)no\. points:", line):
+            try:
+                count = int(line.split(":")[1])
+            except ValueError:
+                raise ReadError(f"unreadable point count: {line.strip()!r}") from None
+            if count < 1 or (count != 1 and not last):
+                raise ReadError(f"the raw file holds {count} points, not one")
         elif section == "variables" and line.strip():
             words = line.split()
             if len(words) < 3 or not words[0].isdigit():
                 raise ReadError(f"unreadable variable line: {line.strip()!r}")
             names.append((words[1].lower(), words[2].lower()))
         elif section == "values" and line.strip():
-            word = line.split()[-1]
+            words = line.split()
+            if len(words) == 2:
+                if words[0] != str(len(points)):
+                    raise ReadError(f"point {words[0]!r} out of order")
+                points.append([])
+            elif len(words) != 1 or not points:
+                raise ReadError(f"unreadable value line: {line.strip()!r}")
             try:
-                values.append(float(word))
+                points[-1].append(float(words[-1]))
             except ValueError:
-                raise ReadError(f"unreadable value: {word!r}") from None
-    if not names or len(values) != len(names):
-        raise ReadError(f"{len(names)} variables but {len(values)} values")
+                raise ReadError(f"unreadable value: {words[-1]!r}") from None
+    if count is None:
+        raise ReadError("the raw file gives no point count")
+    if not names or len(points) != count or any(len(point) != len(names) for point in points):
+        raise ReadError(f"{len(names)} variables but {sum(map(len, points))} values in {len(points)} of {count} points")
     nodes = {"0": 0.0, "gnd": 0.0}
-    for (name, kind), value in zip(names, values):
+    for (name, kind), value in zip(names, points[-1]):
         match = re.fullmatch(r"v\((.*)\)", name)
         if kind == "voltage" and match:
             nodes[match[1]] = value
@@ -63,9 +81,9 @@ def operating_point(raw):
     return nodes
 
 
-def collector_emitter(listing, raw):
+def collector_emitter(listing, raw, last=False):
     """[(device, vce)] for every bipolar, highest first."""
-    nodes = operating_point(raw)
+    nodes = operating_point(raw, last)
     table = []
     for device, (collector, emitter) in bipolars(listing).items():
         if collector not in nodes or emitter not in nodes:
@@ -82,15 +100,21 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--listing", default="listing.txt")
     parser.add_argument("--raw", default="op.raw")
+    parser.add_argument("--last-point", action="store_true",
+                        help="take the final point of a DC sweep (the supply reached by continuation)")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     try:
-        table = collector_emitter((folder / args.listing).read_text(), (folder / args.raw).read_text())
+        raw = (folder / args.raw).read_text()
+        table = collector_emitter((folder / args.listing).read_text(), raw, args.last_point)
+        sweep_end = operating_point(raw, args.last_point).get("v-sweep")
     except (OSError, ReadError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
     for device, vce in table:
         print(f"vce {device} {vce:.4f} V")
+    if sweep_end is not None:
+        print(f"sweep_end_v = {sweep_end:.4f}")
     print(f"hbt_count = {len(table)}")
     print(f"vce_max_v = {table[0][1]:.5f}")
     print(f"vce_min_v = {table[-1][1]:.5f}")

@@ -33,8 +33,10 @@ def _checked(code, value, target):
         raise ReadingError(f"reading for code {code} is not finite: {value!r}")
     if value <= 0:
         raise ReadingError(f"reading for code {code} is not a positive current: {value!r}")
-    # a reading in the wrong unit or from an open or shorted part lands far outside this window
-    if not target / 10 <= value <= target * 10:
+    # The trim covers -17 % to +21 % of the target. A reading in the wrong unit, from an
+    # open or shorted part, or from a bias cell left part-started lands outside half to
+    # twice the target.
+    if not target / 2 <= value <= target * 2:
         raise ReadingError(f"reading for code {code} is {value:.4g} A, implausible against a target of {target:.4g} A")
     return value
 
