@@ -91,11 +91,13 @@ print code
 reset
 alter vcode dc = $trim_code
 
-* The supply is raised from 0 V in 10 mV steps, each DC point starting from the one
+* The supply is raised from 0.6 V in 10 mV steps, each DC point starting from the one
 * before, as in a slow power-up. A fresh operating point at the corner's supply fails
 * gmin and source stepping at some corners, and the transient operating point that
-* ngspice then falls back to can leave the PTAT loop in any state.
-dc vsup 0 $trim_vdd 0.01
+* ngspice then falls back to can leave the PTAT loop in any state. At 0.6 V the cell
+* is off, and only its off state is a solution; ramps from 0 V stopped at 0.41 and
+* 0.43 V at -20 C, where every HBT carries almost no current.
+dc vsup 0.6 $trim_vdd 0.01
 let points = length(i(vccl))
 let lna_op_ma = -1e3*i(vccl)[points-1]
 let supply_v = v(supply,board)[points-1]

@@ -121,7 +121,10 @@ Operating point of the whole chain
    for VDD and VCCLNA with a 0 V meter in VCCLNA; the trim table is read on one path
    from 0 V (VCODE from -250 to 0 drives the supply up through a controlled source,
    then steps the codes); the circuit is parsed afresh before the measurement, which
-   reaches the corner's supply by a ramp from 0 V and reads Vce at its end; a run whose
+   reaches the corner's supply by a ramp from 0.6 V, where the cell is off, and reads
+   Vce at its end. A ramp from 0 V stopped at 0.41 V and 0.43 V at -20 C, where every
+   HBT carries almost no current (the planted cascode_divider copy at tt); from 0.6 V
+   the 12 points converged both for the design and for that copy. A run whose
    LNA current is below half of 2 x 1.1 mA x T/300 K writes no operating point, so it
    gives no figure. This converged at all 12 headroom points. The trim procedure also
    rejects a reading outside half to twice its target. The other RF decks keep the
@@ -154,6 +157,19 @@ Trim bench run time
    in one DC sweep of the code source and the three supplies in one DC sweep at each
    temperature, and the trim procedure reads the code table as the tester reads the
    part. ``signoff sim trim`` at tt: the same figures (9.87 %, code 7) in 14 s.
+
+Trim bench sweeps at fast_hot
+   In the fourth full CI run 15 of the 20 fast_hot trim samples gave no figure, and
+   they took up to 30 minutes each. The two-dimensional sweep over temperature and
+   supply restarted at 27 C for each new supply from its last point at 85 C or -20 C,
+   and 9 of the 10 failures were at those restarts; the fallback transient then crawled.
+   Fix: each supply has two sweeps of its own, from 22 C up to 85 C and from 32 C down
+   to -20 C, each starting at 2.5 V and reaching its supply over the first 5 K through a
+   controlled source in the supply (BSTEP), so that 27 C is passed at the supply; a
+   sweep that fails is tried again from a start 1 K further out, up to three starts,
+   each with its node-shunt retry; and the fallback transient is switched off, so a
+   failure is found in seconds. ``signoff sim trim`` at fast_hot with 8 samples: 6
+   gave a figure, in 2.5 minutes for the 8.
 
 Non-binary trim steps
    The first trim segments were single rppd resistors of binary lengths. The contact

@@ -13,6 +13,8 @@ MIDDLE_CODE = 1 << (BITS - 1)
 SUPPLIES = (2.25, 2.5, 2.75)
 TEMPERATURES = (-20, 27, 85)
 TEST_SUPPLY, TEST_TEMPERATURE = 2.5, 27
+RAMP = 5
+START_TRIES = 3
 ROOT = Path.cwd()
 
 DECK = """trim: LNA and PTAT bias on their board parts
@@ -22,7 +24,13 @@ DECK = """trim: LNA and PTAT bias on their board parts
 .temp {temperature}
 
 * supplies and board ground; VCCB measures the VCCLNA current as the tester does
-VDDB supply_dd board {{vdd}}
+* BSTEP moves the supply from VDDB by v(dv) over the first 5 K of a temperature sweep
+* that starts at v(ts), so that each sweep starts at 2.5 V and reaches its supply by
+* continuation; with v(dv) at 0 the supply is VDDB
+VDDB supply_set board {{vdd}}
+BSTEP supply_dd supply_set v=v(dv)*min(1, abs(temper-v(ts))/{ramp})
+VDV dv GND 0
+VTS ts GND 0
 VCCB supply_dd supply_cc 0
 XPVDD supply_dd VDD GND pin
 XPVCC supply_cc VCCLNA GND pin
@@ -66,6 +74,7 @@ SHUNT = ".option rshunt=1e11"
 
 PROBES = {
     "supply": "i(vccb)",
+    "vdd": "v(supply_dd,board)",
     "device_p": "i(l.xl.xlep.l1)",
     "device_n": "i(l.xl.xlen.l1)",
     "core": "v(xbias.a)",
@@ -120,20 +129,26 @@ class Bench:
         self.spice = spice
         self.folder = folder
         self.temperature = self.shunt = None
-        self.code, self.supply = MIDDLE_CODE, None
+        self.code, self.supply, self.path = MIDDLE_CODE, None, (0, 0)
 
     def load(self, temperature, shunt=False):
         # The deck's .temp overrides the header's, and the header's seed draws the same
         # mismatch again when the deck is loaded a second time.
         deck = self.folder / f"trim_{temperature}c.sp"
         deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                    root=ROOT, temperature=temperature, middle=MIDDLE_CODE,
+                                    root=ROOT, temperature=temperature, middle=MIDDLE_CODE, ramp=RAMP,
                                     options=SHUNT if shunt else ""))
         self.spice.command(f"source {deck}")
+        # No fallback transient: where gmin and source stepping fail, the sweep fails at
+        # once and is retried on a fresh load, rather than crawling in a transient whose
+        # end state can leave the loop part started.
+        self.spice.command("optran 1 1 1 0 10u 0")
         self.temperature, self.shunt = temperature, shunt
         self.spice.command(f"alter vcode dc={self.code}")
         if self.supply is not None:
             self.spice.command(f"alter vddb dc={self.supply}")
+        self.spice.command(f"alter vdv dc={self.path[0]}")
+        self.spice.command(f"alter vts dc={self.path[1]}")
 
     def set(self, code=None, supply=None):
         if code is not None:
@@ -142,6 +157,12 @@ class Bench:
         if supply is not None:
             self.spice.command(f"alter vddb dc={supply}")
             self.supply = supply
+
+    def set_path(self, step, start):
+        """The supply moves by step over the first RAMP kelvin of a sweep from start."""
+        self.spice.command(f"alter vdv dc={step}")
+        self.spice.command(f"alter vts dc={start}")
+        self.path = (step, start)
 
     def sweep(self, analysis, points):
         """(sweep value, PROBES values) for each point of a DC sweep."""
@@ -156,7 +177,7 @@ class Bench:
         where = f"'{analysis}' at code {self.code}, {self.temperature} C"
         # gmin and source stepping may fail on the way and the fallback transient can
         # leave the loop off, so the operating point is judged by the cell itself
-        for _, (supply, device_p, device_n, core, vb) in rows:
+        for _, (supply, _, device_p, device_n, core, vb) in rows:
             if core < 0.9 or vb < 0.5:
                 raise SimulationError(f"the bias cell is not conducting in {where} (A at {core:.3f} V, VB at {vb:.3f} V)")
         return rows
@@ -216,23 +237,40 @@ def main():
         return supply
 
     result = trim(read, TARGET)
-    pretrim = sum(error_pct(current, TEST_TEMPERATURE) for current in rows[MIDDLE_CODE][1:3]) / 2
+    pretrim = sum(error_pct(current, TEST_TEMPERATURE) for current in rows[MIDDLE_CODE][2:4]) / 2
     print(f"trim result: code {result.code}, {result.current * 1e3:.4f} mA, "
           + ("out of range" if result.out_of_range else "in range") + f", {len(reads)} readings")
 
     # trimmed part over supply and temperature
-    # A fresh operating point away from the temperature the deck was read at can fail at
-    # ff, so each supply starts at 27 C and the temperature is swept from there in 1 K steps.
+    # A DC sweep that restarts away from its last point (a new supply at 27 C after 85 C)
+    # failed at fast_hot, so each supply has two sweeps of its own, one up to 85 C from
+    # 22 C and one down to -20 C from 32 C. Each starts at 2.5 V, reaches its supply over
+    # the first 5 K by continuation, and passes 27 C at that supply.
+    # A fresh operating point that fails at one start temperature may converge at the
+    # next, so up to START_TRIES start points, each 1 K further out, are tried in turn.
     bench.set(code=result.code)
-    step = (SUPPLIES[-1] - SUPPLIES[0]) / (len(SUPPLIES) - 1)
     found = {}
-    for end in (TEMPERATURES[-1], TEMPERATURES[0]):
-        count = abs(end - TEST_TEMPERATURE) + 1
-        sweep = f"dc temp {TEST_TEMPERATURE} {end} {1 if end > TEST_TEMPERATURE else -1} vddb {SUPPLIES[0]} {SUPPLIES[-1]} {step}"
-        points = bench.sweep(sweep, count * len(SUPPLIES))
-        for index, supply in enumerate(SUPPLIES):
-            for temperature, (_, device_p, device_n, _, vb) in (points[index * count], points[(index + 1) * count - 1]):
-                found[temperature, supply] = (device_p, device_n, vb)
+    for supply in SUPPLIES:
+        for end in (TEMPERATURES[-1], TEMPERATURES[0]):
+            step = 1 if end > TEST_TEMPERATURE else -1
+            for tries in range(START_TRIES):
+                start = TEST_TEMPERATURE - step * (RAMP + tries)
+                bench.set_path(round(supply - TEST_SUPPLY, 6), start)
+                try:
+                    rows = bench.sweep(f"dc temp {start} {end} {step}", abs(end - start) + 1)
+                    break
+                except SimulationError:
+                    if tries == START_TRIES - 1:
+                        raise
+                    print(f"the sweep from {start} C did not converge; it starts again at {start - step} C")
+            for temperature, (_, vdd, device_p, device_n, _, vb) in rows:
+                temperature = round(temperature)
+                if temperature not in (TEST_TEMPERATURE, end):
+                    continue
+                if abs(vdd - supply) > 1e-3:
+                    raise SimulationError(f"the supply is {vdd:.4f} V at {temperature} C, not {supply} V")
+                found.setdefault((temperature, supply), (device_p, device_n, vb))
+    bench.set_path(0, 0)
     worst = 0.0
     for temperature in TEMPERATURES:
         for supply in SUPPLIES:

@@ -41,7 +41,7 @@ returns. The model rows have no model yet.
 | lna_noise_figure | 2.84 dB at tt | at most 3.0 dB | met | schematic |
 | input_match | -13.59 dB at fast_hot | at most -10 dB | met | schematic |
 | lna_stability | 250 at slow_cold | at least 1 | met | schematic |
-| hbt_vce | 1.415 V at fast_hot over 11 of 12 points; at tt, -20 C and 2.75 V the operating point did not converge | at most 1.5 V | missed (no value at one point) | schematic |
+| hbt_vce | 1.415 V at fast_hot, 85 C and 2.75 V, over all 12 points | at most 1.5 V | met | schematic |
 | lna_current_trimmed | 13.6 % at tt (19 of 20 samples), 7.7 % at slow_cold (20 of 20), 21.3 % at fast_hot (5 of 20; the others lost their operating point) | at most 5 % | open | schematic |
 | lna_current_pretrim (stretch) | mean +1.0 %, sigma 1.8 % at tt; -9.8 %, 1.4 % at slow_cold; +12.4 %, 3.3 % at fast_hot | printed | not judged (samples missing) | schematic |
 | bias_startup | 0.18 us at fast_hot, 85 C | at most 2 us | met | schematic |
@@ -57,9 +57,12 @@ trimmed LNA current misses its limit because the LNA current rises with the supp
 2.75 V, which the reference branch does not copy; doc/failures.rst gives the analysis. The
 headroom bench lists every HBT's Vce; the lowest is the cascode-gate diode of ptat_bias at
 0.36 V at slow_cold, 2.25 V and 85 C. Every open item, with its reason, is in
-signoff/pending. The operating point of the whole chain is fragile at 2.75 V: in that run the
-headroom deck lost it at one point, so CI fails on hbt_vce until it is made robust
-(doc/failures.rst, "Headroom operating point at 2.75 V").
+signoff/pending. A fresh operating point of the whole chain is fragile: in a scratch matrix
+of 81 corners, temperatures, supplies and codes, 9 failed to converge. The headroom deck
+therefore reads its trim table on a path from 0 V and reaches its supply by a DC ramp from
+0 V, and gives no figure when the LNA draws less than half its target current; the other RF
+decks run at their own corner temperature and 2.5 V, where every fresh operating point
+converged (doc/failures.rst, "Operating point of the whole chain").
 
 ## Pins
 
