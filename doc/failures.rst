@@ -103,10 +103,10 @@ Headroom operating point at 2.75 V
 
 Operating point of the whole chain
    A fresh operating point of the whole chain is chaotic: whether gmin and source
-   stepping succeed changes with any small change of the netlist. The fourth full CI run
-   lost the operating point of the short transient that followed the headroom deck's
-   ``op`` at tt, -20 C and 2.75 V, after the ``op`` itself had converged by source
-   stepping. In a scratch matrix of fresh operating points (three corners, -20, 27 and
+   stepping succeed changes with any small change of the netlist. The headroom deck of
+   the fourth full CI run, run again at tt, -20 C and 2.75 V, lost the operating point
+   of the short transient that followed its ``op``, after the ``op`` itself had
+   converged by source stepping. In a scratch matrix of fresh operating points (three corners, -20, 27 and
    85 C, 2.25, 2.5 and 2.75 V, codes 0, 8 and 15, one supply for VDD and VCCLNA) 9 of 81
    failed, and 6 of 81 with node sets on the bias cell. The same 81 points reached from
    0 V by a DC sweep of the supply in 10 mV steps all converged, to the same currents
@@ -162,14 +162,17 @@ Trim bench sweeps at fast_hot
    In the fourth full CI run 15 of the 20 fast_hot trim samples gave no figure, and
    they took up to 30 minutes each. The two-dimensional sweep over temperature and
    supply restarted at 27 C for each new supply from its last point at 85 C or -20 C,
-   and 9 of the 10 failures were at those restarts; the fallback transient then crawled.
+   and 9 of the 10 sweep failures that ngspice located were at those restarts; the
+   fallback transient then crawled.
    Fix: each supply has two sweeps of its own, from 22 C up to 85 C and from 32 C down
    to -20 C, each starting at 2.5 V and reaching its supply over the first 5 K through a
    controlled source in the supply (BSTEP), so that 27 C is passed at the supply; a
    sweep that fails is tried again from a start 1 K further out, up to three starts,
    each with its node-shunt retry; and the fallback transient is switched off, so a
    failure is found in seconds. ``signoff sim trim`` at fast_hot with 8 samples: 6
-   gave a figure, in 2.5 minutes for the 8.
+   gave a figure, in 2.5 minutes for the 8. In the CI run of commit d01a1a6, 17 of the
+   20 fast_hot samples gave a figure, every tt and slow_cold sample did, and the whole
+   run took 22 minutes on 8 cores.
 
 Non-binary trim steps
    The first trim segments were single rppd resistors of binary lengths. The contact
@@ -214,7 +217,9 @@ Trimmed LNA current over supply, attempt 1
    and can't copy the change. A Q1 Vce that doesn't follow the supply is blocked by the
    1.5 V limit on the cascode at 2.75 V, so the next attempt must give the reference
    branch Q1's collector voltage (a replica cascode) without a loop that the plan's
-   review rejected. The row stays open.
+   review rejected. The row stays open. With mismatch (CI run of commit d01a1a6, 20
+   samples a corner) the worst device is 13.6 % at tt, 7.7 % at slow_cold and 21.9 %
+   at fast_hot, where 3 samples gave no figure.
 
 Mixer, LO buffer and low-pass
 -----------------------------

@@ -29,7 +29,7 @@ spread and the Le loss cancel to first order, and what is common is trimmed at 2
 ## Results
 
 All figures are from the schematic netlists (no block is drawn yet), simulated by
-`signoff run signoff/tokl1fe.toml` in the CI run of commit a6ed11d. Each RF bench first
+`signoff run signoff/tokl1fe.toml` in the CI run of commit d01a1a6. Each RF bench first
 runs the production trim procedure on its own corner and sample, and measures at the code it
 returns. The model rows have no model yet.
 
@@ -42,8 +42,8 @@ returns. The model rows have no model yet.
 | input_match | -13.59 dB at fast_hot | at most -10 dB | met | schematic |
 | lna_stability | 250 at slow_cold | at least 1 | met | schematic |
 | hbt_vce | 1.415 V at fast_hot, 85 C and 2.75 V, over all 12 points | at most 1.5 V | met | schematic |
-| lna_current_trimmed | 13.6 % at tt (19 of 20 samples), 7.7 % at slow_cold (20 of 20), 21.3 % at fast_hot (5 of 20; the others lost their operating point) | at most 5 % | open | schematic |
-| lna_current_pretrim (stretch) | mean +1.0 %, sigma 1.8 % at tt; -9.8 %, 1.4 % at slow_cold; +12.4 %, 3.3 % at fast_hot | printed | not judged (samples missing) | schematic |
+| lna_current_trimmed | 13.6 % at tt (20 of 20 samples), 7.7 % at slow_cold (20 of 20), 21.9 % at fast_hot (17 of 20; 3 lost their operating point) | at most 5 % | open | schematic |
+| lna_current_pretrim (stretch) | mean +0.9 %, sigma 1.8 % at tt; -9.8 %, 1.4 % at slow_cold; +13.0 %, 2.5 % at fast_hot (17 samples) | printed | not judged (samples missing at fast_hot) | schematic |
 | bias_startup | 0.18 us at fast_hot, 85 C | at most 2 us | met | schematic |
 | bias_loop_stability | -9.71 dB at slow_cold | at most -6 dB | met | schematic |
 | iip3 | not built | at least -18 dBm | open | model |
@@ -62,7 +62,10 @@ of 81 corners, temperatures, supplies and codes, 9 failed to converge. The headr
 therefore reads its trim table on a path from 0 V and reaches its supply by a DC ramp from
 0 V, and gives no figure when the LNA draws less than half its target current; the other RF
 decks run at their own corner temperature and 2.5 V, where every fresh operating point
-converged (doc/failures.rst, "Operating point of the whole chain").
+converged (doc/failures.rst, "Operating point of the whole chain"). The first point of the
+headroom deck's trim path, with the supply at 0 V, converges only by ngspice's fallback
+transient, which signoff notes; every later point of that path is a DC solution continued
+from it, and the measurement itself starts from a fresh solution at 0.6 V.
 
 ## Pins
 
