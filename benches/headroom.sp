@@ -87,7 +87,7 @@ print code
 
 * A DC analysis that follows another can land on an unstable branch with the cell part
 * started (seen at tt, -20 C, 2.25 V: 0.25 mA), so the circuit is parsed afresh and the
-* ramp below starts from a new solution at 0 V.
+* ramp below starts from a new solution at 0.6 V.
 reset
 alter vcode dc = $trim_code
 

@@ -170,7 +170,7 @@ Trim bench sweeps at fast_hot
    sweep that fails is tried again from a start 1 K further out, up to three starts,
    each with its node-shunt retry; and the fallback transient is switched off, so a
    failure is found in seconds. ``signoff sim trim`` at fast_hot with 8 samples: 6
-   gave a figure, in 2.5 minutes for the 8. In the CI run of commit d01a1a6, 17 of the
+   gave a figure, in 2.5 minutes for the 8. In the CI run of commit d01a1a6 (schematic), 17 of the
    20 fast_hot samples gave a figure, every tt and slow_cold sample did, and the whole
    run took 22 minutes on 8 cores.
 
@@ -217,7 +217,7 @@ Trimmed LNA current over supply, attempt 1
    and can't copy the change. A Q1 Vce that doesn't follow the supply is blocked by the
    1.5 V limit on the cascode at 2.75 V, so the next attempt must give the reference
    branch Q1's collector voltage (a replica cascode) without a loop that the plan's
-   review rejected. The row stays open. With mismatch (CI run of commit d01a1a6, 20
+   review rejected. The row stays open. With mismatch (schematic, CI run of commit d01a1a6, 20
    samples a corner) the worst device is 13.6 % at tt, 7.7 % at slow_cold and 21.9 %
    at fast_hot, where 3 samples gave no figure.
 

@@ -270,7 +270,6 @@ def main():
                 if abs(vdd - supply) > 1e-3:
                     raise SimulationError(f"the supply is {vdd:.4f} V at {temperature} C, not {supply} V")
                 found.setdefault((temperature, supply), (device_p, device_n, vb))
-    bench.set_path(0, 0)
     worst = 0.0
     for temperature in TEMPERATURES:
         for supply in SUPPLIES:

@@ -57,7 +57,7 @@ trimmed LNA current misses its limit because the LNA current rises with the supp
 2.75 V, which the reference branch does not copy; doc/failures.rst gives the analysis. The
 headroom bench lists every HBT's Vce; the lowest is the cascode-gate diode of ptat_bias at
 0.36 V at slow_cold, 2.25 V and 85 C. Every open item, with its reason, is in
-signoff/pending. A fresh operating point of the whole chain is fragile: in a scratch matrix
+signoff/pending. A fresh operating point of the whole chain is fragile: in a scratch matrix (schematic)
 of 81 corners, temperatures, supplies and codes, 9 failed to converge. The headroom deck
 therefore reads its trim table on a path from 0 V and reaches its supply by a DC ramp from
 0 V, and gives no figure when the LNA draws less than half its target current; the other RF
