@@ -1,5 +1,9 @@
 lna_noise: LNA noise figure at 1.575 GHz with the mixer as its load
 .include ../spice/tokl1fe.spice
+.include ../spice/ptat_bias.spice
+.include ../spice/mixer.spice
+.include ../spice/lo_buffer.spice
+.include ../spice/lowpass.spice
 .include ../spice/board.spice
 
 * supplies and board ground
@@ -49,8 +53,8 @@ let code = $trim_code
 print code
 
 op
-let ica = @q.xfe.xlna.xq2a.qnpn13g2[ic]*1e3
-let icb = @q.xfe.xlna.xq2b.qnpn13g2[ic]*1e3
+let ica = (@q.xfe.xlna.xq2a1.qnpn13g2[ic] + @q.xfe.xlna.xq2a2.qnpn13g2[ic] + @q.xfe.xlna.xq2a3.qnpn13g2[ic] + @q.xfe.xlna.xq2a4.qnpn13g2[ic])*1e3
+let icb = (@q.xfe.xlna.xq2b1.qnpn13g2[ic] + @q.xfe.xlna.xq2b2.qnpn13g2[ic] + @q.xfe.xlna.xq2b3.qnpn13g2[ic] + @q.xfe.xlna.xq2b4.qnpn13g2[ic])*1e3
 echo "lna_ic_a_ma = $&ica"
 echo "lna_ic_b_ma = $&icb"
 

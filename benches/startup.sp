@@ -1,4 +1,5 @@
 startup: PTAT bias and LNA from a 10 us supply ramp
+.include ../spice/lna.spice
 .include ../spice/board.spice
 
 * supplies ramp from zero
@@ -34,10 +35,10 @@ XWVB VB GND cparasitic c=15f
 BTEMP temperature GND v=temper
 
 .control
-save v(temperature) v(xbias.a) @q.xqmix.qnpn13g2[ic] @q.xlna.xq2a.qnpn13g2[ic]
+save v(temperature) v(xbias.a) @q.xqmix.qnpn13g2[ic] @q.xlna.xq2a1.qnpn13g2[ic] @q.xlna.xq2a2.qnpn13g2[ic] @q.xlna.xq2a3.qnpn13g2[ic] @q.xlna.xq2a4.qnpn13g2[ic]
 op
 let ptat_op = @q.xqmix.qnpn13g2[ic]
-let lna_op = @q.xlna.xq2a.qnpn13g2[ic]
+let lna_op = (@q.xlna.xq2a1.qnpn13g2[ic] + @q.xlna.xq2a2.qnpn13g2[ic] + @q.xlna.xq2a3.qnpn13g2[ic] + @q.xlna.xq2a4.qnpn13g2[ic])
 let core_op = v(xbias.a)
 let ideal_op = 1.1e-3 * (v(temperature) + 273.15) / 300
 echo "op: ptat $&ptat_op A, lna $&lna_op A, core $&core_op V, ideal lna $&ideal_op A"
@@ -48,11 +49,12 @@ set ideal_op = $&ideal_op
 
 tran 5n 16u
 let ptat_error = abs(@q.xqmix.qnpn13g2[ic] / $ptat_op - 1)
-let lna_error = abs(@q.xlna.xq2a.qnpn13g2[ic] / $lna_op - 1)
+let lna_ic = (@q.xlna.xq2a1.qnpn13g2[ic] + @q.xlna.xq2a2.qnpn13g2[ic] + @q.xlna.xq2a3.qnpn13g2[ic] + @q.xlna.xq2a4.qnpn13g2[ic])
+let lna_error = abs(lna_ic / $lna_op - 1)
 * last time outside the band; a current that never settles leaves at the end of the run
 let ptat_out = vecmax(time * (ptat_error gt 0.02))
 let lna_out = vecmax(time * (lna_error gt 0.02))
-meas tran lna_end find @q.xlna.xq2a.qnpn13g2[ic] at=16u
+meas tran lna_end find lna_ic at=16u
 let settle = (max(ptat_out, lna_out) - 10u) * 1e6
 if settle < 0
   let settle = 0

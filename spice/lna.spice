@@ -81,18 +81,26 @@ XQ1B30 CEN BN LEN GND npn13G2 Nx=1
 XQ1B31 CEN BN LEN GND npn13G2 Nx=1
 XQ1B32 CEN BN LEN GND npn13G2 Nx=1
 
-* cascodes
-XQ2A LOUTP CASC CEP GND npn13G2 Nx=1 $ minimum area for the least Cbc on the tank, 1.1 mA is below ikf
-XQ2B LOUTN CASC CEN GND npn13G2 Nx=1 $ as XQ2A
+* cascodes, 4 units each
+* four units put the cascode at the density of a one-unit replica in the bias cell and
+* average their area draws, so the two input devices see the same Vcb
+XQ2A1 LOUTP CASC CEP GND npn13G2 Nx=1
+XQ2A2 LOUTP CASC CEP GND npn13G2 Nx=1
+XQ2A3 LOUTP CASC CEP GND npn13G2 Nx=1
+XQ2A4 LOUTP CASC CEP GND npn13G2 Nx=1
+XQ2B1 LOUTN CASC CEN GND npn13G2 Nx=1
+XQ2B2 LOUTN CASC CEN GND npn13G2 Nx=1
+XQ2B3 LOUTN CASC CEN GND npn13G2 Nx=1
+XQ2B4 LOUTN CASC CEN GND npn13G2 Nx=1
 
 * cascode base, VDD/2 + Vbe
-* the divider runs 11 times below Q2's density, so its tap is set above half to
-* make up the larger Vbe and re drop of Q2 and keep both Vce near VDD/2
-XRTOP VDD CASC GND rppd w=1e-6 l=14.7e-6 b=0 $ 3.87 kohm, 0.1 mA with XRBOT at 2.5 V
-XRBOT CASC DTOP GND rppd w=1e-6 l=22e-6 b=0 $ 5.76 kohm, tap at 0.6 of VDD - 2 Vbe
+* the divider diodes run below Q2's density, so the tap is set near half of VDD - 2 Vbe
+* to share the supply between Q1 and Q2 at 2.75 V and -20 C
+XRTOP VDD CASC GND rppd w=1e-6 l=17.6e-6 b=0 $ 4.63 kohm, 0.1 mA with XRBOT at 2.5 V
+XRBOT CASC DTOP GND rppd w=1e-6 l=19.1e-6 b=0 $ 5.0 kohm, tap at 0.52 of VDD - 2 Vbe
 XQD1 DTOP DTOP DMID GND npn13G2 Nx=1 $ unit diode, same Vbe law as Q2
 XQD2 DMID DMID GND GND npn13G2 Nx=1 $ as XQD1
-XCCASC CASC GND cap_cmim w=58e-6 l=58e-6 $ 5 pF, 20 ohm at 1.575 GHz against the 2.3 kohm divider
+XCCASC CASC GND cap_cmim w=58e-6 l=58e-6 $ 5 pF, 20 ohm at 1.575 GHz against the 2.4 kohm divider
 
 * tank, tuned with Ld = 8 nH and the mixer input
 XCTANK LOUTP LOUTN cap_cmim w=28.2e-6 l=28.2e-6 $ 1.19 pF differential
