@@ -36,12 +36,12 @@ XLO lop lon loqp loqn ilo vdd 0 lo_buffer
 XLP ifp ifn bbp bbn 0 lowpass
 
 * est. wire, as in the top level
-CWRFP rfp 0 30f
-CWRFN rfn 0 30f
-CWLOP loqp 0 20f
-CWLON loqn 0 20f
-CWMIX imix 0 40f
-CWLO ilo 0 40f
+XWRFP rfp 0 cparasitic c=30f
+XWRFN rfn 0 cparasitic c=30f
+XWLOP loqp 0 cparasitic c=20f
+XWLON loqn 0 cparasitic c=20f
+XWMIX imix 0 cparasitic c=40f
+XWLO ilo 0 cparasitic c=40f
 
 * baseband pins
 CBBP bbp 0 2p

@@ -46,6 +46,6 @@ XRLP CM OUTP GND rppd w=4u l=2.75u b=0 $ 195 ohm, 500 mVpp differential into the
 XRLN CM OUTN GND rppd w=4u l=2.75u b=0 $ as XRLP
 
 * est. wire
-CWTAIL TAIL GND 10f $ est. tail array to the pair
+XWTAIL TAIL GND cparasitic c=10f $ est. tail array to the pair
 
 .ends lo_buffer

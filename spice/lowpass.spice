@@ -12,7 +12,7 @@ XC3 OUTN OUTP cap_cmim w=59u l=59u
 XC4 OUTN OUTP cap_cmim w=59u l=59u
 
 * est. wire
-CWOUTP OUTP GND 20f $ est. to the BBP pad
-CWOUTN OUTN GND 20f $ est. to the BBN pad
+XWOUTP OUTP GND cparasitic c=20f $ est. to the BBP pad
+XWOUTN OUTN GND cparasitic c=20f $ est. to the BBN pad
 
 .ends lowpass

@@ -73,9 +73,9 @@ XRLP VDD IFP GND rppd w=8u l=8.34u b=0 $ 278 ohm, 0.5 V at 1.8 mA
 XRLN VDD IFN GND rppd w=8u l=8.34u b=0 $ as XRLP
 
 * est. wire
-CWCP CP GND 10f $ est. RF pair to quad
-CWCN CN GND 10f $ est. as CWCP
-CWIFP IFP GND 15f $ est. loads to the low-pass
-CWIFN IFN GND 15f $ est. as CWIFP
+XWCP CP GND cparasitic c=10f $ est. RF pair to quad
+XWCN CN GND cparasitic c=10f $ est. as XWCP
+XWIFP IFP GND cparasitic c=15f $ est. loads to the low-pass
+XWIFN IFN GND cparasitic c=15f $ est. as XWIFP
 
 .ends mixer
