@@ -5,9 +5,13 @@ conversion: whole front end, RF at LO + 1 MHz, gain referred to RFP/RFN
 .param flo=1.575e9 fif=1e6 frf={flo+fif}
 .param alo=125m
 
-* supplies and board ground
-VSUP supply board {vdd}
-VCCL supply_lna board {vdd}
+* one board supply for VDD and VCCLNA, with VCCL reading VCCLNA as the tester does
+* BPATH is 0 V once v(hold) is 0, and production_trim.inc uses it to trim at 2.5 V
+VSUP supply_set board {vdd}
+BPATH supply supply_set v=(2.5-v(supply_set,board))*v(hold)*max(0, 1-abs(temper-27)/v(span))
+VHOLD hold GND 0
+VSPAN span GND 1
+VCCL supply_lna supply 0
 XPVDD supply VDD GND pin
 XPVCC supply_lna VCCLNA GND pin
 XPGND board ground_pin
@@ -22,7 +26,6 @@ RT3 drive3 TRIM3 1k
 RT2 drive2 TRIM2 1k
 RT1 drive1 TRIM1 1k
 RT0 drive0 TRIM0 1k
-BTEMP trim_temperature GND v=temper
 
 * rf source, -50 dBm available from 100 ohm differential
 VRFP srcp_emf board dc 0 sin(0 1.4142m {frf})
@@ -30,9 +33,9 @@ VRFN srcn_emf board dc 0 sin(0 -1.4142m {frf})
 RSP srcp_emf SP 50
 RSN srcn_emf SN 50
 
-* lo generator, 50 ohm a side, 500 mVpp differential sine
-VLOP lop_emf GND dc 0 sin(0 {alo} {flo})
-VLON lon_emf GND dc 0 sin(0 {-alo} {flo})
+* lo generator, 50 ohm a side, 500 mVpp differential sine, returned to the board ground
+VLOP lop_emf board dc 0 sin(0 {alo} {flo})
+VLON lon_emf board dc 0 sin(0 {-alo} {flo})
 RLOP lop_emf LOP 50
 RLON lon_emf LON 50
 
@@ -54,7 +57,7 @@ BSRS src_s GND v={(v(SP)-v(SN))*sin(2*pi*frf*time)}
 BBBC bbc GND v={(v(BBP)-v(BBN))*cos(2*pi*fif*time)}
 BBBS bbs GND v={(v(BBP)-v(BBN))*sin(2*pi*fif*time)}
 
-.save v(rfc) v(rfs) v(src_c) v(src_s) v(bbc) v(bbs) i(vsup) i(vccl) v(code) v(trim_temperature)
+.save v(rfc) v(rfs) v(src_c) v(src_s) v(bbc) v(bbs) i(vsup) i(vccl) v(supply) v(board) v(lop) v(lon)
 
 * 20 ps steps hold 31 points an RF period; gear at reltol 1e-4 took 3.5 times as long
 * as the default tolerance on a 100 ns copy of this deck
@@ -67,6 +70,13 @@ let code_out_of_range = $trim_range
 print code code_out_of_range
 tran 20p 2.5u 0 20p
 
+* the transient's own operating point must be the continuation's
+let tran_op_ma = -1e3*i(vccl)[0]
+let trim_path_ma = $trim_path_ma
+if abs(tran_op_ma/trim_path_ma - 1) > 1e-3
+  echo "Error: the transient starts with $&tran_op_ma mA in VCCLNA, the continuation ended at $&trim_path_ma mA"
+end
+
 * the window holds 2 IF periods and 3152 RF periods
 meas tran rf_cos integ v(rfc) from=0.5u to=2.5u
 meas tran rf_sin integ v(rfs) from=0.5u to=2.5u
@@ -76,12 +86,15 @@ meas tran bb_cos integ v(bbc) from=0.5u to=2.5u
 meas tran bb_sin integ v(bbs) from=0.5u to=2.5u
 meas tran isup avg i(vsup) from=0.5u to=2.5u
 meas tran ilna avg i(vccl) from=0.5u to=2.5u
+let lo_pins = v(lop) - v(lon)
+meas tran lo_pins_vpp pp lo_pins from=0.5u to=2.5u
 let rf_mv = 1e3*sqrt(rf_cos^2 + rf_sin^2)/1e-6
 let bb_mv = 1e3*sqrt(bb_cos^2 + bb_sin^2)/1e-6
 let gain_db = 20*log10(bb_mv/rf_mv)
 let rf_ratio_db = 20*log10(sqrt(rf_cos^2 + rf_sin^2)/sqrt(src_cos^2 + src_sin^2))
-let supply_ma = -1e3*(isup + ilna)
+let supply_ma = -1e3*isup
 let vccl_ma = -1e3*ilna
-print gain_db rf_ratio_db supply_ma vccl_ma rf_mv bb_mv
+let lo_pins_mvpp = 1e3*lo_pins_vpp
+print gain_db rf_ratio_db supply_ma vccl_ma lo_pins_mvpp rf_mv bb_mv
 .endc
 .end

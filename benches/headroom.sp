@@ -34,9 +34,9 @@ VRFN srcn_emf board dc 0 sin(0 -1.4142m {frf})
 RSP srcp_emf SP 50
 RSN srcn_emf SN 50
 
-* lo generator, 50 ohm a side, 500 mVpp differential sine
-VLOP lop_emf GND dc 0 sin(0 {alo} {flo})
-VLON lon_emf GND dc 0 sin(0 {-alo} {flo})
+* lo generator, 50 ohm a side, 500 mVpp differential sine, returned to the board ground
+VLOP lop_emf board dc 0 sin(0 {alo} {flo})
+VLON lon_emf board dc 0 sin(0 {-alo} {flo})
 RLOP lop_emf LOP 50
 RLON lon_emf LON 50
 

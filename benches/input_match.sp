@@ -2,9 +2,13 @@ input_match: differential S11 of the LNA at the RF pins
 .include ../spice/tokl1fe.spice
 .include ../spice/board.spice
 
-* supplies and board ground
-VSUP supply board {vdd}
-VCCL supply_lna board {vdd}
+* one board supply for VDD and VCCLNA, with VCCL reading VCCLNA as the tester does
+* BPATH is 0 V once v(hold) is 0, and production_trim.inc uses it to trim at 2.5 V
+VSUP supply_set board {vdd}
+BPATH supply supply_set v=(2.5-v(supply_set,board))*v(hold)*max(0, 1-abs(temper-27)/v(span))
+VHOLD hold GND 0
+VSPAN span GND 1
+VCCL supply_lna supply 0
 XPVDD supply VDD GND pin
 XPVCC supply_lna VCCLNA GND pin
 XPGND board ground_pin
@@ -19,7 +23,6 @@ RT3 drive3 TRIM3 1k
 RT2 drive2 TRIM2 1k
 RT1 drive1 TRIM1 1k
 RT0 drive0 TRIM0 1k
-BTEMP trim_temperature GND v=temper
 
 * 100 ohm differential port through a balun of controlled sources
 VRF srcp board dc 0 ac 0.5
@@ -32,9 +35,9 @@ XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN VCCLNA GND lna_inductors
 XFE RFP RFN LEP LEN LOUTP LOUTN VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
 
-* quiet LO from 50 ohm
-RLOP LOP GND 50
-RLON LON GND 50
+* quiet LO from 50 ohm, returned to the board ground
+RLOP LOP board 50
+RLON LON board 50
 
 * baseband load
 CBBP BBP GND 2p
@@ -46,13 +49,16 @@ RBB BBP BBN 20k
 let code = $trim_code
 print code
 
-op
 let ica = (@q.xfe.xlna.xq2a1.qnpn13g2[ic] + @q.xfe.xlna.xq2a2.qnpn13g2[ic] + @q.xfe.xlna.xq2a3.qnpn13g2[ic] + @q.xfe.xlna.xq2a4.qnpn13g2[ic])*1e3
 let icb = (@q.xfe.xlna.xq2b1.qnpn13g2[ic] + @q.xfe.xlna.xq2b2.qnpn13g2[ic] + @q.xfe.xlna.xq2b3.qnpn13g2[ic] + @q.xfe.xlna.xq2b4.qnpn13g2[ic])*1e3
 echo "lna_ic_a_ma = $&ica"
 echo "lna_ic_b_ma = $&icb"
 
 ac lin 81 1.555e9 1.595e9
+let unit_ic = @q.xfe.xlna.xq2a1.qnpn13g2[ic]
+if abs(unit_ic/$trim_unit_ic - 1) > 1e-3
+  echo "Error: the ac run ran at another operating point than the trimmed part's"
+end
 let s11db = db(2*(v(sp)-v(sn)) - 1)
 let ratio = db((v(rfp)-v(rfn))/(v(sp)-v(sn)))
 meas ac s11_max_db max s11db from=1.565e9 to=1.585e9

@@ -2,9 +2,13 @@ stability: Rollett K of the LNA from the source side to the mixer input
 .include ../spice/tokl1fe.spice
 .include ../spice/board.spice
 
-* supplies and board ground
-VSUP supply board {vdd}
-VCCL supply_lna board {vdd}
+* one board supply for VDD and VCCLNA, with VCCL reading VCCLNA as the tester does
+* BPATH is 0 V once v(hold) is 0, and production_trim.inc uses it to trim at 2.5 V
+VSUP supply_set board {vdd}
+BPATH supply supply_set v=(2.5-v(supply_set,board))*v(hold)*max(0, 1-abs(temper-27)/v(span))
+VHOLD hold GND 0
+VSPAN span GND 1
+VCCL supply_lna supply 0
 XPVDD supply VDD GND pin
 XPVCC supply_lna VCCLNA GND pin
 XPGND board ground_pin
@@ -19,7 +23,6 @@ RT3 drive3 TRIM3 1k
 RT2 drive2 TRIM2 1k
 RT1 drive1 TRIM1 1k
 RT0 drive0 TRIM0 1k
-BTEMP trim_temperature GND v=temper
 
 * port 1, 100 ohm differential through a balun of controlled sources
 VRF srcp board dc 0 ac 0.5
@@ -50,7 +53,6 @@ RBB BBP BBN 20k
 let code = $trim_code
 print code
 
-op
 let ica = (@q.xfe.xlna.xq2a1.qnpn13g2[ic] + @q.xfe.xlna.xq2a2.qnpn13g2[ic] + @q.xfe.xlna.xq2a3.qnpn13g2[ic] + @q.xfe.xlna.xq2a4.qnpn13g2[ic])*1e3
 let icb = (@q.xfe.xlna.xq2b1.qnpn13g2[ic] + @q.xfe.xlna.xq2b2.qnpn13g2[ic] + @q.xfe.xlna.xq2b3.qnpn13g2[ic] + @q.xfe.xlna.xq2b4.qnpn13g2[ic])*1e3
 echo "lna_ic_a_ma = $&ica"

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from tokl1fe import corner_code, trim
@@ -87,3 +89,29 @@ def test_hot_deck_picks_a_higher_current():
 def test_temperature_out_of_range_fails():
     with pytest.raises(trim.TrimError):
         corner_code.target(300)
+
+
+def test_table_from_a_deck():
+    # input_match read this table at fast_hot, 27 C and 2.5 V, and the trim bench gives
+    # code 3 at fast_hot without mismatch; code 2 is 2.167 mA and code 4 2.266 mA
+    text = (Path(__file__).parent / "cases" / "corner_code_fast_hot.txt").read_text()
+    result = corner_code.choose(text)
+    assert result.code == 3
+    assert result.current == pytest.approx(2.2144e-3, rel=1e-4)
+    assert not result.out_of_range
+
+
+@pytest.mark.parametrize("currents, code", [
+    # the SAR stops at 13 (2.19 mA) and 14 (2.215 mA) is farther from 2.2 mA
+    ([1.6e-3 + 0.045e-3 * code for code in range(13)] + [2.19e-3, 2.215e-3, 2.26e-3], 13),
+    # the SAR stops at 13 (2.18 mA) and 14 (2.205 mA) is nearer
+    ([1.6e-3 + 0.045e-3 * code for code in range(13)] + [2.18e-3, 2.205e-3, 2.26e-3], 14),
+])
+def test_nearer_of_code_and_neighbour(currents, code):
+    assert corner_code.choose(table(currents)).code == code
+
+
+def test_letters_in_code_column_fail():
+    text = table(RISING).replace("\n9 ", "\nnine ")
+    with pytest.raises(trim.ReadingError, match="line 10"):
+        corner_code.choose(text)

@@ -1,9 +1,13 @@
-"""Trim code for the RF benches, chosen by the production procedure.
+"""Trim code for the benches, chosen by the production procedure.
 
-An RF deck sweeps the code and reads the VCCLNA current at 27 C and 2.5 V (the
-tester's condition) in its own ngspice run, writes one line ``code current`` a code
-(ngspice's wrdata), and calls this module. The code that the trim procedure picks is written back as an ASCII raw
-file, which the deck loads before it measures, so the part is judged as it ships.
+A deck sweeps the code, reads the VCCLNA current in its own ngspice run, writes one
+line ``code current`` a code (ngspice's wrdata), and calls this module. The code that
+tokl1fe.trim picks is written back as an ASCII raw file, which the deck loads before it
+measures, so the part is judged as it ships.
+
+The RF decks read their table at 27 C and 2.5 V, the tester's condition, and aim at
+2.2 mA exactly as the trim bench does. The headroom deck reads its table at its own
+temperature, and --temperature scales the target by T/300.15 K for it.
 """
 
 import argparse
