@@ -115,10 +115,10 @@ Second review
      - RF benches at the middle code judge an untrimmed part, whose mixer and LO currents
        differ from the trimmed part's by up to 10 % at the process corners.
      - medium
-     - Every RF deck first sweeps the trim code at 2.5 V on the same corner and sample,
-       runs the production trim procedure on the VCCLNA currents (target 2.2 mA scaled
-       by the PTAT law to the deck's temperature, because a fresh operating point at
-       27 C inside a temperature sweep does not converge at fast_hot), and measures at
-       the code it returns. The trim bench itself trims at 27 C.
+     - Every RF deck first sweeps the trim code at 27 C and 2.5 V on the same corner and
+       sample, runs the production trim procedure on the VCCLNA currents (target
+       2.2 mA), reaches its corner by a DC continuation and measures at the code it
+       returns, as the trim bench does. The headroom deck still trims at its own
+       temperature against the target scaled by the PTAT law (an open item).
      - conversion, lna_noise, input_match, stability and headroom print the ``code`` they
        ran at; ``tests/test_corner_code.py``.

@@ -49,6 +49,22 @@ Cascode divider diode density
    would unbalance the two Vce. The tap was moved to 0.6 of the divider. Operating
    points at all three corners at 2.25 and 2.75 V by -20 and 85 C.
 
+Common-mode stability
+   In the common mode, with the RF port against the board ground and the mixer port
+   against the chip ground, the LNA two-port is not unconditionally stable: least K
+   -0.335 at 2.82 GHz and least mu 0.442 at 1.19 GHz at tt, -0.327 and 0.391 at
+   fast_hot, against 1 for each. The differential mode is met (K 219 at tt, mu 1.005 at
+   10 GHz). The common-mode currents of the input devices and of the load return through
+   the one ground bond wire, whose voltage is also the reference of the RF source, so
+   the reverse gain reaches 0.50 at 1.26 GHz. With the ground bond wire shorted in a
+   scratch copy, K rises to 48.7 and mu to 1.013. A ground bond of a quarter of the
+   inductance (four wires) left K at -0.135, and 10 ohm in series with the 10 pF VCCLNA
+   decoupling, which resonates with the bond wires near 1.1 to 1.6 GHz, gave K 0.34 and
+   mu 0.80. The fix belongs to the LNA cell and its ground and supply pins (a separate
+   LNA ground with several bond wires together with a damped VCCLNA decoupling), and
+   both rows stay open. ``signoff sim stability`` at tt and fast_hot (schematic,
+   build/run3), and scratch copies of the tt deck.
+
 Benches
 -------
 
@@ -85,9 +101,9 @@ Operating point at fast_hot
    ramp time) converged, but the DC sweeps after it read VDD at a few nanovolts, so it
    was dropped. Turning avalanche off in the LNA input units of a scratch copy took the
    failing sweep further, so the Newton steps through the avalanche term are part of it.
-   The RF decks sweep the trim code at their own temperature, because a fresh operating
-   point at 27 C inside a temperature sweep failed there, and the trim bench reads its
-   supplies and temperatures by DC sweeps, which need fewer fresh operating points. Trim
+   The RF decks reach their corner from the trim table at 27 C by a DC continuation
+   (see "Trim code of the RF decks"), and the trim bench reads its supplies and
+   temperatures by DC sweeps, which need fewer fresh operating points. Trim
    samples at fast_hot whose sweeps still fail stand as errors under the open trim row.
    Scratch sweeps on the decks of failing trim runs and ``signoff sim`` of the RF decks
    and the trim bench at fast_hot.
@@ -127,13 +143,45 @@ Operating point of the whole chain
    the 12 points converged both for the design and for that copy. A run whose
    LNA current is below half of 2 x 1.1 mA x T/300 K writes no operating point, so it
    gives no figure. This converged at all 12 headroom points. The trim procedure also
-   rejects a reading outside half to twice its target. The other RF decks keep the
-   two board supplies and the fresh operating point at 2.5 V at their own corner
-   temperature, which converged in every full CI run; the matrix and these trials show
-   that a change to their netlist can lose it, so each change to an RF deck needs its
-   three corners run again. Scratch matrices of 81 operating points and ramps,
+   rejects a reading outside half to twice its target. The matrix and these trials show
+   that a change to an RF deck's netlist can lose a fresh operating point, so each
+   change to an RF deck needs its corners run again. Scratch matrices of 81 operating points and ramps,
    ``signoff sim input_match lna_noise stability`` at tt, and ``signoff sim headroom``
    at the three corners.
+
+Trim code of the RF decks
+   The RF decks used to read their trim table at their own corner temperature and aim
+   at 2.2 mA x T/300.15 K. At fast_hot they picked code 1, where the trim bench, which
+   trims at 27 C and 2.5 V as the tester does, picks 3 without mismatch (2 to 4 with
+   it), so every RF row at fast_hot judged a part about 4 % weaker than the one
+   shipped. Fix: production_trim.inc reads the table at 27 C and 2.5 V in one nested DC
+   sweep of the code inside a one-point temperature sweep, and the deck then reaches its
+   corner's temperature and supply by a DC sweep of the temperature, 1 K a step, in
+   which a controlled source (BPATH) moves the supply from 2.5 V to the corner's along
+   the way. The decks now pick the trim bench's codes, 8 at tt and 3 at fast_hot.
+   ``signoff sim trim`` with ``--samples 0`` and ``signoff sim input_match lna_noise
+   stability`` at tt and fast_hot (schematic, folders build/trim0 and build/run3).
+   The headroom deck still reads its table at its own temperature against the scaled
+   target. Its path from 0 V, run inside a one-point temperature sweep at 27 C, lost its
+   operating point at tt at all four headroom points while the fast_hot points converged
+   on code 3 (``signoff sim headroom`` at tt and fast_hot, build/head), so that change
+   was withdrawn and the headroom deck's code stays open.
+
+Operating point after the continuation
+   An ac, noise or transient analysis takes its own fresh operating point and can't
+   start from the continuation's end. In the stability deck a common-mode run whose
+   balun gain had been changed by ``alter`` lost that operating point at fast_hot, while
+   the differential runs before it had converged, and input_match and lna_noise lost
+   theirs at fast_hot with the default gmin stepping. Raising itl1 to 500 or 2000 did
+   not help; a 100 Gohm node shunt converged but moved the LNA current by 0.02 %; a gmin
+   factor of 2 in place of 10 converged on the continuation's current to 1e-6. The
+   decks now set ``gminfactor=2`` before the fresh operating point, the stability deck
+   drives each mode from a source of its own so that only source levels change between
+   runs, and every deck fails when the current of a cascode unit after its analysis
+   differs from the fresh point's, or when the VCCLNA current of that point differs from
+   the continuation's end, by more than 0.1 %. Scratch copies of the fast_hot decks,
+   then ``signoff sim input_match lna_noise stability`` at tt and fast_hot (schematic,
+   build/run3).
 
 PTAT bias
 ---------

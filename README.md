@@ -60,9 +60,10 @@ headroom bench lists every HBT's Vce; the lowest is the cascode-gate diode of pt
 signoff/pending. A fresh operating point of the whole chain is fragile: in a scratch matrix (schematic)
 of 81 corners, temperatures, supplies and codes, 9 failed to converge. The headroom deck
 therefore reads its trim table on a path from 0 V and reaches its supply by a DC ramp from
-0 V, and gives no figure when the LNA draws less than half its target current; the other RF
-decks run at their own corner temperature and 2.5 V, where every fresh operating point
-converged (doc/failures.rst, "Operating point of the whole chain"). The first point of the
+0 V, and gives no figure when the LNA draws less than half its target current. The other RF
+decks read their trim table at 27 C and 2.5 V, as the tester does, reach their corner by a
+DC continuation, and fail when the fresh operating point of their analysis differs from the
+continuation's end (doc/failures.rst, "Operating point after the continuation"). The first point of the
 headroom deck's trim path, with the supply at 0 V, converges only by ngspice's fallback
 transient, which signoff notes; every later point of that path is a DC solution continued
 from it, and the measurement itself starts from a fresh solution at 0.6 V.
