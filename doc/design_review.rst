@@ -122,3 +122,42 @@ Second review
        temperature against the target scaled by the PTAT law (an open item).
      - conversion, lna_noise, input_match, stability and headroom print the ``code`` they
        ran at; ``tests/test_corner_code.py``.
+
+Review of the first transistor run
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - The RF decks trimmed at their own temperature against 2.2 mA x T/300.15 K and
+       picked code 1 at fast_hot, where the trim at 27 C gives 2 to 4, so every RF row
+       at fast_hot judged a weaker part than the one shipped.
+     - medium
+     - The RF decks read the code table at 27 C and 2.5 V and reach the corner by a DC
+       continuation, judging the LNA current against 2.2 mA x T/300 K. The headroom
+       deck is still open.
+     - input_match, lna_noise, stability and conversion print ``code``: 8 at tt and 3 at
+       fast_hot, as the trim bench without mismatch.
+   * - 14
+     - Stability was shown in the differential mode only, which can't see a common-mode
+       loop through the shared VCCLNA and ground bond wires.
+     - medium
+     - stability adds a common-mode K and mu with both bond wires inside the two-port,
+       and prints mu in both modes.
+     - Project rows lna_stability_common_mode and lna_stability_common_mode_mu, both
+       missed (doc/failures.rst, "Common-mode stability").
+   * - 15
+     - The LO sources returned to chip ground, bypassing the ground bond wire of the RF
+       return, and the LO at LOP/LON was never measured.
+     - low
+     - Every LO source and termination returns to the board ground, and conversion
+       prints ``lo_pins_mvpp``.
+     - conversion at tt: 494 mVpp differential at the pins (schematic, ``signoff sim
+       conversion``, build/conv).
