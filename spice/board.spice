@@ -24,7 +24,7 @@ XBOND BOARD 0 bond_wire
 .ends ground_pin
 
 * rf input, from the source resistors to RFP and RFN
-.subckt rf_input SP SN RFP RFN GND lb=1n
+.subckt rf_input SP SN RFP RFN GND lb=5n
 XLBP SP WIREP inductor l={lb} q=40
 XLBN SN WIREN inductor l={lb} q=40
 XPINP WIREP RFP GND pin
