@@ -27,8 +27,67 @@ Noise figure against the input voltage ratio
    ratio at 1.1 mA a device. Collector shot noise behind the 2.2 pF input capacitance
    gives 0.39 of F - 1 and the tank resistor 0.27. Scratch sweeps at tt gave a best
    noise figure of about 2.8 dB at a 1.45 dB ratio, 2.3 dB at 2.0 dB and 2.0 dB at
-   2.6 dB. The ratio is held at 1.5 dB, because the specification's IIP3 rests on it,
-   and the noise figure stays inside its 3.0 dB limit with less margin than budgeted.
+   2.6 dB. The ratio was first held at 1.5 dB, because the IIP3 budget rests on it, and
+   the noise figure met its 3.0 dB limit at tt with less margin than budgeted. It failed
+   hot, as the next entry shows.
+
+Noise figure at 85 C
+   With 2.05 pF base-emitter capacitors and 1 nH Lb the schematic gave 2.76 dB at tt,
+   3.26 dB at tt, 85 C and 2.5 V, 3.64 dB at ss with wcs passives, 85 C and 2.25 V, and
+   3.07 dB with ff devices and wcs passives at 85 C and 2.75 V (``signoff sim lna_noise``
+   at tt and at those points). Every device noise rises with temperature against a
+   source held at 290 K, and the wcs cap_cmim adds 10 % to the input capacitance. At tt
+   the collector shot noise of Q1 made 44 % of F - 1, XRTANK 16 %, the Ld loss 14 % and
+   the base resistance of Q1 13 %. The collector shot noise term is close to
+   (2 pi f)^2 Le Cin / 2, so at a fixed Le it falls with the input capacitance.
+
+   Attempt 1, load tank. Ld was raised to 10 nH with XRTANK removed and XCTANK retuned
+   (25 um square). The noise figure at tt fell from 2.76 to 2.37 dB, but the LNA gain
+   rose by 6.5 dB, which lowers the mixer's IIP3 referred to the input by as much. A
+   partial step (XRTANK at 23 um, 2.3 dB more gain) bought only 0.12 dB. The tank was
+   left as it was. Scratch runs of ``signoff sim lna_noise`` at tt.
+
+   Attempt 2, input network. XCBEP and XCBEN were cut to 28 um squares (1.18 pF) and Lb
+   raised to 5 nH, which with the pad capacitance lifts the 50 ohm source to the higher
+   real part that gm Le / Cin now gives. Le stays at 3 nH, so the PTAT reference emitter
+   resistor is unchanged. The input voltage ratio rises from 1.47 to 3.70 dB at tt, and
+   the LNA gain from the source rises by about as much, so the conversion gain referred
+   to RFP/RFN barely moves. The input-referred IIP3 falls by about the same 2.2 dB, which
+   the model's IIP3 row will judge. A scan of base-emitter squares from 25 to 37 um and
+   Lb from 2 to 6 nH over the locked corners and the crossings gave the trade below
+   (scratch runs of ``signoff sim lna_noise input_match``).
+
+   ======================  ===========================  ====================
+   Base-emitter, Lb        Worst noise figure (85 C)    Worst S11
+   ======================  ===========================  ====================
+   37 um, 1 nH             3.64 dB, slow_hot_low        -13.67 dB
+   31 um, 3.5 nH           2.83 dB, slow_hot_low        -15.29 dB
+   29 um, 4.5 nH           2.62 dB, slow_hot_low        -15.88 dB
+   28 um, 5 nH             2.52 dB, slow_hot_low        -16.03 dB
+   27 um, 5.5 nH           2.42 dB, slow_hot_low        -16.11 dB
+   ======================  ===========================  ====================
+
+   28 um and 5 nH were kept, because the last step buys 0.1 dB for another 0.27 dB of
+   input voltage ratio. The schematic figures of the kept design are in the table below,
+   from ``signoff sim lna_noise input_match`` (runs ``rows_slow_cold``,
+   ``rows_tt_fast_hot`` and the crossings configuration). The conversion gain at
+   fast_hot is 24.73 dB against 25.09 dB before, with a ratio of 3.81 dB
+   (``signoff sim conversion`` at fast_hot). Stability K is at least 273 and the
+   largest HBT Vce 1.41 V (``signoff sim stability headroom`` at the three corners).
+
+   ================================  ==============  ============  ===========
+   Point                             Noise figure    S11           Ratio
+   ================================  ==============  ============  ===========
+   tt                                1.83 dB         -27.61 dB     3.70 dB
+   slow_cold                         1.86 dB         -25.85 dB     3.30 dB
+   fast_hot                          1.76 dB         -16.03 dB     3.81 dB
+   tt, 85 C, 2.25 V                  2.19 dB         -34.44 dB     3.75 dB
+   slow_cold, 85 C, 2.25 V           2.52 dB         -24.22 dB     3.28 dB
+   fast_hot, 85 C, 2.25 V            1.91 dB         -20.12 dB     4.06 dB
+   slow_cold, -20 C, 2.75 V          1.80 dB         -28.33 dB     3.29 dB
+   fast_hot, -20 C, 2.75 V           1.33 dB         -17.03 dB     3.89 dB
+   ff, wcs passives, 85 C, 2.75 V    2.07 dB         -24.40 dB     3.34 dB
+   ================================  ==============  ============  ===========
 
 Source resistor noise temperature
    An ngspice-45 resistor with the instance parameter temp=16.85 makes noise at 317 K in
