@@ -194,6 +194,21 @@ Operating point of the whole chain
    ``signoff sim input_match lna_noise stability`` at tt, and ``signoff sim headroom``
    at the three corners.
 
+Operating point of the RF decks at -20 C and 2.75 V
+   After the input change of "Noise figure at 85 C" the lna_noise and input_match decks
+   lose their fresh operating point at tt, -20 C and 2.75 V, where they had converged
+   before (2.35 dB). The DC circuit differs only in the resistance of Lb on a node that
+   the DC blocks isolate, which shows again that the loss moves with any change of the
+   netlist. fast_hot at -20 C and 2.75 V, the crossing fast_cold_high, still converges
+   (1.33 dB, -17.03 dB). Each Newton start tried in a scratch copy of both decks cured
+   the tt point and lost another one. With ``option noopiter`` the 27 points of the
+   three corners by -20, 27 and 85 C by 2.25, 2.5 and 2.75 V all converged except
+   fast_hot at -20 C and 2.75 V. With ``gminsteps`` at 20 or 30 the tt points at 2.25 V
+   were lost. A second start with ``noopiter`` after a lost first one converged at tt
+   (1.53 dB), but the error of the first start stays in the log, and signoff rightly
+   voids such a run. The decks keep the plain start, and the two rows at -20 C and
+   2.75 V stay open at tt. Scratch ``signoff sim lna_noise input_match`` matrices.
+
 PTAT bias
 ---------
 
