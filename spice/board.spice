@@ -24,6 +24,8 @@ XBOND BOARD 0 bond_wire
 .ends ground_pin
 
 * rf input, from the source resistors to RFP and RFN
+* lb = 5 nH with the pad lifts the 50 ohm source to the real part of the LNA input,
+* which puts V(RFP) about 3.7 dB above the source side at tt.
 .subckt rf_input SP SN RFP RFN GND lb=5n
 XLBP SP WIREP inductor l={lb} q=40
 XLBN SN WIREN inductor l={lb} q=40
@@ -32,8 +34,8 @@ XPINN WIREN RFN GND pin
 .ends rf_input
 
 * lna emitter inductors and centre-tapped load inductor, ld/2 a side
-* le = 3 nH keeps V(RFP) within 1.5 dB of the source side. The PTAT reference
-* emitter resistor copies its loss (4 x 1.98 ohm), so the two change together.
+* The PTAT reference emitter resistor copies the loss of le (4 x 1.98 ohm at 3 nH),
+* so the two must change together.
 .subckt lna_inductors LEP LEN LOUTP LOUTN VCCLNA GND le=3n ld=8n
 XLEP LEP GND inductor l={le} q=15
 XLEN LEN GND inductor l={le} q=15

@@ -9,7 +9,7 @@ XRBP VB BP GND rppd w=2e-6 l=154e-6 b=0 $ 20 kohm, one quarter of the 80 kohm re
 XRBN VB BN GND rppd w=2e-6 l=154e-6 b=0 $ 20 kohm, as XRBP
 
 * input match
-XCBEP BP LEP cap_cmim w=28e-6 l=28e-6 $ 1.18 pF, with Cpi sets gm Le / Cin near 90 ohm at 1.1 mA and Le = 3 nH, raised to 50 ohm by Lb and the pad
+XCBEP BP LEP cap_cmim w=28e-6 l=28e-6 $ 1.18 pF, with Cpi gives gm Le / Cin near 80 ohm at 1.1 mA and Le = 3 nH, matched from 50 ohm by Lb and the pad
 XCBEN BN LEN cap_cmim w=28e-6 l=28e-6 $ 1.18 pF, as XCBEP
 
 * Q1a, 32 units at 34 uA
