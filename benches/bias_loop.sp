@@ -1,4 +1,4 @@
-bias_loop: PTAT loop gain by Tian's method, broken at the mirror output
+bias_loop: PTAT loop and LNA reference loop by Tian's method, each opened at its break ports
 .include ../spice/board.spice
 
 * supplies
@@ -20,8 +20,8 @@ RSN SN board 50
 XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN VCCLNA GND lna_inductors
 
-XLNA RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB VDD GND lna
-XBIAS VB IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 VDD GND ptat_bias
+XLNA RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB CASC VDD GND lna
+XBIAS VB CASC IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 CORE MIRROR FOLLOWER SHIFT VDD GND ptat_bias
 
 * mixer and lo buffer references
 XQMIX IMIX IMIX GND GND npn13G2 Nx=1
@@ -29,26 +29,31 @@ XQLO ILO ILO GND GND npn13G2 Nx=1
 XWMIX IMIX GND cparasitic c=40f
 XWLO ILO GND cparasitic c=40f
 XWVB VB GND cparasitic c=15f
+XWCASC CASC GND cparasitic c=30f
 
-* current injection at the core side of the cell's loop probe
-ILOOP GND xbias.a dc 0 ac 0
+* loop breaks, each a voltage probe from the driving side with a current injection on
+* the loop side; the top level joins these port pairs
+VPTAT MIRROR CORE dc 0 ac 0
+IPTAT GND CORE dc 0 ac 0
+VREF FOLLOWER SHIFT dc 0 ac 0
+IREF GND SHIFT dc 0 ac 0
 
 .control
 op
-let core = v(xbias.a)
-echo "core node at $&core V"
+let core = v(core)
+let replica = v(xbias.x) - v(xbias.cr)
+echo "core node at $&core V, replica Vce $&replica V"
 set core = $&core
 
-* voltage injection through the probe
-alter v.xbias.vloop_probe acmag=1
+* PTAT loop, voltage then current injection
+alter vptat acmag=1
 ac dec 20 1k 10g
-let tv = v(xbias.am) / v(xbias.a)
-
-* current injection
-alter v.xbias.vloop_probe acmag=0
-alter iloop acmag=1
+let tv = v(mirror) / v(core)
+alter vptat acmag=0
+alter iptat acmag=1
 ac dec 20 1k 10g
-let ti = i(v.xbias.vloop_probe) / (i(v.xbias.vloop_probe) + 1)
+let ti = i(vptat) / (i(vptat) + 1)
+alter iptat acmag=0
 
 * both runs combined, written for a positive-feedback loop
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti - 2)
@@ -57,9 +62,45 @@ meas ac loop_gain_peak_db max loop_db from=1k to=10g
 meas ac loop_gain_dc_db find loop_db at=1k
 let phase_dc = cph(loop)[0] * 180 / pi
 echo "loop phase at 1 kHz $&phase_dc deg"
+
+* reference loop, voltage then current injection
+alter vref acmag=1
+ac dec 20 1k 10g
+let tv = v(follower) / v(shift)
+alter vref acmag=0
+alter iref acmag=1
+ac dec 20 1k 10g
+let ti = i(vref) / (i(vref) + 1)
+
+* both runs combined, written for a negative-feedback loop
+let ref = (ac3.tv * ti - 1) / (2 - ac3.tv - ti)
+let ref_db = db(ref)
+let ref_phase = cph(ref) * 180 / pi
+meas ac ref_gain_dc_db find ref_db at=1k
+meas ac ref_unity_hz when ref_db=0 fall=1
+meas ac ref_phase_unity find ref_phase when ref_db=0 fall=1
+let ref_phase_margin_deg = 180 + ref_phase_unity
+print ref_phase_margin_deg
+
+* gain margin at the first -180 deg crossing; a loop whose phase never reaches it
+* within the sweep is given the margin at the sweep's end, which is a lower bound
+let points = length(ref_db)
+let index = vector(points)
+let past = index + points * (ref_phase gt -180)
+let first = vecmin(past)
+if first < points
+  let ref_gain_margin_db = -ref_db[first]
+else
+  let ref_gain_margin_db = -ref_db[points - 1]
+  echo "reference loop phase stays above -180 deg up to 10 GHz"
+end
+print ref_gain_margin_db
+
 if $core < 0.9
   echo "bias_loop: bias cell not conducting"
   echo "loop_gain_peak_db = 1000"
+  echo "ref_phase_margin_deg = -1000"
+  echo "ref_gain_margin_db = -1000"
 end
 .endc
 .end

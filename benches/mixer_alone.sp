@@ -7,7 +7,7 @@ mixer alone conversion gain, RF at LO + 1 MHz
 
 * supply and bias
 VDD vdd 0 {vdd}
-XBIAS vb imix ilo trim3 trim2 trim1 trim0 vdd 0 ptat_bias
+XBIAS vb casc imix ilo trim3 trim2 trim1 trim0 core core shift shift vdd 0 ptat_bias
 VTRIMHIGH logic1 0 {vlogic}
 RTRIM3 logic1 trim3 1k
 RTRIM2 0 trim2 1k
@@ -16,6 +16,13 @@ RTRIM0 0 trim0 1k
 
 * lna base current through the two 20 k isolation resistors
 RVB vb 0 200k
+
+* lna cascode base, its divider and diodes as in the lna
+RCASCT vdd casc 4.63k
+RCASCB casc dtop 5.0k
+XQCASC1 dtop dtop dmid 0 npn13G2 Nx=1
+XQCASC2 dmid dmid 0 0 npn13G2 Nx=1
+CCASC casc 0 5p
 
 * lna output, its tank resistance and capacitance with the collectors at vdd
 VRFP srcp 0 dc {vdd} sin({vdd} {arf/2} {frf} 0 0 0)

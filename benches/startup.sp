@@ -21,8 +21,8 @@ RSN SN board 50
 XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN VCCLNA GND lna_inductors
 
-XLNA RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB VDD GND lna
-XBIAS VB IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 VDD GND ptat_bias
+XLNA RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB CASC VDD GND lna
+XBIAS VB CASC IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 CORE CORE SHIFT SHIFT VDD GND ptat_bias
 
 * mixer and lo buffer references
 XQMIX IMIX IMIX GND GND npn13G2 Nx=1
@@ -30,16 +30,17 @@ XQLO ILO ILO GND GND npn13G2 Nx=1
 XWMIX IMIX GND cparasitic c=40f
 XWLO ILO GND cparasitic c=40f
 XWVB VB GND cparasitic c=15f
+XWCASC CASC GND cparasitic c=30f
 
 * die temperature, for the dead-cell check
 BTEMP temperature GND v=temper
 
 .control
-save v(temperature) v(xbias.a) @q.xqmix.qnpn13g2[ic] @q.xlna.xq2a1.qnpn13g2[ic] @q.xlna.xq2a2.qnpn13g2[ic] @q.xlna.xq2a3.qnpn13g2[ic] @q.xlna.xq2a4.qnpn13g2[ic]
+save v(temperature) v(core) @q.xqmix.qnpn13g2[ic] @q.xlna.xq2a1.qnpn13g2[ic] @q.xlna.xq2a2.qnpn13g2[ic] @q.xlna.xq2a3.qnpn13g2[ic] @q.xlna.xq2a4.qnpn13g2[ic]
 op
 let ptat_op = @q.xqmix.qnpn13g2[ic]
 let lna_op = (@q.xlna.xq2a1.qnpn13g2[ic] + @q.xlna.xq2a2.qnpn13g2[ic] + @q.xlna.xq2a3.qnpn13g2[ic] + @q.xlna.xq2a4.qnpn13g2[ic])
-let core_op = v(xbias.a)
+let core_op = v(core)
 let ideal_op = 1.1e-3 * (v(temperature) + 273.15) / 300
 echo "op: ptat $&ptat_op A, lna $&lna_op A, core $&core_op V, ideal lna $&ideal_op A"
 set ptat_op = $&ptat_op

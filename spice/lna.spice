@@ -1,4 +1,4 @@
-.subckt lna RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB VDD GND
+.subckt lna RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB CASC VDD GND
 
 * input dc blocks, bottom plate on the pad side
 XCDCP BP RFP cap_cmim w=120e-6 l=120e-6 $ 21.6 pF, -4.7 ohm at 1.575 GHz, small beside the 50 ohm input

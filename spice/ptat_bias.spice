@@ -1,5 +1,5 @@
 * PTAT bias cell: delta-Vbe core, trimmed rppd, LNA reference branch
-.subckt ptat_bias VB IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 VDD GND
+.subckt ptat_bias VB CASC IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 A AM EF ES VDD GND
 
 * Q1, 16 units
 * 16:128 rather than 8:64 halves the core's share of the pre-trim spread
@@ -179,13 +179,11 @@ XMT0 T0 TRIM0 GND GND sg13_lv_nmos w=160u l=0.13u ng=16 as=30.6p ad=27.2p ps=186
 
 * PMOS mirror, 12.5 uA a unit
 XMP1 S1 PG VDD VDD sg13_hv_pmos w=40u l=2u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u $ unit, 0.18 V overdrive leaves 0.3 V for the cascode at 2.25 V
-XMC1 AM PC S1 VDD sg13_hv_pmos w=40u l=1u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u $ cascode, L = 1 um for a lower Vsg
-* loop probe for Tian's method in the bias_loop testbench, 0 V everywhere else
-VLOOP_PROBE AM A 0
+XMC1 AM PC S1 VDD sg13_hv_pmos w=40u l=1u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u $ cascode, L = 1 um for a lower Vsg; AM meets A outside the cell
 XMP2 S2 PG VDD VDD sg13_hv_pmos w=40u l=2u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u $ unit, diode through its cascode
 XMC2 PG PC S2 VDD sg13_hv_pmos w=40u l=1u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u $ as XMC1
 XMPR SR PG VDD VDD sg13_hv_pmos w=880u l=2u ng=88 as=171p ad=167.2p ps=934.2u pd=913.44u $ 22 units, 275 uA into the LNA reference
-XMCR VB PC SR VDD sg13_hv_pmos w=880u l=1u ng=88 as=171p ad=167.2p ps=934.2u pd=913.44u $ as XMC1
+XMCR X PC SR VDD sg13_hv_pmos w=880u l=1u ng=88 as=171p ad=167.2p ps=934.2u pd=913.44u $ as XMC1
 XMPM SM PG VDD VDD sg13_hv_pmos w=320u l=2u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ 8 units, 100 uA
 XMCM IMIX PC SM VDD sg13_hv_pmos w=320u l=1u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ as XMC1
 XMPL SL PG VDD VDD sg13_hv_pmos w=320u l=2u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ 8 units, 100 uA
@@ -209,14 +207,14 @@ XMSG PG SU GND GND sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.7
 XMSC PC SU GND GND sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ opens the cascodes
 
 * LNA reference, a quarter of one LNA device
-XQR1 VB BREF EREF GND npn13G2 Nx=1 $ 34 uA a unit, the LNA's density
-XQR2 VB BREF EREF GND npn13G2 Nx=1
-XQR3 VB BREF EREF GND npn13G2 Nx=1
-XQR4 VB BREF EREF GND npn13G2 Nx=1
-XQR5 VB BREF EREF GND npn13G2 Nx=1
-XQR6 VB BREF EREF GND npn13G2 Nx=1
-XQR7 VB BREF EREF GND npn13G2 Nx=1
-XQR8 VB BREF EREF GND npn13G2 Nx=1
+XQR1 CR BREF EREF GND npn13G2 Nx=1 $ 34 uA a unit, the LNA's density
+XQR2 CR BREF EREF GND npn13G2 Nx=1
+XQR3 CR BREF EREF GND npn13G2 Nx=1
+XQR4 CR BREF EREF GND npn13G2 Nx=1
+XQR5 CR BREF EREF GND npn13G2 Nx=1
+XQR6 CR BREF EREF GND npn13G2 Nx=1
+XQR7 CR BREF EREF GND npn13G2 Nx=1
+XQR8 CR BREF EREF GND npn13G2 Nx=1
 XRB1 VB RB1 GND rppd w=2e-6 l=154e-6 b=0 $ 4 x 20 kohm, the LNA's base resistor in series
 XRB2 RB1 RB2 GND rppd w=2e-6 l=154e-6 b=0
 XRB3 RB2 RB3 GND rppd w=2e-6 l=154e-6 b=0
@@ -224,9 +222,28 @@ XRB4 RB3 BREF GND rppd w=2e-6 l=154e-6 b=0
 XRE EREF GND GND rsil w=10e-6 l=10.0e-6 b=0 $ 7.9 ohm, 4 x the 1.98 ohm of the 3 nH Le at Q 15
 XCVB VB GND cap_cmim w=80e-6 l=80e-6 $ 9.6 pF, with the 20 kohm keeps reference noise off the LNA bases
 
+* replica cascode
+XQRC X CASC CR GND npn13G2 Nx=1 $ one unit at 275 uA, the density of the LNA's 4-unit cascodes
+XCM X BREF cap_cmim w=20e-6 l=20e-6 $ 0.6 pF Miller, with the 80 kohm an integrator near 3 MHz
+
+* level shift from X to VB
+* the shift carries a current set by CASC - 2 Vbe, so X rises with the cascode base and
+* the replica keeps its Vce from 2.25 to 2.75 V. The offset is taken off before the
+* mirror rather than fed into VB, because a current source into VB held the part in a
+* second state with X at ground and 10 mA in the LNA.
+XQFL FC X EF GND npn13G2 Nx=4 $ follower, four fingers for a lower Vbe; EF meets ES outside the cell
+XRFC VDD FC GND rppd w=1e-6 l=15e-6 b=0 $ 3.9 kohm, holds the follower near 1 V Vce
+XRSH ES VB GND rppd w=1e-6 l=17.6e-6 b=0 $ 4.63 kohm, as the LNA's XRTOP, 0.48 V/V of X against VDD
+XQTF VDD CASC ET GND npn13G2 Nx=1 $ copies CASC one Vbe down
+XRTR ET DT GND rppd w=1e-6 l=19.1e-6 b=0 $ 5.0 kohm, as the LNA's XRBOT
+XQTD DT DT GND GND npn13G2 Nx=1 $ diode of the tracking mirror
+XMNT DT SN GND GND sg13_hv_nmos w=18u l=2u ng=2 as=6.84p ad=3.42p ps=37.52u pd=18.76u $ 56 uA PTAT off the diode, takes 0.26 V off the shift
+XQTS VB DT GND GND npn13G2 Nx=1 $ (CASC - 2 Vbe) / 5 kohm out of VB through XRSH
+
 * est. wire
 XWPG PG GND cparasitic c=30f $ est. gate line across 40 mirror units
 XWPC PC GND cparasitic c=30f $ est. as XWPG
 XWBASE BASE GND cparasitic c=20f $ est. base rail of the 144 core units
 XWE2 E2 GND cparasitic c=15f $ est. Q2 emitters to the resistor
+XWX X GND cparasitic c=20f $ est. replica collector to the follower
 .ends ptat_bias

@@ -1,7 +1,7 @@
 * tokl1fe top level: LNA, PTAT bias, Gilbert mixer, LO buffer and RC low-pass
 .subckt tokl1fe RFP RFN LEP LEN LOUTP LOUTN VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND
-XLNA RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB VDD GND lna
-XBIAS VB IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 VDD GND ptat_bias
+XLNA RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB CASC VDD GND lna
+XBIAS VB CASC IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 CORE CORE SHIFT SHIFT VDD GND ptat_bias
 XMIX LOUTP LOUTN LOQP LOQN IFP IFN IMIX VDD GND mixer
 XLO LOP LON LOQP LOQN ILO VDD GND lo_buffer
 XLP IFP IFN BBP BBN GND lowpass
@@ -16,4 +16,5 @@ XWLON LOQN GND cparasitic c=20f
 XWMIX IMIX GND cparasitic c=40f
 XWLO ILO GND cparasitic c=40f
 XWVB VB GND cparasitic c=15f
+XWCASC CASC GND cparasitic c=30f
 .ends tokl1fe

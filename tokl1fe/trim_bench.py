@@ -54,8 +54,8 @@ XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN VCCLNA GND lna_inductors
 
 * lna and its bias
-XLNA RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB VDD GND lna
-XBIAS VB IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 VDD GND ptat_bias
+XLNA RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB CASC VDD GND lna
+XBIAS VB CASC IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 CORE CORE SHIFT SHIFT VDD GND ptat_bias
 
 * mixer and lo buffer references
 XQMIX IMIX IMIX GND GND npn13G2 Nx=1
@@ -63,6 +63,7 @@ XQLO ILO ILO GND GND npn13G2 Nx=1
 XWMIX IMIX GND cparasitic c=40f
 XWLO ILO GND cparasitic c=40f
 XWVB VB GND cparasitic c=15f
+XWCASC CASC GND cparasitic c=30f
 {options}
 .end
 """
@@ -77,7 +78,7 @@ PROBES = {
     "vdd": "v(supply_dd,board)",
     "device_p": "i(l.xl.xlep.l1)",
     "device_n": "i(l.xl.xlen.l1)",
-    "core": "v(xbias.a)",
+    "core": "v(core)",
     "vb": "v(vb)",
 }
 FAILURE = re.compile(r"(?i)\berror\b|fatal|simulation\(s\) aborted|timestep too small|no convergence|iteration limit")
