@@ -97,11 +97,16 @@ alter vcode dc = $trim_code
 * ngspice then falls back to can leave the PTAT loop in any state. At 0.6 V the cell
 * is off, and only its off state is a solution; ramps from 0 V stopped at 0.41 and
 * 0.43 V at -20 C, where every HBT carries almost no current.
+save all @n.xfe.xbias.xmcr.nsg13_hv_pmos[vds] @n.xfe.xbias.xmcr.nsg13_hv_pmos[vdss]
 dc vsup 0.6 $trim_vdd 0.01
 let points = length(i(vccl))
 let lna_op_ma = -1e3*i(vccl)[points-1]
 let supply_v = v(supply,board)[points-1]
 print supply_v lna_op_ma
+
+* saturation margin of the PMOS cascode that feeds the replica collector
+let pmos_cascode_margin_v = abs(@n.xfe.xbias.xmcr.nsg13_hv_pmos[vds][points-1]) - @n.xfe.xbias.xmcr.nsg13_hv_pmos[vdss][points-1]
+print pmos_cascode_margin_v
 
 * A bias cell left without current fails the run: with no raw file the Vce script
 * gives no figure. The floor is half of 2 x 1.1 mA x T/300 K.
