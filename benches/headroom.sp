@@ -108,6 +108,18 @@ print supply_v lna_op_ma
 let pmos_cascode_margin_v = abs(@n.xfe.xbias.xmcr.nsg13_hv_pmos[vds][points-1]) - @n.xfe.xbias.xmcr.nsg13_hv_pmos[vdss][points-1]
 print pmos_cascode_margin_v
 
+* replica and level shift against the 0.5 to 1.45 V window of the headroom plan
+let replica_vce_v = v(xfe.xbias.x)[points-1] - v(xfe.xbias.cr)[points-1]
+let follower_vce_v = v(xfe.xbias.fc)[points-1] - v(xfe.shift)[points-1]
+let tracking_vce_v = v(vdd)[points-1] - v(xfe.xbias.et)[points-1]
+let sink_vce_v = v(xfe.vb)[points-1]
+let replica_margin_v = min(replica_vce_v - 0.5, 1.45 - replica_vce_v)
+let follower_margin_v = min(follower_vce_v - 0.5, 1.45 - follower_vce_v)
+let tracking_margin_v = min(tracking_vce_v - 0.5, 1.45 - tracking_vce_v)
+let sink_margin_v = min(sink_vce_v - 0.5, 1.45 - sink_vce_v)
+print replica_vce_v replica_margin_v follower_vce_v follower_margin_v
+print tracking_vce_v tracking_margin_v sink_vce_v sink_margin_v
+
 * A bias cell left without current fails the run: with no raw file the Vce script
 * gives no figure. The floor is half of 2 x 1.1 mA x T/300 K.
 let lna_floor_ma = 1.1*(v(trim_temperature)[0] + 273.15)/300
