@@ -35,8 +35,14 @@ XWCASC CASC GND cparasitic c=30f
 * die temperature, for the dead-cell check
 BTEMP temperature GND v=temper
 
+* reference loop held off for the release run
+* The ramp run starts at 0 V, where these values are already the solution, so they
+* change nothing there. In the release run the core starts at full supply while the
+* replica, the reference and VB are held at ground, a state the start-up can't see.
+.ic v(vb)=0 v(shift)=0 v(xbias.x)=0 v(xbias.cr)=0 v(xbias.bref)=0 v(xbias.eref)=0
+
 .control
-save v(temperature) v(core) @q.xqmix.qnpn13g2[ic] @q.xlna.xq2a1.qnpn13g2[ic] @q.xlna.xq2a2.qnpn13g2[ic] @q.xlna.xq2a3.qnpn13g2[ic] @q.xlna.xq2a4.qnpn13g2[ic]
+save v(temperature) v(core) v(vb) @q.xqmix.qnpn13g2[ic] @q.xlna.xq2a1.qnpn13g2[ic] @q.xlna.xq2a2.qnpn13g2[ic] @q.xlna.xq2a3.qnpn13g2[ic] @q.xlna.xq2a4.qnpn13g2[ic]
 op
 let ptat_op = @q.xqmix.qnpn13g2[ic]
 let lna_op = (@q.xlna.xq2a1.qnpn13g2[ic] + @q.xlna.xq2a2.qnpn13g2[ic] + @q.xlna.xq2a3.qnpn13g2[ic] + @q.xlna.xq2a4.qnpn13g2[ic])
@@ -66,5 +72,27 @@ if ($core_op < 0.9) or (lna_end < 0.5 * $ideal_op) or ($lna_op < 0.5 * $ideal_op
   let settle = 1000
 end
 echo "settle_us = $&settle"
+
+* release from the forced-off reference loop at full supply
+let supply_value = @vsup[dc]
+let logic_value = @vt3[dc]
+alter @vsup[pwl] = [ 0 $&supply_value 1 $&supply_value ]
+alter @vt3[pwl] = [ 0 $&logic_value 1 $&logic_value ]
+tran 5n 10u
+let ptat_error = abs(@q.xqmix.qnpn13g2[ic] / $ptat_op - 1)
+let lna_ic = (@q.xlna.xq2a1.qnpn13g2[ic] + @q.xlna.xq2a2.qnpn13g2[ic] + @q.xlna.xq2a3.qnpn13g2[ic] + @q.xlna.xq2a4.qnpn13g2[ic])
+let lna_error = abs(lna_ic / $lna_op - 1)
+let lna_start = lna_ic[0]
+let vb_start = v(vb)[0]
+echo "held: lna $&lna_start A, VB $&vb_start V"
+let ptat_out = vecmax(time * (ptat_error gt 0.02))
+let lna_out = vecmax(time * (lna_error gt 0.02))
+meas tran lna_released find lna_ic at=10u
+let release_us = max(ptat_out, lna_out) * 1e6
+if (lna_released < 0.5 * $ideal_op) or (vb_start > 0.1)
+  echo "startup: reference loop not released from its off state"
+  let release_us = 1000
+end
+echo "release_us = $&release_us"
 .endc
 .end
