@@ -156,6 +156,8 @@ XQC2 PG A C2 GND npn13G2 Nx=8 $ same size as XQC1, holds Q2's Vce near Q1's
 
 * trimmed PTAT resistor
 * a set TRIM bit shorts its segment, so the current rises with the code
+* The range covers the pre-trim spread of the corners (-14.4 % at slow_cold to +16.9 % at
+* fast_hot, three sigma) with more than half a step to spare at either end.
 XRFIX E2 T3 GND rppd w=2e-6 l=27.75e-6 b=0 $ 3.59 kohm, 4.39 kohm in all at code 8 gives 12.5 uA
 XRT3_1 T3 T3_1 GND rppd w=4e-6 l=1.425e-6 b=0 $ 8 units
 XRT3_2 T3_1 T3_2 GND rppd w=4e-6 l=1.425e-6 b=0
@@ -174,7 +176,7 @@ XMT2 T2 TRIM2 T1 GND sg13_lv_nmos w=160u l=0.13u ng=16 as=30.6p ad=27.2p ps=186.
 XRT1_1 T1 T1_1 GND rppd w=4e-6 l=1.425e-6 b=0 $ 2 units
 XRT1_2 T1_1 T0 GND rppd w=4e-6 l=1.425e-6 b=0
 XMT1 T1 TRIM1 T0 GND sg13_lv_nmos w=160u l=0.13u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u
-XRT0_1 T0 GND GND rppd w=4e-6 l=1.425e-6 b=0 $ 109 ohm unit, 2.5 % of the resistor: 2.1 to 2.9 % steps, -16 to +21 % range
+XRT0_1 T0 GND GND rppd w=4e-6 l=1.425e-6 b=0 $ 109 ohm unit, 2.5 % of the resistor: 2.1 to 2.9 % steps, -16.6 to +20.9 % about code 8 at tt
 XMT0 T0 TRIM0 GND GND sg13_lv_nmos w=160u l=0.13u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u
 
 * PMOS mirror, 12.5 uA a unit
