@@ -221,6 +221,29 @@ Trimmed LNA current over supply, attempt 1
    samples a corner) the worst device is 13.6 % at tt, 7.7 % at slow_cold and 21.9 %
    at fast_hot, where 3 samples gave no figure.
 
+Trimmed LNA current over supply, attempt 2
+   The reference device now sits under a one-unit replica of the LNA cascode, whose base
+   is the LNA's own cascode base, so its Vcb follows the supply as Q1's does. The replica
+   collector returns to VB through a follower and a level shift that tracks the cascode
+   base, and a 0.6 pF Miller capacitor from the replica collector to the reference base
+   compensates the loop. Its worst margins are 63.3 deg of phase at slow_cold and 32.4 dB
+   of gain at fast_hot (``signoff sim bias_loop`` at the three corners). With mismatch and
+   20 samples a corner, the worst device after trim is 2.98 % at tt, 2.74 % at slow_cold
+   and 3.95 % at fast_hot, and all 60 samples gave a figure, one of them (tt, sample 2)
+   on the bench's retry with the node shunt. The row is met on the schematic. Each device
+   now moves by about 1.5 % from 2.25 to 2.75 V, and the worst sample's error is mostly
+   the 2.5 % between its two devices.
+
+   The replica also removes the avalanche share from the pre-trim current. Its mean at the
+   middle code is -0.7 % at tt, -9.3 % at slow_cold and +9.3 % at fast_hot, with sigma
+   2.1, 1.7 and 2.5 %, where fast_hot had a mean of +13.0 % before. A code sweep at tt
+   without mismatch gives -16.6 % at code 0 and +20.9 % at code 15, which covers three
+   sigma at both ends (+16.9 % at fast_hot, -14.4 % at slow_cold) with 2.5 % and 3.5 % to
+   spare. Half a step there is 1.0 % and 1.5 %, so the trim kept its steps and centre.
+   Runs (schematic, cells of commit f22e3b5): ``signoff sim trim --samples 20`` at tt,
+   slow_cold and fast_hot in build/trim_tt_a, build/trim_sc_a and build/trim_fh_a, and a
+   scratch code sweep at tt.
+
 Mixer, LO buffer and low-pass
 -----------------------------
 
