@@ -84,7 +84,8 @@ let lna_ic = (@q.xlna.xq2a1.qnpn13g2[ic] + @q.xlna.xq2a2.qnpn13g2[ic] + @q.xlna.
 let lna_error = abs(lna_ic / $lna_op - 1)
 let lna_start = lna_ic[0]
 let vb_start = v(vb)[0]
-echo "held: lna $&lna_start A, VB $&vb_start V"
+let core_start = v(core)[0]
+echo "held: lna $&lna_start A, VB $&vb_start V, core $&core_start V"
 let ptat_out = vecmax(time * (ptat_error gt 0.02))
 let lna_out = vecmax(time * (lna_error gt 0.02))
 meas tran lna_released find lna_ic at=10u
