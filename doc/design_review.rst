@@ -83,8 +83,8 @@ First review
      - The bias cell is judged by its peak loop gain over frequency, at most -6 dB.
      - bias_loop at every corner.
 
-Second review
--------------
+Second review of the plan
+-------------------------
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ Second review
      - Severity
      - Fix
      - Test or run
-   * - 10
+   * - P1
      - A start-up circuit that fails at slow and cold leaves the PTAT cell at zero. A
        settling band centred on the run's own last value then reads as settled at once,
        and bias_loop also passes on a dead cell.
@@ -104,14 +104,14 @@ Second review
        corner and fails the run when the final LNA current is below half of
        1.1 mA x T/300 K.
      - startup at -20 and 85 C at every corner.
-   * - 11
+   * - P2
      - Fifteen steps of 2.3 % span about +-17 %, while rppd at -10 % and three sigma of the
        random term give about +21 %, and the end codes were rejected outright.
      - high
      - Trim step and unit counts sized to span the spread, and an end code reported out of
        range only when it leaves more than half a step of error.
      - trim at every corner with 20 samples, and the trim procedure's end-code tests.
-   * - 12
+   * - P3
      - RF benches at the middle code judge an untrimmed part, whose mixer and LO currents
        differ from the trimmed part's by up to 10 % at the process corners.
      - medium
@@ -126,6 +126,9 @@ Second review
 Review of the first transistor run
 ----------------------------------
 
+The first schematic that converted at every corner was read as a design review, with the
+logs of a full CI run and short runs at the crossings of the ranges.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 32 8 28 28
@@ -135,29 +138,128 @@ Review of the first transistor run
      - Severity
      - Fix
      - Test or run
+   * - 10
+     - The trimmed LNA current misses 5 % (13.6 % tt, 21.9 % fast_hot). From 2.25 to
+       2.75 V, Q1's Vce rises by 0.31 V and weak avalanche cuts its base current by
+       140 nA, so V(BP) rises by 2.9 mV through 20 kOhm while VB stays flat, because the
+       reference sits at a Vcb near zero.
+     - high
+     - Reference devices under a replica of the LNA cascode on the same cascode-base
+       node, with a tracking level shift back to VB and a compensated loop.
+     - trim at every corner with 20 mismatch samples, both devices judged: worst device
+       2.98 % at tt, 2.74 % at slow_cold and 3.95 % at fast_hot, every sample with a
+       figure (Failures, trimmed LNA current over supply, attempt 2).
+   * - 11
+     - The LNA noise figure fails hot: 3.26 dB at tt, 85 C, 2.5 V and 3.72 dB at ss,
+       85 C, 2.25 V with wcs passives. The locked fast_hot corner reads low because of its
+       ff models and higher current.
+     - high
+     - Smaller base-emitter capacitors (1.18 pF) and a larger Lb (5 nH) raise the real
+       part that the source is matched to, so Q1's collector shot noise falls with the
+       input capacitance. The conversion gain, referred to RFP/RFN, barely moves.
+     - Project rows ``lna_noise_figure_hot_low`` and ``lna_noise_figure_cold_high`` with
+       their input-match twins at every corner, and the crossing table (Crossings).
+   * - 12
+     - At fast_hot the pre-trim current is +13.0 % mean with 2.5 % sigma, +20.5 % at three
+       sigma, while code 0 reaches about -16.5 %.
+     - medium
+     - The replica takes the avalanche share out of the pre-trim current (fast_hot mean
+       +9.3 %, sigma 2.5 %), and code 0 to 15 spans -16.6 % to +20.9 %, so the steps and
+       centre were kept.
+     - trim at every corner with 20 samples, codes and pre-trim spread printed.
    * - 13
-     - The RF decks trimmed at their own temperature against 2.2 mA x T/300.15 K and
-       picked code 1 at fast_hot, where the trim at 27 C gives 2 to 4, so every RF row
-       at fast_hot judged a weaker part than the one shipped.
+     - The RF decks trimmed at their own temperature against 2.2 mA x T/300.15 K, so at
+       fast_hot they judged a part about 4 % weaker than the part trimmed at 27 C.
      - medium
-     - The RF decks read the code table at 27 C and 2.5 V and reach the corner by a DC
-       continuation, judging the LNA current against 2.2 mA x T/300 K. The headroom
-       deck is still open.
-     - input_match, lna_noise, stability and conversion print ``code``: 8 at tt and 3 at
-       fast_hot, as the trim bench without mismatch.
+     - Every RF deck trims at 27 C and 2.5 V as the tester does, then reaches its corner's
+       temperature and supply by continuation.
+     - Each RF deck prints ``code``, which equals the trim bench's
+       code without mismatch (8 at tt, 3 at fast_hot); ``tests/test_corner_code.py``
    * - 14
-     - Stability was shown in the differential mode only, which can't see a common-mode
-       loop through the shared VCCLNA and ground bond wires.
+     - At ff, 2.75 V, -20 C with bcs passives, lna_noise and input_match found no operating
+       point.
      - medium
-     - stability adds a common-mode K and mu with both bond wires inside the two-port,
-       and prints mu in both modes.
-     - Project rows lna_stability_common_mode and lna_stability_common_mode_mu, both
-       missed (doc/failures.rst, "Common-mode stability").
+     - The decks reach the corner by a DC continuation from the trim point and set a gmin
+       factor of 2 before the fresh operating point, and fail when the analysis ran at
+       another current than the continuation's end.
+     - Project rows at -20 C and 2.75 V at every corner, and the fast_cold_high column of
+       the crossing table.
    * - 15
-     - The LO sources returned to chip ground, bypassing the ground bond wire of the RF
-       return, and the LO at LOP/LON was never measured.
+     - Stability was shown in the differential mode only, and a common-mode loop through
+       the shared VCCLNA and ground bond wires was never looked at.
+     - medium
+     - A common-mode two-port with the board's bond wires beside the differential one.
+     - Project row ``lna_stability_common_mode``; the stability bench prints mu in both
+       modes. Both common-mode rows are open (signoff/pending).
+   * - 16
+     - A 0 V source inside ptat_bias broke the PTAT loop for Tian's method. It is an ideal
+       element in a product cell, and it would fail LVS.
      - low
-     - Every LO source and termination returns to the board ground, and conversion
-       prints ``lo_pins_mvpp``.
-     - conversion at tt: 494 mVpp differential at the pins (schematic, ``signoff sim
-       conversion``, build/conv).
+     - The loop breaks are port pairs of ptat_bias that the top level joins and the
+       bias_loop bench opens.
+     - bias_loop at every corner; LVS of the drawn cell is not run yet (the cell is not
+       drawn).
+   * - 17
+     - The LO sources returned to chip ground past the ground bond wire, and the LO
+       amplitude at LOP/LON was never measured.
+     - low
+     - LO sources return to the board ground, and the conversion deck prints the LO at the
+       pins.
+     - conversion prints ``lo_pins_mvpp`` (494 mVpp at tt on the
+       schematic).
+
+Review of the replica reference
+-------------------------------
+
+The change to the reference branch was worked by hand on the operating points of the CI
+run, its trim logs and the kit's npn13G2 model card, before it was designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - A one-unit replica cascode at 275 uA runs at a quarter of Q2's density, so the
+       reference collector sits 50 to 68 mV above Q1's and sees 1.6 to 1.75 times its
+       avalanche. The supply error then changes sign.
+     - high
+     - Q2A and Q2B are each 4 separate units, so that a one-unit replica runs at their
+       density, and the cascode divider is retuned (tap at 0.52 of VDD - 2 Vbe).
+     - headroom at tt shows Q1 at 1.368 V and Q2 at 1.373 V at -20 C and 2.75 V; trim over
+       supply at every corner.
+   * - 19
+     - A fixed level shift from the replica collector back to VB can't keep both the
+       replica and the PMOS cascode out of saturation from 2.25 to 2.75 V.
+     - high
+     - The shift carries a current set by CASC - 2 Vbe, so the replica collector rises
+       with the cascode base, and its offset is taken off before the PMOS mirror.
+     - headroom at 2.25 and 2.75 V by -20 and 85 C lists the replica and the follower;
+       trim at slow_cold and fast_hot.
+   * - 20
+     - The new loop had no compensation and would cross unity near 1.8 GHz, past its base
+       and VB poles.
+     - medium
+     - A 0.6 pF Miller capacitor from the replica collector to the reference base, which
+       the 80 kOhm base resistor turns into an integrator with unity near 2 MHz.
+     - Project rows ``reference_loop_phase_margin`` (at least 45 degrees) and
+       ``reference_loop_gain_margin`` (at least 10 dB) at every corner; startup cold and
+       hot.
+   * - 21
+     - Single-unit cascodes give the two LNA devices different Vcb through their 10 %
+       area draws, and no shared replica removes it: 4.75 % pair difference at 2.75 V at
+       fast_hot, 6.6 % total against 5 %.
+     - high
+     - 4 units a cascode (as 18), which averages the draws.
+     - trim at every corner with 20 samples, each device judged.
+   * - 22
+     - A working replica lowers the pre-trim current by 3.0 to 5.4 %, so the worst
+       slow_cold sample needs code 14 or 15.
+     - medium
+     - The range reaches -16.6 % at code 0 and +20.9 % at code 15, and the slow_cold
+       samples take codes 11 to 13.
+     - trim at slow_cold with 20 samples, codes printed.

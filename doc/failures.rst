@@ -254,8 +254,16 @@ Operating point of the RF decks at -20 C and 2.75 V
    fast_hot at -20 C and 2.75 V. With ``gminsteps`` at 20 or 30 the tt points at 2.25 V
    were lost. A second start with ``noopiter`` after a lost first one converged at tt
    (1.53 dB), but the error of the first start stays in the log, and signoff rightly
-   voids such a run. The decks keep the plain start, and the two rows at -20 C and
-   2.75 V stay open at tt. Scratch ``signoff sim lna_noise input_match`` matrices.
+   voids such a run. The decks keep the plain start. Scratch ``signoff sim lna_noise
+   input_match`` matrices.
+
+   The trim path of "Trim code of the RF decks" (a continuation from the tester's point
+   with a gmin factor of 2) and the replica reference came after it. On that netlist the
+   plain start converges at -20 C and 2.75 V at all three corners: 1.59 dB and -28.90 dB
+   at tt, worst 1.84 dB at slow_cold and -18.85 dB at fast_hot (``signoff sim lna_noise
+   input_match --at temp=-20 --at vdd=2.75``, schematic, build/coldhigh and
+   build/coldhigh2). The two rows at -20 C and 2.75 V are met there. Because the lost
+   point moved with unrelated netlist changes before, they stay as rows that gate CI.
 
 PTAT bias
 ---------
