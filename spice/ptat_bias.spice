@@ -242,10 +242,4 @@ XQTD DT DT GND GND npn13G2 Nx=1 $ diode of the tracking mirror
 XMNT DT SN GND GND sg13_hv_nmos w=18u l=2u ng=2 as=6.84p ad=3.42p ps=37.52u pd=18.76u $ 56 uA PTAT off the diode, takes 0.26 V off the shift
 XQTS VB DT GND GND npn13G2 Nx=1 $ (CASC - 2 Vbe) / 5 kohm out of VB through XRSH
 
-* est. wire
-XWPG PG GND cparasitic c=30f $ est. gate line across 40 mirror units
-XWPC PC GND cparasitic c=30f $ est. as XWPG
-XWBASE BASE GND cparasitic c=20f $ est. base rail of the 144 core units
-XWE2 E2 GND cparasitic c=15f $ est. Q2 emitters to the resistor
-XWX X GND cparasitic c=20f $ est. replica collector to the follower
 .ends ptat_bias
