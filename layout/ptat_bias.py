@@ -16,12 +16,14 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 PYCELLS = os.path.join(KIT, "libs.tech", "klayout", "python")
 CELLS_GDS = os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
 
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+ACTIV, GATPOLY, CONT, NWELL, THICKOX = (1, 0), (5, 0), (6, 0), (31, 0), (44, 0)
 METALS = [None, (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
 VIAS = [None, (19, 0), (29, 0), (49, 0), (66, 0)]
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 
+GRID = 0.005
 VIA = 0.19
+END = 0.3
 PAD_W, PAD_H = 0.28, 0.56
 LANE = 0.26
 SPINE = 0.4
@@ -56,6 +58,7 @@ class Sheet:
         return self.layout.layer(*spec)
 
     def box(self, spec, x1, y1, x2, y2):
+        x1, y1, x2, y2 = (round(value / GRID) * GRID for value in (x1, y1, x2, y2))
         self.top.shapes(self.layer(spec)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def label(self, metal, x, y, text):
@@ -106,20 +109,22 @@ class Rows:
     def reach(self, x):
         self.right = max(self.right, x)
 
-    def terminal(self, net, x, low, high, metal, lane):
+    def terminal(self, net, x, low, high, metal, lane, pad=True):
         """Connect a terminal spanning low..high at x (on metal 1 or 2) to the lane at y = lane."""
         sheet = self.sheet
+        x = round(x / 0.01) * 0.01
         if low - 1e-6 <= lane <= high + 1e-6:
-            if metal == 1:
+            if metal == 1 and pad:
                 sheet.pad(1, x, lane)
             sheet.via(x, lane, metal, 3)
         else:
             end = high if lane > high else low
             if metal == 1:
-                sheet.pad(1, x, end)
+                if pad:
+                    sheet.pad(1, x, end)
                 sheet.via(x, end, 1, 2)
+                sheet.pad(2, x, end)
             sheet.box(METALS[2], x - PAD_W / 2, end, x + PAD_W / 2, lane)
-            sheet.pad(2, x, end)
             sheet.pad(2, x, lane)
             sheet.via(x, lane, 2, 3)
         self.lane(net, lane, x)
@@ -131,22 +136,22 @@ class Rows:
         sheet = self.sheet
         sheet.place(sheet.npn, x, y)
         m2 = METALS[2]
-        sheet.box(m2, x - 0.4, y + 1.02, x + 0.4, y + 1.26)
-        sheet.box(m2, x - 0.4, y - 1.26, x + 0.4, y - 1.02)
+        sheet.box(m2, x - 0.4, y + 1.03, x + 0.4, y + 1.26)
+        sheet.box(m2, x - 0.4, y - 1.26, x + 0.4, y - 1.03)
         sheet.via(x, y + HBT_C, 1, 2)
         sheet.via(x, y + HBT_B, 1, 2)
         if nets is None:
             # dummy: collector, base and emitter shorted on metal 2
-            sheet.box(m2, x, y + 1.02, x + HBT_STUB + 0.12, y + 1.26)
-            sheet.box(m2, x, y - 1.26, x + HBT_STUB + 0.12, y - 1.02)
+            sheet.box(m2, x, y + 1.03, x + HBT_STUB + 0.12, y + 1.26)
+            sheet.box(m2, x, y - 1.26, x + HBT_STUB + 0.12, y - 1.03)
             sheet.box(m2, x + 0.5, y - 0.2, x + HBT_STUB + 0.12, y + 0.2)
             sheet.box(m2, x + HBT_STUB - 0.12, y - 1.26, x + HBT_STUB + 0.12, y + 1.26)
             self.terminal("GND", x + HBT_STUB, y - 1.26, y + 1.26, 2, y + lanes["dummy"])
             return
         c, b, e = nets
         if c == b:
-            sheet.box(m2, x, y + 1.02, x + HBT_STUB + 0.12, y + 1.26)
-            sheet.box(m2, x, y - 1.26, x + HBT_STUB + 0.12, y - 1.02)
+            sheet.box(m2, x, y + 1.03, x + HBT_STUB + 0.12, y + 1.26)
+            sheet.box(m2, x, y - 1.26, x + HBT_STUB + 0.12, y - 1.03)
             sheet.box(m2, x + HBT_STUB - 0.12, y - 1.26, x + HBT_STUB + 0.12, y + 1.26)
         else:
             self.terminal(c, x, y + HBT_C, y + HBT_C, 2, y + lanes[c, "c"])
@@ -170,7 +175,8 @@ class Rows:
         drain, gate, source = nets
         # gate strap over the finger ends
         bar = top + 0.18
-        sheet.box(GATPOLY, x + gates[0].left, y + bar, x + gates[-1].right, y + bar + 0.48)
+        sheet.box(GATPOLY, x + min(gates[0].left, gates[0].center().x - 0.16), y + bar,
+                  x + max(gates[-1].right, gates[-1].center().x + 0.16), y + bar + 0.48)
         for g in gates:
             centre = x + g.center().x
             sheet.box(CONT, centre - 0.08, y + bar + 0.16, centre + 0.08, y + bar + 0.32)
@@ -181,7 +187,7 @@ class Rows:
                 sheet.box(METALS[1], x + strip.left, y + strip.top, x + strip.right, y + bar + 0.37)
         else:
             mid = x + gates[len(gates) // 2].center().x
-            self.terminal(gate, mid, y + bar + 0.24, y + bar + 0.24, 1, y + lanes[gate, "g"])
+            self.terminal(gate, mid, y + bar + 0.24, y + bar + 0.24, 1, y + lanes[gate, "g"], pad=False)
         for n, strip in enumerate(strips):
             net = source if n % 2 == 0 else drain
             net = source if dummy else net
@@ -220,14 +226,14 @@ class Rows:
             x += SPINE_PITCH
         for (net, y), (low, high) in self.lanes.items():
             end = columns.get(net, high)
-            sheet.box(METALS[3], low - PAD_W / 2, y - LANE / 2, max(high + PAD_W / 2, end + SPINE / 2), y + LANE / 2)
+            sheet.box(METALS[3], low - END, y - LANE / 2, max(high, end) + END, y + LANE / 2)
         for net, cx in columns.items():
             ys = [y for (name, y) in self.lanes if name == net]
             if net in band.buses:
                 edge = band.bottom - 1.0 if side == "below" else band.top + 1.0
                 ys.append(edge)
                 band.stub(net, cx, edge, side)
-            sheet.box(METALS[4], cx - SPINE / 2, min(ys) - 0.2, cx + SPINE / 2, max(ys) + 0.2)
+            sheet.box(METALS[4], cx - SPINE / 2, min(ys) - END, cx + SPINE / 2, max(ys) + END)
             for y in ys[:-1] if net in band.buses else ys:
                 sheet.via(cx, y, 3, 4)
         return x
@@ -236,16 +242,19 @@ class Rows:
 class Band:
     """Metal4 buses across the cell between the two sides."""
 
-    def __init__(self, sheet, nets, bottom, left, right):
+    def __init__(self, sheet, nets, bottom):
         self.sheet, self.bottom = sheet, bottom
         self.buses = {}
         y = bottom + 1.0
         for net in nets:
             width = 1.2 if net in ("GND", "VDD") else 0.5
             self.buses[net] = (y + width / 2, width)
-            sheet.box(METALS[4], left, y, right, y + width)
             y += width + 0.8
         self.top = y + 0.2
+
+    def draw(self, left, right):
+        for y, width in self.buses.values():
+            self.sheet.box(METALS[4], left, y - width / 2, right, y + width / 2)
 
     def stub(self, net, x, edge, side):
         sheet = self.sheet
@@ -255,7 +264,7 @@ class Band:
             sheet.via(x, edge, 3, 4)
         else:
             sheet.via(x, edge, 4, 5)
-        sheet.box(METALS[metal], x - 0.15, y, x + 0.15, edge)
+        sheet.box(METALS[metal], x - 0.15, min(y, edge) - END, x + 0.15, max(y, edge) + END)
         sheet.via(x, y, min(metal, 4), max(metal, 4))
 
 
@@ -316,12 +325,13 @@ def draw():
     lanes = {("SN", "sd"): -0.8, ("SU", "sd"): -1.55, ("PG", "sd"): -2.3, ("PC", "sd"): -3.05,
              ("DT", "sd"): -3.8, ("GND", "sd"): -4.55, ("SN", "g"): 10.2, ("SU", "g"): 10.95}
     x = 0.0
-    below.tap("ptap1", x, y, 3, "GND", lanes["GND", "sd"])
-    x += 3.0
     for drain, gate, w, ng in (("SN", "SN", "1u", 1), ("SU", "SN", "4u", 1), ("PG", "SU", "1u", 1),
                                ("PC", "SU", "1u", 1), ("DT", "SN", "18u", 2)):
+        below.tap("ptap1", x, y, 3, "GND", lanes["GND", "sd"])
+        x += 3.0
         box = below.mos("nmosHV", x, y, dict(w=w, l="2u", ng=ng), (drain, gate, "GND"), lanes)
         x += box.width() + 2.0
+    sheet.box(THICKOX, 2.0, y - 1.0, x - 1.0, y + 10.2)
     below.reach(x)
 
     # trim switches, one gate lane a bit
@@ -329,10 +339,10 @@ def draw():
     lanes = {("T3", "sd"): 1.0, ("T2", "sd"): 2.5, ("T1", "sd"): 4.0, ("T0", "sd"): 5.5, ("GND", "sd"): 7.0,
              ("TRIM3", "g"): 11.2, ("TRIM2", "g"): 11.95, ("TRIM1", "g"): 12.7, ("TRIM0", "g"): 13.45}
     x = 0.0
-    below.tap("ptap1", x, y, 9, "GND", lanes["GND", "sd"])
-    x += 3.0
     for drain, gate, source in (("T3", "TRIM3", "T2"), ("T2", "TRIM2", "T1"), ("T1", "TRIM1", "T0"),
                                 ("T0", "TRIM0", "GND")):
+        below.tap("ptap1", x, y, 9, "GND", lanes["GND", "sd"])
+        x += 3.0
         box = below.mos("nmos", x, y, dict(w="160u", l="0.13u", ng=16), (drain, gate, source), lanes)
         x += box.width() + 2.0
     below.reach(x)
@@ -385,8 +395,7 @@ def draw():
                   "ES", "EF", "ET", "CR", "EREF", "AM", "IMIX", "ILO"}
     below_nets = {"GND", "PG", "PC", "SU", "SN", "DT", "DPC", "A", "BASE", "C2", "E2"}
     band_nets = ["GND", "PG", "PC", "SU", "SN", "DT", "DPC", "VB", "X", "BREF"]
-    left, right = -4.0, 300.0
-    band = Band(sheet, band_nets, 2.0, left, right)
+    band = Band(sheet, band_nets, 2.0)
     base = band.top + 6.0
 
     # level shift, cascode-gate and follower resistors, emitter resistor
@@ -454,12 +463,12 @@ def draw():
     lanes = {("PC", "sd"): -0.8, ("VDD", "sd"): -1.55, ("SU", "sd"): -2.3, ("SS", "sd"): -3.05,
              ("SN", "sd"): -3.8, ("PC", "g"): 11.2, ("GND", "g"): 11.95, ("PG", "g"): 12.7}
     x = 0.0
-    above.tap("ntap1", x, y, 3, "VDD", lanes["VDD", "sd"])
-    x += 3.0
     for drain, gate, source, size in (("PC", "PC", "VDD", dict(w="2u", l="3u", ng=1)),
                                       ("SU", "GND", "VDD", dict(w="0.5u", l="20u", ng=1)),
                                       ("SS", "PG", "VDD", dict(w="10u", l="2u", ng=1)),
                                       ("SN", "PC", "SS", dict(w="10u", l="1u", ng=1))):
+        above.tap("ntap1", x, y, 3, "VDD", lanes["VDD", "sd"])
+        x += 3.0
         box = above.mos("pmosHV", x, y, size, (drain, gate, source), lanes)
         x += box.width() + 2.0
     above.reach(x)
@@ -474,9 +483,11 @@ def draw():
             for n, net in enumerate(nets_here):
                 lanes[net, "sd"] = 1.55 + 0.75 * n
             x = 0.0
-            above.tap("ntap1", x, y, 9, "VDD", 0.8)
-            x += 2.5
-            for name in ["D"] + line + ["D"]:
+            for n, name in enumerate(["D"] + line + ["D"]):
+                # a well tie every second unit keeps every PMOS within the latch-up distance
+                if n % 2 == 0:
+                    above.tap("ntap1", x, y, 9, "VDD", 0.8)
+                    x += 2.5
                 size = dict(w="40u", l=length, ng=4)
                 if name == "D":
                     above.mos("pmosHV", x, y, size, ("VDD", "VDD", "VDD"), lanes, dummy=True)
@@ -485,9 +496,12 @@ def draw():
                     nets = (mid, gate, "VDD") if stage == "mirror" else (out, gate, mid)
                     above.mos("pmosHV", x, y, size, nets, lanes)
                 x += unit_pitch
+            above.tap("ntap1", x, y, 9, "VDD", 0.8)
+            x += 2.5
             y += 11.4
     above.reach(x)
     sheet.box(NWELL, -1.0, well_bottom, x + 1.0, y)
+    sheet.box(THICKOX, -1.0, well_bottom, x + 1.0, y)
 
     # spines
     below_spines = ["GND", "BASE", "C2", "E2", "A", "PG", "DPC", "PC", "SU", "SN", "DT", "T3", "T2", "T1", "T0"]
@@ -498,20 +512,22 @@ def draw():
     end = above.finish(above_spines, band, "above")
 
     # reference capacitors, top plate first
+    # the MIM area rule caps a device at 75 um square, so XCVB is two halves
     x = end + 4.0
-    for top, bottom, side in (("VB", "GND", 80.0), ("X", "BREF", 20.0)):
-        cell = sheet.pcell("cmim", w=f"{side}u", l=f"{side}u")
+    for top, bottom, width, length in (("VB", "GND", 80.0, 40.0), ("VB", "GND", 80.0, 40.0), ("X", "BREF", 20.0, 20.0)):
+        cell = sheet.pcell("cmim", w=f"{width}u", l=f"{length}u")
         cy = band.top + 6.0
         sheet.place(cell, x, cy)
         bus, _ = band.buses[bottom]
-        sheet.box(METALS[5], x + 1.0, bus, x + 3.0, cy)
+        sheet.box(METALS[5], x + 1.0, bus - END, x + 3.0, cy)
         sheet.via(x + 2.0, bus, 4, 5)
         bus, _ = band.buses[top]
-        sheet.box(TOPMETAL1, x + side - 4.0, cy - 4.0, x + side - 1.0, cy + 2.0)
-        sheet.box(TOPVIA1, x + side - 2.71, cy - 3.71, x + side - 2.29, cy - 3.29)
-        sheet.box(METALS[5], x + side - 3.0, bus, x + side - 2.0, cy - 3.0)
-        sheet.via(x + side - 2.5, bus, 4, 5)
-        x += side + 6.0
+        sheet.box(TOPMETAL1, x + width - 4.0, cy - 4.2, x + width - 1.0, cy + 2.0)
+        sheet.box(TOPVIA1, x + width - 2.71, cy - 3.7, x + width - 2.29, cy - 3.28)
+        sheet.box(METALS[5], x + width - 3.0, bus - END, x + width - 2.0, cy - 3.0)
+        sheet.via(x + width - 2.5, bus, 4, 5)
+        x += width + 6.0
+    band.draw(-4.0, x)
 
     # ports on their lanes
     ports = ["VB", "CASC", "IMIX", "ILO", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "A", "AM", "EF", "ES", "VDD", "GND"]
