@@ -309,8 +309,8 @@ TRIM_CHAIN = {
     "0": ["T0", "GND"],
 }
 
-BASE_ORDER = "D 1 3 2 4 D"
-BASE_CHAIN = ["VB", "RB1", "RB2", "RB3", "BREF"]
+# XRB1, XRB3, XRB2, XRB4 by their bottom and top pins
+BASE_UNITS = [("GND", "GND"), ("VB", "RB1"), ("RB2", "RB3"), ("RB2", "RB1"), ("BREF", "RB3"), ("GND", "GND")]
 
 
 def draw():
@@ -435,25 +435,12 @@ def draw():
         y += 7.5
     above.reach(6 * HBT_PITCH_X)
 
-    # reference base resistor, four units between dummies
+    # reference base resistor, VB to BREF in four units interdigitated between dummies
     y += 6.0
-    lanes = {"VB": -1.2, "RB2": -1.95, "BREF": -2.7, "GND": -3.45}
-    top_lanes = {"RB1": 155.4, "RB3": 156.15}
+    lanes = {"VB": -1.2, "RB2": -1.95, "BREF": -2.7, "GND": -3.45, "RB1": 155.4, "RB3": 156.15}
     x = 0.0
-    for unit in BASE_ORDER.split():
-        if unit == "D":
-            nets = ("GND", "GND")
-        else:
-            n = int(unit)
-            nets = (BASE_CHAIN[n - 1], BASE_CHAIN[n])
-        # odd units run up from their first node, even ones down from it
-        if unit != "D" and int(unit) % 2 == 0:
-            nets = nets[::-1]
-        bottom, top = nets
-        above.resistor("rppd", x, y, dict(w="2u", l="154u", b=0), (bottom, top),
-                       {bottom: lanes[bottom] if bottom in lanes else top_lanes[bottom],
-                        top: top_lanes[top] if top in top_lanes else lanes[top]} if bottom != top else
-                       {"GND": lanes["GND"]}, offsets=(0.3, 0.7))
+    for bottom, top in BASE_UNITS:
+        above.resistor("rppd", x, y, dict(w="2u", l="154u", b=0), (bottom, top), lanes, offsets=(0.3, 0.7))
         x += 4.0
     above.reach(x)
 
