@@ -371,14 +371,17 @@ def draw():
 
     # cascode diodes and the cascode-gate diode
     y -= 12.0
-    lanes = {("PG", "c"): HBT_C, ("DPC", "c"): 1.9, ("BASE", "e"): 0.4, ("C2", "e"): -0.4,
-             ("GND", "e"): -3.4, ("A", "b"): HBT_B, ("BASE", "b"): -1.9}
+    lanes = {("DPC", "c"): HBT_C, ("BASE", "e"): 0.4, ("GND", "e"): -0.4, ("A", "b"): HBT_B, ("BASE", "b"): -1.9}
     x = 0.0
-    for nets, count in ((("A", "A", "BASE"), 8), (("PG", "A", "C2"), 8), (("DPC", "BASE", "GND"), 4)):
+    for nets, count in ((("A", "A", "BASE"), 8), (("DPC", "BASE", "GND"), 4)):
         for _ in range(count):
             below.hbt(x, y, nets, lanes)
             x += HBT_PITCH_X
     below.reach(x)
+    y -= 9.0
+    lanes = {("PG", "c"): HBT_C, ("C2", "e"): 0.4, ("A", "b"): HBT_B}
+    for n in range(8):
+        below.hbt(n * HBT_PITCH_X, y, ("PG", "A", "C2"), lanes)
 
     # core array
     lanes = {("C2", "c"): HBT_C, ("GND", "e"): 0.4, ("E2", "e"): -0.4, ("BASE", "b"): HBT_B, "dummy": 2.9}
@@ -435,17 +438,8 @@ def draw():
         y += 7.5
     above.reach(6 * HBT_PITCH_X)
 
-    # reference base resistor, VB to BREF in four units interdigitated between dummies
-    y += 6.0
-    lanes = {"VB": -1.2, "RB2": -1.95, "BREF": -2.7, "GND": -3.45, "RB1": 155.4, "RB3": 156.15}
-    x = 0.0
-    for bottom, top in BASE_UNITS:
-        above.resistor("rppd", x, y, dict(w="2u", l="154u", b=0), (bottom, top), lanes, offsets=(0.3, 0.7))
-        x += 4.0
-    above.reach(x)
-
     # PMOS: start-up and cascode-gate devices
-    y += 164.0
+    y += 10.0
     well_bottom = y - 5.0
     lanes = {("PC", "sd"): -0.8, ("VDD", "sd"): -1.55, ("SU", "sd"): -2.3, ("SS", "sd"): -3.05,
              ("SN", "sd"): -3.8, ("PC", "g"): 11.2, ("GND", "g"): 11.95, ("PG", "g"): 12.7}
@@ -493,15 +487,26 @@ def draw():
     # spines
     below_spines = ["GND", "BASE", "C2", "E2", "A", "PG", "DPC", "PC", "SU", "SN", "DT", "T3", "T2", "T1", "T0"]
     above_spines = ["GND", "VDD", "PG", "PC", "SU", "SN", "DT", "DPC", "VB", "X", "BREF", "CASC", "FC", "ES",
-                    "EF", "ET", "CR", "EREF", "RB1", "RB2", "RB3", "S1", "S2", "SR", "SM", "SL", "AM", "IMIX",
+                    "EF", "ET", "CR", "EREF", "S1", "S2", "SR", "SM", "SL", "AM", "IMIX",
                     "ILO", "SS"]
     below.finish(below_spines, band, "below")
     end = above.finish(above_spines, band, "above")
 
+    # reference base resistor, VB to BREF in four units interdigitated between dummies
+    side = Rows(sheet)
+    y = band.top + 10.0
+    lanes = {"VB": -1.2, "RB2": -1.95, "BREF": -2.7, "GND": -3.45, "RB1": 155.4, "RB3": 156.15}
+    x = end + 4.0
+    for bottom, top in BASE_UNITS:
+        side.resistor("rppd", x, y, dict(w="2u", l="154u", b=0), (bottom, top), lanes, offsets=(0.3, 0.7))
+        x += 4.0
+    side.reach(x)
+    end = side.finish(["GND", "VB", "BREF"], band, "above")
+
     # reference capacitors, top plate first
     # the MIM area rule caps a device at 75 um square, so XCVB is two halves
     x = end + 4.0
-    for top, bottom, width, length in (("VB", "GND", 80.0, 40.0), ("VB", "GND", 80.0, 40.0), ("X", "BREF", 20.0, 20.0)):
+    for top, bottom, width, length in (("VB", "GND", 40.0, 80.0), ("VB", "GND", 40.0, 80.0), ("X", "BREF", 20.0, 20.0)):
         cell = sheet.pcell("cmim", w=f"{width}u", l=f"{length}u")
         cy = band.top + 6.0
         sheet.place(cell, x, cy)
