@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tokl1fe.toml
 
-.PHONY: setup test conversion signoff crossings clean
+.PHONY: setup test gds layout-png conversion signoff crossings clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --editable ".[test]"
@@ -9,10 +9,16 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q
 
-conversion: setup
+gds:
+	$(PYTHON) layout/draw.py build/gds
+
+layout-png: gds
+	$(PYTHON) layout/render.py build/gds/ptat_bias.gds doc/layout_ptat_bias.png
+
+conversion: setup gds
 	signoff sim $(CONFIG) conversion --corner tt
 
-signoff: setup
+signoff: setup gds
 	signoff run $(CONFIG)
 
 # each block's short benches at the crossings of the ranges, outside CI; a missed row is

@@ -390,3 +390,45 @@ LO input bias headroom
    A plain mirror unit for the VDD - 0.60 V input bias would sit at a Vce of 1.8 to
    1.9 V. A diode-connected unit above it takes one Vbe off. Found in the hand analysis
    before simulation.
+
+PTAT bias layout
+----------------
+
+Neighbouring HBTs joined on Metal1
+   Two kit npn13G2 cells at 7.0 um pitch, with their collector strips (or their base
+   strips) joined by one Metal1 bar, were extracted by Magic as a single device that
+   held both emitters. The same join on Metal2 through vias gave two devices. Every HBT
+   terminal is therefore taken up to Metal2 inside its cell and wired on Metal2 and
+   Metal3 only. Scratch cell, ``signoff extract``.
+
+Multi-emitter HBT from the PCell
+   The KLayout npn13G2 PCell with Nx = 8 was extracted by Magic as one npn13g2 and seven
+   sg13_hv_pmos devices that do not exist. XQC1 and XQC2 (Nx = 8), XQPC and XQFL
+   (Nx = 4) are drawn as that many parallel kit cells, whose emitters signoff counts
+   against Nx. Same scratch cell.
+
+HBT pitch
+   At 7.0 um pitch the pSD frames of neighbouring kit cells were 0.30 um apart against
+   the 0.31 um of pSD.b. The arrays use a 7.1 um pitch. Scratch ``signoff run --only drc``.
+
+First DRC run of the bias cell
+   The first drawing matched its schematic but broke 18 kinds of rule in
+   ``signoff run signoff/ptat_bias.toml --only drc``. The causes and fixes were these.
+
+   * ThickGateOx of neighbouring PMOS rows 0.16 um apart against 0.86 um (TGO.e). One
+     ThickGateOx cover now spans all PMOS rows, and another the start-up NMOS row.
+   * XCVB at 80 um square exceeded the 5625 um2 MIM area of one device (MIM.g). It is
+     drawn as two 40 x 80 um halves in parallel.
+   * P+ and N+ active more than 20 um from a well or substrate tie (LU.a, LU.b). An ntap1
+     now stands beside every second PMOS unit and a ptap1 beside every NMOS.
+   * Via endcaps at the ends of lanes, spines and band stubs (M3.c1, V3.c1, M5.c1), and
+     single-via gate lanes under the Metal3 area (M3.d). Every such wire now runs 0.3 um
+     past its last via.
+   * HBT base and collector pads 0.235 um from the emitter's Metal2 over more than 1 um
+     (M2.e) and jog pads 0.09 um from it (M2.b). The pads were trimmed by 10 nm and the
+     jogs start from the pad without a pad of their own.
+   * Gate-strap contacts of the 0.13 um trim switch fingers overhung the poly (Cnt.g).
+     The strap was widened past the outer contacts.
+   * Off-grid resistor taps. Every shape is snapped to the 5 nm grid.
+
+   The second run found no error.

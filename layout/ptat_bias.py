@@ -268,6 +268,22 @@ class Band:
         sheet.via(x, y, min(metal, 4), max(metal, 4))
 
 
+def capacitor(sheet, band, x, y, width, length, nets, side):
+    """A cap_cmim with its plates taken to the band on Metal5, the top plate through TopMetal1."""
+    top, bottom = nets
+    sheet.place(sheet.pcell("cmim", w=f"{width}u", l=f"{length}u"), x, y)
+    plate, feed = (y, -1) if side == "above" else (y + length, 1)
+    bus, _ = band.buses[bottom]
+    sheet.box(METALS[5], x + 1.0, plate - feed * 2.0, x + 3.0, bus + feed * END)
+    sheet.via(x + 2.0, bus, 4, 5)
+    bus, _ = band.buses[top]
+    right = x + width
+    sheet.box(TOPMETAL1, right - 4.0, plate - feed * 2.0, right - 1.0, plate + feed * 4.2)
+    sheet.box(TOPVIA1, right - 2.71, plate + feed * 3.28, right - 2.29, plate + feed * 3.7)
+    sheet.box(METALS[5], right - 3.0, plate + feed * 3.0, right - 2.0, bus + feed * END)
+    sheet.via(right - 2.5, bus, 4, 5)
+
+
 # arrays
 
 def core_units():
@@ -437,6 +453,7 @@ def draw():
             above.hbt(column * HBT_PITCH_X, y, ("CR", "BREF", "EREF") if inner else None, lanes)
         y += 7.5
     above.reach(6 * HBT_PITCH_X)
+    capacitor(sheet, band, 6 * HBT_PITCH_X + 4.0, y - 30.0, 20.0, 20.0, ("X", "BREF"), "above")
 
     # PMOS: start-up and cascode-gate devices
     y += 10.0
@@ -489,37 +506,25 @@ def draw():
     above_spines = ["GND", "VDD", "PG", "PC", "SU", "SN", "DT", "DPC", "VB", "X", "BREF", "CASC", "FC", "ES",
                     "EF", "ET", "CR", "EREF", "S1", "S2", "SR", "SM", "SL", "AM", "IMIX",
                     "ILO", "SS"]
-    below.finish(below_spines, band, "below")
-    end = above.finish(above_spines, band, "above")
+    below_end = below.finish(below_spines, band, "below")
+    above_end = above.finish(above_spines, band, "above")
 
     # reference base resistor, VB to BREF in four units interdigitated between dummies
     side = Rows(sheet)
-    y = band.top + 10.0
+    y = band.bottom - 160.0
     lanes = {"VB": -1.2, "RB2": -1.95, "BREF": -2.7, "GND": -3.45, "RB1": 155.4, "RB3": 156.15}
-    x = end + 4.0
+    x = below_end + 4.0
     for bottom, top in BASE_UNITS:
         side.resistor("rppd", x, y, dict(w="2u", l="154u", b=0), (bottom, top), lanes, offsets=(0.3, 0.7))
         x += 4.0
     side.reach(x)
-    end = side.finish(["GND", "VB", "BREF"], band, "above")
+    x = side.finish(["GND", "VB", "BREF"], band, "below")
 
-    # reference capacitors, top plate first
-    # the MIM area rule caps a device at 75 um square, so XCVB is two halves
-    x = end + 4.0
-    for top, bottom, width, length in (("VB", "GND", 40.0, 80.0), ("VB", "GND", 40.0, 80.0), ("X", "BREF", 20.0, 20.0)):
-        cell = sheet.pcell("cmim", w=f"{width}u", l=f"{length}u")
-        cy = band.top + 6.0
-        sheet.place(cell, x, cy)
-        bus, _ = band.buses[bottom]
-        sheet.box(METALS[5], x + 1.0, bus - END, x + 3.0, cy)
-        sheet.via(x + 2.0, bus, 4, 5)
-        bus, _ = band.buses[top]
-        sheet.box(TOPMETAL1, x + width - 4.0, cy - 4.2, x + width - 1.0, cy + 2.0)
-        sheet.box(TOPVIA1, x + width - 2.71, cy - 3.7, x + width - 2.29, cy - 3.28)
-        sheet.box(METALS[5], x + width - 3.0, bus - END, x + width - 2.0, cy - 3.0)
-        sheet.via(x + width - 2.5, bus, 4, 5)
-        x += width + 6.0
-    band.draw(-4.0, x)
+    # the MIM area rule caps a device at 5625 um2, so XCVB is two halves
+    for _ in range(2):
+        capacitor(sheet, band, x + 4.0, band.bottom - 90.0, 40.0, 80.0, ("VB", "GND"), "below")
+        x += 46.0
+    band.draw(-4.0, max(x, above_end))
 
     # ports on their lanes
     ports = ["VB", "CASC", "IMIX", "ILO", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "A", "AM", "EF", "ES", "VDD", "GND"]
