@@ -45,6 +45,14 @@ XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN VCCLNA GND lna_inductors
 XFE RFP RFN LEP LEN LOUTP LOUTN VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
 
+* sense copy of one XMCR finger on the bias cell's own node voltages, because the
+* extracted cell keeps no instance of that name; the copies load nothing
+ESENSEG sense_g GND xfe.xbias.pc GND 1
+ESENSES sense_s GND xfe.xbias.sr GND 1
+ESENSED sense_d GND xfe.xbias.x GND 1
+ESENSEB sense_b GND VDD GND 1
+XMSENSE sense_d sense_g sense_s sense_b sg13_hv_pmos w=10u l=1u ng=1 as=1.9p ad=1.9p ps=10.38u pd=10.38u
+
 * baseband load
 CBBP BBP GND 2p
 CBBN BBN GND 2p
@@ -97,7 +105,7 @@ alter vcode dc = $trim_code
 * ngspice then falls back to can leave the PTAT loop in any state. At 0.6 V the cell
 * is off, and only its off state is a solution; ramps from 0 V stopped at 0.41 and
 * 0.43 V at -20 C, where every HBT carries almost no current.
-save all @n.xfe.xbias.xmcr.nsg13_hv_pmos[vds] @n.xfe.xbias.xmcr.nsg13_hv_pmos[vdss]
+save all @n.xmsense.nsg13_hv_pmos[vds] @n.xmsense.nsg13_hv_pmos[vdss]
 dc vsup 0.6 $trim_vdd 0.01
 let points = length(i(vccl))
 let lna_op_ma = -1e3*i(vccl)[points-1]
@@ -105,7 +113,7 @@ let supply_v = v(supply,board)[points-1]
 print supply_v lna_op_ma
 
 * saturation margin of the PMOS cascode that feeds the replica collector
-let pmos_cascode_margin_v = abs(@n.xfe.xbias.xmcr.nsg13_hv_pmos[vds][points-1]) - @n.xfe.xbias.xmcr.nsg13_hv_pmos[vdss][points-1]
+let pmos_cascode_margin_v = abs(@n.xmsense.nsg13_hv_pmos[vds][points-1]) - @n.xmsense.nsg13_hv_pmos[vdss][points-1]
 print pmos_cascode_margin_v
 
 * replica and level shift against the 0.5 to 1.45 V window of the headroom plan

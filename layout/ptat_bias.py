@@ -97,7 +97,7 @@ class Rows:
 
     def __init__(self, sheet):
         self.sheet = sheet
-        self.lanes = {}  # (row y, net, lane y): [xmin, xmax]
+        self.lanes = {}  # (net, lane y): [xmin, xmax]
         self.nets = set()
         self.right = 0.0
 
@@ -132,7 +132,7 @@ class Rows:
     # devices
 
     def hbt(self, x, y, nets, lanes):
-        """A kit npn13G2 at (x, y); nets (c, b, e) or None for a dummy, lanes {net: y above the row}."""
+        """A kit npn13G2 at (x, y); nets (c, b, e) or None for a dummy, lanes {(net, terminal): y from the row}."""
         sheet = self.sheet
         sheet.place(sheet.npn, x, y)
         m2 = METALS[2]
@@ -332,7 +332,6 @@ BASE_UNITS = [("GND", "GND"), ("VB", "RB1"), ("RB2", "RB3"), ("RB2", "RB1"), ("B
 def draw():
     sheet = Sheet("ptat_bias")
     below, above = Rows(sheet), Rows(sheet)
-    m1 = 1
 
     # below the band, top row first, rows going down
 

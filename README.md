@@ -28,8 +28,10 @@ spread and the Le loss cancel to first order, and what is common is trimmed at 2
 
 ## Results
 
-All figures are from the schematic netlists (no block is drawn yet), simulated by
-`signoff run signoff/tokl1fe.toml` in the CI run of commit d01a1a6. Each RF bench first
+The figures in this table are from the schematic netlists, simulated by
+`signoff run signoff/tokl1fe.toml` in the CI run of commit d01a1a6, before the bias cell
+was drawn. Every bench now simulates the extracted layout of ptat_bias instead of its
+schematic (section Bias cell layout). Each RF bench first
 runs the production trim procedure on its own corner and sample, and measures at the code it
 returns. The model rows have no model yet.
 
@@ -68,6 +70,47 @@ headroom deck's trim path, with the supply at 0 V, converges only by ngspice's f
 transient, which signoff notes; every later point of that path is a DC solution continued
 from it, and the measurement itself starts from a fresh solution at 0.6 V.
 
+## Bias cell layout
+
+layout/ptat_bias.py draws the bias cell with klayout.db from the kit's PCells, and places
+the kit's own npn13G2 cell for every HBT; `make gds` writes build/gds/ptat_bias.gds. The
+devices sit in rows. Each terminal is taken up to a Metal3 lane of its net over its row,
+the lanes of a net meet on a Metal4 spine beside the rows, and the nets used both by the
+core side and by the mirror side cross on Metal4 buses in a band between them.
+
+| Group | Arrangement |
+|---|---|
+| Q1, Q2 (16:128) | 12 x 12 common centroid, Q1 on rows and columns 3, 6, 7 and 10, in a ring of 52 shorted dummies |
+| XQR1 to XQR8 | 2 x 4 in a ring of 16 shorted dummies, with the replica, follower, tracking mirror, level-shift resistors and Miller capacitor beside it |
+| XRB1 to XRB4 | 2 um by 154 um rppd units (the LNA's 20 kOhm unit) in the order 1, 3, 2, 4 between shorted dummies |
+| trim units | 15 units interleaved by bit (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3) between shorted dummies |
+| PMOS mirror and cascodes | two 4 x 10 point-symmetric arrays of 12.5 uA units (XMPR 22, XMPM 8, XMPL 8, XMP1 and XMP2 at the centre), a dummy at each row end |
+| XCVB | two 40 um by 80 um halves, because the MIM area rule limits one device to 5625 um2 |
+
+Every port is labelled on its Metal3 lane. The figures below are from
+`signoff run -j 2 signoff/ptat_bias.toml` on the extracted layout (RUN_COMMIT).
+
+| Check | Result |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | 210 devices and 14 ports match |
+| extraction | WIRING_FF fF of wiring capacitance, no wire resistance |
+| area | AREA_UM2 um2 |
+| bias_startup | STARTUP_WORST at most 2 us |
+
+`signoff sim signoff/tokl1fe.toml bias_loop startup --corner tt -j 2` on the extracted
+bias cell and the LNA schematic gave these figures.
+
+| Row | Figure at tt | Limit |
+|---|---|---|
+| bias_startup | 0.657 us at -20 C | at most 2 us |
+| reference_loop_release | 2.49 us at -20 C | at most 5 us |
+| bias_loop_stability | -9.72 dB | at most -6 dB |
+| reference_loop_phase_margin | 64.1 deg | at least 45 deg |
+| reference_loop_gain_margin | 30.6 dB | at least 10 dB |
+
+doc/layout_ptat_bias.png shows the drawing; `make layout-png` generates it from the GDS.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -101,13 +144,16 @@ implausible reading raises `tokl1fe.trim.ReadingError`.
 ## Set-up and use
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command,
-which are part of the machine image, and Python 3.11 or newer. Each of these commands installs
-the Python package and its test dependency first.
+which are part of the machine image, and Python 3.11 or newer. Every command but `make gds` and
+`make layout-png`, which need only KLayout's Python module, installs the Python package and
+its test dependency first.
 
 | Command | What it does |
 |---|---|
 | `make conversion` | runs the whole front end at tt and prints `gain_db` (about 10 CPU minutes) |
 | `make test` | runs the tests of the trim procedure and of the measurement scripts |
+| `make gds` | draws the bias cell into build/gds/ptat_bias.gds |
+| `make layout-png` | renders doc/layout_ptat_bias.png from that GDS |
 | `make signoff` | runs `signoff run signoff/tokl1fe.toml`, every bench at every corner |
 
 `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is
@@ -120,6 +166,7 @@ signed off. While items stand in signoff/pending a clean run ends in `SIGNOFF OP
 | spice/ | one subcircuit a block (lna, ptat_bias, mixer, lo_buffer, lowpass), the top level tokl1fe.spice and the board parts board.spice used by the benches |
 | benches/ | ngspice decks, one a bench, and the production-trim step that the RF decks include |
 | tokl1fe/ | the trim procedure, the trim bench, and the measurement scripts that benches call |
+| layout/ | the klayout.db drawing of the bias cell, draw.py that writes every drawn cell, and the PNG renderer |
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configuration, the specification's limits and the list of open items |
 | doc/ | the design review findings and the design failures |
