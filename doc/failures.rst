@@ -432,3 +432,13 @@ First DRC run of the bias cell
    * Off-grid resistor taps. Every shape is snapped to the 5 nm grid.
 
    The second run found no error.
+
+Headroom deck after extraction
+   With the extracted bias cell in signoff/tokl1fe.toml, ``signoff sim headroom`` at tt
+   stopped at every point with "no writable vector found" and gave no hbt_vce figure.
+   The deck probed the PMOS cascode by its schematic name (XMCR), and the extracted cell
+   holds its 88 fingers as separate devices with no such name. The deck now reads vds and
+   vdss from a copy of one finger driven by unloaded copies of the cell's PC, SR, X and
+   VDD voltages. At slow_cold, 85 C and 2.25 V it gives a 0.108 V margin, against the
+   0.11 V of the schematic's XMCR (``signoff sim headroom`` at slow_cold, extracted bias
+   cell).
