@@ -409,18 +409,13 @@ def draw():
 
     # above the band, bottom row first
 
-    above_nets = {"GND", "VDD", "PG", "PC", "SU", "SN", "DT", "DPC", "VB", "X", "BREF", "CASC", "FC",
-                  "ES", "EF", "ET", "CR", "EREF", "AM", "IMIX", "ILO"}
-    below_nets = {"GND", "PG", "PC", "SU", "SN", "DT", "DPC", "A", "BASE", "C2", "E2"}
     band_nets = ["GND", "PG", "PC", "SU", "SN", "DT", "DPC", "VB", "X", "BREF"]
     band = Band(sheet, band_nets, 2.0)
-    base = band.top + 6.0
 
     # level shift, cascode-gate and follower resistors, emitter resistor
-    y = base + 2.0
+    y = band.top + 16.0
     lanes = {"PC": -1.2, "DPC": -1.95, "VDD": -2.7, "FC": -3.45, "ES": -4.2, "VB": -4.95,
              "ET": -5.7, "DT": -6.45, "EREF": -7.2, "GND": -7.95}
-    y += 8.0
     x = 0.0
     for kind, size, nets in (("rppd", dict(w="0.5u", l="25u", b=9), ("PC", "DPC")),
                              ("rppd", dict(w="1u", l="15u", b=0), ("VDD", "FC")),
@@ -475,7 +470,7 @@ def draw():
     y += 18.0
     for stage, gate, length in (("mirror", "PG", "2u"), ("cascode", "PC", "1u")):
         for line in mirror_rows():
-            lanes = {(gate, "g"): 10.42, ("VDD", "sd"): 0.8, ("VDD", "dummy"): 0.8}
+            lanes = {(gate, "g"): 10.42, ("VDD", "sd"): 0.8}
             nets_here = ["S1", "S2", "SR", "SM", "SL"] + (["AM", "PG", "X", "IMIX", "ILO"] if stage == "cascode" else [])
             for n, net in enumerate(nets_here):
                 lanes[net, "sd"] = 1.55 + 0.75 * n
@@ -503,8 +498,7 @@ def draw():
     # spines
     below_spines = ["GND", "BASE", "C2", "E2", "A", "PG", "DPC", "PC", "SU", "SN", "DT", "T3", "T2", "T1", "T0"]
     above_spines = ["GND", "VDD", "PG", "PC", "SU", "SN", "DT", "DPC", "VB", "X", "BREF", "CASC", "FC", "ES",
-                    "EF", "ET", "CR", "EREF", "S1", "S2", "SR", "SM", "SL", "AM", "IMIX",
-                    "ILO", "SS"]
+                    "EF", "ET", "CR", "EREF", "S1", "S2", "SR", "SM", "SL", "AM", "IMIX", "ILO", "SS"]
     below_end = below.finish(below_spines, band, "below")
     above_end = above.finish(above_spines, band, "above")
 
