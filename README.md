@@ -88,28 +88,29 @@ core side and by the mirror side cross on Metal4 buses in a band between them.
 | XCVB | two 40 um by 80 um halves, because the MIM area rule limits one device to 5625 um2 |
 
 Every port is labelled on its Metal3 lane. The figures below are from
-`signoff run -j 2 signoff/ptat_bias.toml` on the extracted layout (RUN_COMMIT).
+`signoff run -j 2 signoff/ptat_bias.toml` on the extracted layout of commit e08241c, which
+ended in `SIGNOFF PASS`.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | 210 devices and 14 ports match |
-| extraction | WIRING_FF fF of wiring capacitance, no wire resistance |
-| area | AREA_UM2 um2 |
-| bias_startup | STARTUP_WORST at most 2 us |
+| extraction | 3408 fF of wiring capacitance, no wire resistance |
+| area | 108,204 um2 |
+| bias_startup | 0.683 us at fast_hot and -20 C, the worst of 6 runs (at most 2 us) |
 
 `signoff sim signoff/tokl1fe.toml bias_loop startup --corner tt -j 2` on the extracted
-bias cell and the LNA schematic gave these figures.
+bias cell of commit f96b82e and the LNA schematic gave these figures.
 
 | Row | Figure at tt | Limit |
 |---|---|---|
-| bias_startup | 0.657 us at -20 C | at most 2 us |
+| bias_startup | 0.655 us at -20 C | at most 2 us |
 | reference_loop_release | 2.49 us at -20 C | at most 5 us |
 | bias_loop_stability | -9.72 dB | at most -6 dB |
-| reference_loop_phase_margin | 64.1 deg | at least 45 deg |
-| reference_loop_gain_margin | 30.6 dB | at least 10 dB |
+| reference_loop_phase_margin | 64.6 deg | at least 45 deg |
+| reference_loop_gain_margin | 32.9 dB | at least 10 dB |
 
-doc/layout_ptat_bias.png shows the drawing; `make layout-png` generates it from the GDS.
+doc/layout_ptat_bias.png shows the drawing, and `make layout-png` generates it from the GDS.
 
 ## Pins
 
