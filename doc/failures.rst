@@ -396,16 +396,17 @@ PTAT bias layout
 
 Neighbouring HBTs joined on Metal1
    Two kit npn13G2 cells at 7.0 um pitch, with their collector strips (or their base
-   strips) joined by one Metal1 bar, were extracted by Magic as a single device that
-   held both emitters. The same join on Metal2 through vias gave two devices. Every HBT
-   terminal is therefore taken up to Metal2 inside its cell and wired on Metal2 and
-   Metal3 only. Scratch cell, ``signoff extract``.
+   strips) joined by one Metal1 bar, were extracted by Magic as a single device. The
+   same join on Metal2 through vias gave two devices, and so did the Metal1 bar at 10 um
+   pitch. Every HBT terminal is therefore taken up to Metal2 inside its cell and wired on
+   Metal2 and Metal3 only. Scratch cell, ``signoff extract``.
 
 Multi-emitter HBT from the PCell
-   The KLayout npn13G2 PCell with Nx = 8 was extracted by Magic as one npn13g2 and seven
-   sg13_hv_pmos devices that do not exist. XQC1 and XQC2 (Nx = 8), XQPC and XQFL
-   (Nx = 4) are drawn as that many parallel kit cells, whose emitters signoff counts
-   against Nx. Same scratch cell.
+   The KLayout npn13G2 PCell with Nx = 8, alone in a scratch cell, did not extract as the
+   kit's device. Magic put its collector on the substrate net, and ``signoff extract``
+   reported the collector and emitter ports shorted. XQC1 and XQC2 (Nx = 8), XQPC and
+   XQFL (Nx = 4) are drawn as that many parallel kit cells, whose emitters signoff counts
+   against Nx.
 
 HBT pitch
    At 7.0 um pitch the pSD frames of neighbouring kit cells were 0.30 um apart against
