@@ -100,3 +100,40 @@ def test_command_prints_end_of_sweep(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "vce_max_v = 1.30000" in out
     assert "sweep_end_v = 2.5000" in out
+
+
+def with_dummies(listing):
+    # one dummy on ground and one on a named net, both left out of the table
+    dummies = (
+        "    74 : q.xp.x9.qnpn13g2 0 0 0 xp.x9.s1 xp.x9.t xp.x9:npn13g2_nx_vbic m=1\n"
+        "    74 : q.xp.x8.qnpn13g2 c c c xp.x8.s1 xp.x8.t xp.x8:npn13g2_nx_vbic m=1\n"
+    )
+    return listing.replace("   194 :", dummies + "   194 :")
+
+
+def test_shorted_dummies_are_left_out():
+    table = headroom.collector_emitter(with_dummies(read("headroom_listing.txt")), read("headroom_op.txt"))
+    assert [device for device, _ in table] == ["q.xp.x1.qnpn13g2", "q.xp.x2.qnpn13g2"]
+    assert table[-1][1] == pytest.approx(0.95)
+
+
+def test_diode_connected_device_stays_in():
+    listing = read("headroom_listing.txt").replace("q.xp.x2.qnpn13g2 c b xp.e2", "q.xp.x2.qnpn13g2 b b xp.e2")
+    table = dict(headroom.collector_emitter(listing, read("headroom_op.txt")))
+    assert "q.xp.x2.qnpn13g2" in table
+
+
+def test_only_dummies_fails():
+    listing = "   74 : q.xp.x9.qnpn13g2 0 0 0 xp.x9.s1 xp.x9.t xp.x9:npn13g2_nx_vbic m=1\n"
+    with pytest.raises(headroom.ReadError, match="dummy"):
+        headroom.collector_emitter(listing, read("headroom_op.txt"))
+
+
+def test_command_counts_dummies(tmp_path, capsys):
+    (tmp_path / "listing.txt").write_text(with_dummies(read("headroom_listing.txt")))
+    (tmp_path / "op.raw").write_text(read("headroom_op.txt"))
+    assert headroom.main(["--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "hbt_count = 2" in out
+    assert "dummy_count = 2" in out
+    assert "vce_min_v = 0.95000" in out

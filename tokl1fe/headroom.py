@@ -19,15 +19,20 @@ class ReadError(ValueError):
 
 
 def bipolars(listing):
-    """{device: (collector, emitter)} of every bipolar instance in an expanded listing."""
+    """{device: (collector, base, emitter)} of every bipolar instance in an expanded listing."""
     found = {}
     for line in listing.splitlines():
         match = re.match(r"\s*\d+\s*:\s*(q\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s", line, re.I)
         if match:
-            found[match[1].lower()] = (match[2].lower(), match[4].lower())
+            found[match[1].lower()] = (match[2].lower(), match[3].lower(), match[4].lower())
     if not found:
         raise ReadError("the listing names no bipolar device")
     return found
+
+
+def shorted(terminals):
+    """A dummy of a drawn array, with collector, base and emitter on one net."""
+    return len({"0" if node == "gnd" else node for node in terminals}) == 1
 
 
 def operating_point(raw, last=False):
@@ -82,16 +87,20 @@ def operating_point(raw, last=False):
 
 
 def collector_emitter(listing, raw, last=False):
-    """[(device, vce)] for every bipolar, highest first."""
+    """[(device, vce)] for every bipolar but the shorted dummies, highest first."""
     nodes = operating_point(raw, last)
     table = []
-    for device, (collector, emitter) in bipolars(listing).items():
+    for device, (collector, base, emitter) in bipolars(listing).items():
+        if shorted((collector, base, emitter)):
+            continue
         if collector not in nodes or emitter not in nodes:
             raise ReadError(f"{device}: no voltage for node {collector if collector not in nodes else emitter}")
         vce = nodes[collector] - nodes[emitter]
         if not math.isfinite(vce):
             raise ReadError(f"{device}: Vce is not finite")
         table.append((device, vce))
+    if not table:
+        raise ReadError("every bipolar device in the listing is a shorted dummy")
     return sorted(table, key=lambda pair: -pair[1])
 
 
@@ -106,7 +115,9 @@ def main(argv=None):
     folder = Path(args.dir)
     try:
         raw = (folder / args.raw).read_text()
-        table = collector_emitter((folder / args.listing).read_text(), raw, args.last_point)
+        listing = (folder / args.listing).read_text()
+        table = collector_emitter(listing, raw, args.last_point)
+        dummies = sum(shorted(terminals) for terminals in bipolars(listing).values())
         sweep_end = operating_point(raw, args.last_point).get("v-sweep")
     except (OSError, ReadError) as error:
         print(f"headroom: {error}", file=sys.stderr)
@@ -116,6 +127,7 @@ def main(argv=None):
     if sweep_end is not None:
         print(f"sweep_end_v = {sweep_end:.4f}")
     print(f"hbt_count = {len(table)}")
+    print(f"dummy_count = {dummies}")
     print(f"vce_max_v = {table[0][1]:.5f}")
     print(f"vce_min_v = {table[-1][1]:.5f}")
     return 0
