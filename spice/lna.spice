@@ -1,4 +1,4 @@
-.subckt lna RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB CASC VDD GND
+.subckt lna RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA VB CASC VDD GND
 
 * input dc blocks, bottom plate on the pad side
 XCDCP BP RFP cap_cmim w=120e-6 l=120e-6 $ 21.6 pF, -4.7 ohm at 1.575 GHz, small beside the 50 ohm input
@@ -104,10 +104,17 @@ XCCASC CASC GND cap_cmim w=58e-6 l=58e-6 $ 5 pF, 20 ohm at 1.575 GHz against the
 
 * tank, tuned with Ld = 8 nH and the mixer input
 XCTANK LOUTP LOUTN cap_cmim w=28.2e-6 l=28.2e-6 $ 1.19 pF differential
-XRTANK LOUTP LOUTN GND rppd w=4e-6 l=16e-6 b=0 $ 1.06 kohm differential, about 17.8 dB with the Ld loss and the mixer input
+XRTANKP LOUTP TANKMID GND rppd w=4e-6 l=7.9e-6 b=0 $ 530 ohm, half of the 1.06 kohm differential load, about 17.8 dB with the Ld loss and the mixer input
+XRTANKN TANKMID LOUTN GND rppd w=4e-6 l=7.9e-6 b=0 $ 530 ohm, as XRTANKP
 
-* supply decoupling
-XCVCC VCCLNA GND cap_cmim w=82e-6 l=82e-6 $ 10 pF at the load centre tap
+* common-mode damping
+* The centre tap and the tank midpoint carry no differential signal, so these parts load
+* only the common mode, which the shared VCCLNA and ground bond wires would otherwise
+* leave with K below 1 from 0.3 to 10 GHz.
+XCMID TANKMID GND cap_cmim w=82e-6 l=82e-6 $ 10 pF, 265 ohm common-mode load on the tank from 0.2 GHz up
+XRTAP VCCLNA LOADTAP GND rppd w=20e-6 l=2.2e-6 b=0 $ 33 ohm in series with the Ld centre tap, 73 mV at 2.2 mA
+XCVCC VCCLNA DAMP cap_cmim w=82e-6 l=82e-6 $ 10 pF supply decoupling
+XRVCC DAMP GND GND rppd w=20e-6 l=0.9e-6 b=0 $ 15 ohm, near sqrt(L/C) of the 2 nH bond loop, damps its 1.1 GHz resonance
 
 * est. wire
 XWRFP RFP GND cparasitic c=100f $ est. pad to dc block with its bottom plate
@@ -121,4 +128,6 @@ XWCN CEN GND cparasitic c=10f $ est. as XWCP
 XWOP LOUTP GND cparasitic c=20f $ est. tank to the Ld spiral
 XWON LOUTN GND cparasitic c=25f $ est. as XWOP with the XCTANK bottom plate
 XWCASC CASC GND cparasitic c=10f $ est. cascode base line
+XWTAP LOADTAP GND cparasitic c=20f $ est. centre tap line to XRTAP
+XWMID TANKMID GND cparasitic c=10f $ est. tank midpoint
 .ends lna
