@@ -42,8 +42,8 @@ RLON lon_emf LON 50
 
 * front end on its board parts
 XIN SP SN RFP RFN GND rf_input
-XL LEP LEN LOUTP LOUTN VCCLNA GND lna_inductors
-XFE RFP RFN LEP LEN LOUTP LOUTN VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
+XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
+XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
 
 * baseband load
 CBBP BBP GND 2p

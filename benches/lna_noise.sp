@@ -38,8 +38,8 @@ RSN srcn SN 50 noisy=0
 
 * front end on its board parts
 XIN SP SN RFP RFN GND rf_input
-XL LEP LEN LOUTP LOUTN VCCLNA GND lna_inductors
-XFE RFP RFN LEP LEN LOUTP LOUTN VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
+XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
+XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
 
 * quiet LO from 50 ohm, returned to the board ground
 RLOP LOP board 50

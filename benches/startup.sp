@@ -19,9 +19,9 @@ RT0 TRIM0 GND 1k
 RSP SP board 50
 RSN SN board 50
 XIN SP SN RFP RFN GND rf_input
-XL LEP LEN LOUTP LOUTN VCCLNA GND lna_inductors
+XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
 
-XLNA RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB CASC VDD GND lna
+XLNA RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA VB CASC VDD GND lna
 XBIAS VB CASC IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 CORE CORE SHIFT SHIFT VDD GND ptat_bias
 
 * mixer and lo buffer references

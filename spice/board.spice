@@ -36,9 +36,9 @@ XPINN WIREN RFN GND pin
 * lna emitter inductors and centre-tapped load inductor, ld/2 a side
 * The PTAT reference emitter resistor copies the loss of le (4 x 1.98 ohm at 3 nH),
 * so the two must change together.
-.subckt lna_inductors LEP LEN LOUTP LOUTN VCCLNA GND le=3n ld=8n
+.subckt lna_inductors LEP LEN LOUTP LOUTN LOADTAP GND le=3n ld=8n
 XLEP LEP GND inductor l={le} q=15
 XLEN LEN GND inductor l={le} q=15
-XLDP LOUTP VCCLNA inductor l={ld/2} q=15
-XLDN LOUTN VCCLNA inductor l={ld/2} q=15
+XLDP LOUTP LOADTAP inductor l={ld/2} q=15
+XLDN LOUTN LOADTAP inductor l={ld/2} q=15
 .ends lna_inductors

@@ -1,6 +1,6 @@
 * tokl1fe top level: LNA, PTAT bias, Gilbert mixer, LO buffer and RC low-pass
-.subckt tokl1fe RFP RFN LEP LEN LOUTP LOUTN VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND
-XLNA RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB CASC VDD GND lna
+.subckt tokl1fe RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND
+XLNA RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA VB CASC VDD GND lna
 XBIAS VB CASC IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 CORE CORE SHIFT SHIFT VDD GND ptat_bias
 XMIX LOUTP LOUTN LOQP LOQN IFP IFN IMIX VDD GND mixer
 XLO LOP LON LOQP LOQN ILO VDD GND lo_buffer
