@@ -161,3 +161,34 @@ Review of the first transistor run
        prints ``lo_pins_mvpp``.
      - conversion at tt: 494 mVpp differential at the pins (schematic, ``signoff sim
        conversion``, build/conv).
+
+Load centre tap
+---------------
+
+The load-inductor centre tap became a pin of the lna cell after the common-mode stability
+rows were missed. The failing case below comes from the stability runs, not from a hand
+calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - In the common mode the LNA two-port had K -0.15 and mu 0.22 at tt and K -0.18 at
+       fast_hot. Its output current returns through the VCCLNA and ground bond wires,
+       whose voltage couples back to the RF source, and the output's only loss was that
+       of Ld and the bond wires. Damping inside the cell with VCCLNA and Ld still on one
+       node reached K 0.76 at best.
+     - high
+     - New pin LOADTAP for the Ld centre tap, fed from VCCLNA through 32 ohm (XRTAP), a
+       15 ohm rppd in series with the VCCLNA decoupling and a 10 pF cap_cmim at the
+       midpoint of the split tank resistor. All three carry no differential signal.
+       XRTAP drops 70 mV at tt, which the cascode headroom absorbs.
+     - stability at tt, slow_cold and fast_hot (least common-mode K 1.79 and mu 1.22,
+       at fast_hot), with lna_noise, input_match, headroom, startup, bias_loop and
+       conversion rerun on the new netlist (Design failures, "Common-mode stability").

@@ -110,19 +110,78 @@ Cascode divider diode density
 
 Common-mode stability
    In the common mode, with the RF port against the board ground and the mixer port
-   against the chip ground, the LNA two-port is not unconditionally stable: least K
-   -0.335 at 2.82 GHz and least mu 0.442 at 1.19 GHz at tt, -0.327 and 0.391 at
-   fast_hot, against 1 for each. The differential mode is met (K 219 at tt, mu 1.005 at
-   10 GHz). The common-mode currents of the input devices and of the load return through
-   the one ground bond wire, whose voltage is also the reference of the RF source, so
-   the reverse gain reaches 0.50 at 1.26 GHz. With the ground bond wire shorted in a
-   scratch copy, K rises to 48.7 and mu to 1.013. A ground bond of a quarter of the
-   inductance (four wires) left K at -0.135, and 10 ohm in series with the 10 pF VCCLNA
-   decoupling, which resonates with the bond wires near 1.1 to 1.6 GHz, gave K 0.34 and
-   mu 0.80. The fix belongs to the LNA cell and its ground and supply pins (a separate
-   LNA ground with several bond wires together with a damped VCCLNA decoupling), and
-   both rows stay open. ``signoff sim stability`` at tt and fast_hot (schematic,
-   build/run3), and scratch copies of the tt deck.
+   against the chip ground, the LNA two-port was not unconditionally stable. Before the
+   fix ``signoff sim stability`` gave least K -0.152 at 8.4 GHz and least mu 0.223 at
+   1.26 GHz at tt, and -0.184 and 0.202 at fast_hot (schematic, build/base). At tt mu
+   stayed below 1 from 0.27 to 1.4 GHz, from 1.7 to 4 GHz and from 5.6 to 10 GHz. The
+   differential mode was met (K 350, mu 1.005 at 10 GHz).
+
+   The stability deck was checked first and is unchanged. Both common-mode ports see
+   25 ohm, the two 50 ohm resistors of a side in parallel, and the mixer port's Norton
+   sources of 20 mA a side into 50 ohm make a 1 V emf, as the RF port's VCM does. The
+   deck's S11, S21, S12 and S22 follow from these emfs with equal reference impedances.
+   The RF source and the supply return to the board ground and the mixer port to the
+   chip ground, so the only board-to-chip paths are the bond wires and the LO source
+   resistors. Shorting the ground bond wire in a scratch copy gave K 53.7 and mu 1.015.
+
+   The two-port's z-parameters from the tt scratch deck show the loop. The collector
+   current of the common mode, and any current driven into the mixer port, returns to
+   the board through the VCCLNA and ground bond wires. The ground bond wire's voltage is
+   the reverse transfer (\|z12\| of 3.8 ohm at 0.5 GHz), while the output had only the
+   loss of Ld and of the bond wires as real part (Re z22 of 2 to 6 ohm below 0.65 GHz).
+   The 10 pF VCCLNA decoupling resonates with the 2 nH of the two bond wires near
+   1.1 GHz, and from 2 to 3.5 GHz Re z22 turned negative. Nothing on the load side
+   damped the common mode, because the tank resistor sits across the two collectors.
+
+   Attempts, each in a scratch copy of the tt deck, whose added resistors and midpoint
+   capacitors were ideal parts:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 25
+
+      * - Change
+        - Least common-mode K, mu
+      * - 10 ohm, then 20 ohm, in series with the 10 pF VCCLNA decoupling
+        - 0.28, 0.70 and 0.31, 0.74
+      * - tank resistor split at its midpoint, 10 pF from the midpoint to ground
+        - 0.22, 0.30
+      * - both of the above, 15 ohm in series with the decoupling
+        - 0.45, 0.80
+      * - as above, with 1 kOhm from each base and 500 ohm from each emitter to a
+          midpoint decoupled by 5 pF (these also load the differential input)
+        - 0.76, 0.91
+      * - a second decoupling of 40 pF with 8 ohm beside the damped 10 pF, with the
+          tank midpoint
+        - 0.70, 0.91
+      * - ground bond wire at a quarter of its inductance with the damped decoupling, and
+          at 0.05 nH alone
+        - 0.73, 0.96 and 0.70, 0.99
+      * - 47 ohm between the VCCLNA pin and the Ld centre tap alone
+        - 0.69, 0.92
+      * - 33 ohm at the centre tap with the damped decoupling, no tank midpoint
+        - 1.13, 1.03
+      * - 22 ohm at the centre tap, damped decoupling and tank midpoint
+        - 1.79, 1.21
+
+   A resistor in series with the Ld centre tap puts its resistance into the common-mode
+   output at every frequency and carries no differential signal, which the cell alone
+   can't do because Ld lies outside it. The centre tap became the lna pin LOADTAP, fed
+   from VCCLNA through XRTAP inside the cell. The decoupling is damped by XRVCC (15 ohm,
+   close to the square root of L/C of the bond-wire loop), and XCMID (10 pF) holds the
+   midpoint of the split tank resistor. With 22 ohm ``signoff sim stability`` met both
+   rows at tt (K 1.81) and slow_cold (K 1.98) but lost the fresh operating point at
+   fast_hot (build/cm1), where scratch copies with 18 and 32 ohm converged. With 32 ohm
+   (w 20 um, l 2.2 um) the rows are met: least K 1.96, 2.15 and 1.79, least mu 1.25,
+   1.28 and 1.22 at tt, slow_cold and fast_hot, each between 5.9 and 7.5 GHz (``signoff
+   sim stability`` at the three corners, schematic, build/cm2). XRTAP drops 70 mV at tt
+   from the cascode collectors. The noise and match rows move by at most 0.01 dB against
+   the undamped netlist, worst 1.86 dB and -18.72 dB over the three corners, with the
+   hot_low noise figure at 2.48 dB at slow_cold (``signoff sim lna_noise input_match``
+   at tt, fast_hot and slow_cold, build/cm2nm against build/basenm). hbt_vce falls from
+   1.415 V to 1.403 V, and the bias loop, start-up and trim rows stay met (``signoff sim
+   headroom startup bias_loop`` at the three corners and ``signoff sim trim`` at tt,
+   build/cm2other and build/cm2trim).
 
 Benches
 -------
@@ -256,6 +315,13 @@ Operating point of the RF decks at -20 C and 2.75 V
    (1.53 dB), but the error of the first start stays in the log, and signoff rightly
    voids such a run. The decks keep the plain start, and the two rows at -20 C and
    2.75 V stay open at tt. Scratch ``signoff sim lna_noise input_match`` matrices.
+   With the replica reference loop in the netlist the plain start converges at all
+   three corners at -20 C and 2.75 V, before and after the common-mode damping of
+   "Common-mode stability": 1.59 dB and -28.90 dB at tt, worst 1.84 dB at slow_cold and
+   -18.85 dB at fast_hot (``signoff sim lna_noise input_match`` at tt, fast_hot and
+   slow_cold, schematic, build/basenm and build/cm2nm). Nothing in the decks changed,
+   so the two rows left the open items on these runs alone, and a later change of the
+   netlist can lose the point again.
 
 PTAT bias
 ---------

@@ -9,7 +9,7 @@ PTAT bias cell with a 4-bit trim of its reference resistor sets the LNA current,
 procedure picks the trim code on the tester from the VCCLNA supply current.
 
 ```
- RFP/RFN ── Lb ── bond ── pad ──┐                        ┌── Ld ── VCCLNA
+ RFP/RFN ── Lb ── bond ── pad ──┐                        ┌── Ld ── LOADTAP
                                 ▼                        │
                           ┌───────────┐  cmim   ┌──────────────┐    ┌──────────┐
                           │    lna    ├────────►│    mixer     ├───►│ lowpass  ├──► BBP/BBN
@@ -41,6 +41,8 @@ returns. The model rows have no model yet.
 | lna_noise_figure | 2.84 dB at tt | at most 3.0 dB | met | schematic |
 | input_match | -13.59 dB at fast_hot | at most -10 dB | met | schematic |
 | lna_stability | 250 at slow_cold | at least 1 | met | schematic |
+| lna_stability_common_mode | 1.79 at fast_hot | at least 1 | met | schematic |
+| lna_stability_common_mode_mu | 1.22 at fast_hot | at least 1 | met | schematic |
 | hbt_vce | 1.415 V at fast_hot, 85 C and 2.75 V, over all 12 points | at most 1.5 V | met | schematic |
 | lna_current_trimmed | 13.6 % at tt (20 of 20 samples), 7.7 % at slow_cold (20 of 20), 21.9 % at fast_hot (17 of 20; 3 lost their operating point) | at most 5 % | open | schematic |
 | lna_current_pretrim (stretch) | mean +0.9 %, sigma 1.8 % at tt; -9.8 %, 1.4 % at slow_cold; +13.0 %, 2.5 % at fast_hot (17 samples) | printed | not judged (samples missing at fast_hot) | schematic |
@@ -50,6 +52,11 @@ returns. The model rows have no model yet.
 | iip3_stretch (stretch) | not built | at least -14 dBm | open | model |
 | dsb_noise_figure (stretch) | not built | at most 3.5 dB | open | model |
 | model_agreement | not built | at most 1.0 dB | open | model |
+
+The two common-mode stability rows are from `signoff sim signoff/tokl1fe.toml stability` at
+tt, slow_cold and fast_hot on the schematic after the common-mode damping of the LNA
+(32 ohm in series with the load centre tap, a damped VCCLNA decoupling and a decoupled tank
+midpoint), not from the CI run above.
 
 At tt the conversion ran at trim code 7, with 1.58 mV differential at RFP/RFN for -50 dBm
 available (1.48 dB above the source side of Lb) and 34.7 mV differential at BBP/BBN. The
@@ -75,7 +82,8 @@ from it, and the measurement itself starts from a fresh solution at 0.6 V.
 | RFP, RFN | input | RF input, AC coupled inside; conversion gain is referred to these pins |
 | LEP, LEN | inout | LNA emitters, to the emitter inductors (3.0 nH each) |
 | LOUTP, LOUTN | inout | LNA collectors, to the centre-tapped load inductor (8 nH) |
-| VCCLNA | supply | load-inductor centre tap, decoupled in the core; carries only the LNA collector current, which the trim reads |
+| LOADTAP | inout | LNA load-inductor centre tap, fed from VCCLNA through 32 ohm inside the core |
+| VCCLNA | supply | LNA collector supply, decoupled in the core; carries only the LNA collector current, which the trim reads |
 | LOP, LON | input | LO, 1.575 GHz, 500 mVpp differential from 50 ohm a side |
 | BBP, BBN | output | I baseband, into 2 pF on each pin and 20 kOhm differential |
 | TRIM3..TRIM0 | input | trim code, 1.2 V CMOS levels, TRIM3 the MSB; a higher code gives a higher current |
