@@ -178,10 +178,10 @@ Common-mode stability
    from the cascode collectors. The noise and match rows move by at most 0.01 dB against
    the undamped netlist, worst 1.86 dB and -18.72 dB over the three corners, with the
    hot_low noise figure at 2.48 dB at slow_cold (``signoff sim lna_noise input_match``
-   at tt, fast_hot and slow_cold, build/cm2nm against build/basenm). hbt_vce falls from
-   1.415 V to 1.403 V, and the bias loop, start-up and trim rows stay met (``signoff sim
-   headroom startup bias_loop`` at the three corners and ``signoff sim trim`` at tt,
-   build/cm2other and build/cm2trim).
+   at tt, fast_hot and slow_cold, build/cm2nm against build/basenm). hbt_vce is 1.403 V
+   at fast_hot, 85 C and 2.75 V, and the bias loop, start-up and trim rows stay met
+   (``signoff sim headroom startup bias_loop`` at the three corners and ``signoff sim
+   trim`` at tt, build/cm2other and build/cm2trim).
 
 Benches
 -------
