@@ -181,7 +181,11 @@ Common-mode stability
    at tt, fast_hot and slow_cold, build/cm2nm against build/basenm). hbt_vce is 1.403 V
    at fast_hot, 85 C and 2.75 V, and the bias loop, start-up and trim rows stay met
    (``signoff sim headroom startup bias_loop`` at the three corners and ``signoff sim
-   trim`` at tt, build/cm2other and build/cm2trim).
+   trim`` at tt, build/cm2other and build/cm2trim). Conversion at fast_hot gives 24.68
+   dB against 24.45 dB before the change, and the VCCLNA current over the transient is
+   2.65 mA against 2.51 mA, with 2.66 mA at the operating point in both (``signoff sim
+   conversion`` at fast_hot, build/cm2conv against build/baseconv). The other corners of
+   conversion were not rerun.
 
 Benches
 -------
