@@ -190,5 +190,6 @@ calculation.
        midpoint of the split tank resistor. All three carry no differential signal.
        XRTAP drops 70 mV at tt, which the cascode headroom absorbs.
      - stability at tt, slow_cold and fast_hot (least common-mode K 1.79 and mu 1.22,
-       at fast_hot), with lna_noise, input_match, headroom, startup, bias_loop and
-       conversion rerun on the new netlist (Design failures, "Common-mode stability").
+       at fast_hot), with lna_noise, input_match, headroom, startup and bias_loop at the
+       three corners, trim at tt and conversion at fast_hot on the new netlist (Design
+       failures, "Common-mode stability").
