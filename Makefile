@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tokl1fe.toml
 
-.PHONY: setup test gds layout-png conversion signoff crossings clean
+.PHONY: setup test gds extracted layout-png conversion signoff crossings clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --editable ".[test]"
@@ -12,13 +12,19 @@ test: setup
 gds:
 	$(PYTHON) layout/draw.py build/gds
 
+# extracted netlists of the drawn blocks for tokl1fe.toml, parallel fingers merged; Magic's
+# netlist comes through the block's own configuration, which names no extracted file
+extracted: setup gds
+	signoff extract signoff/ptat_bias.toml ptat_bias
+	$(PYTHON) -m tokl1fe.reduce build/extracted/ptat_bias.spice build/reduced/ptat_bias.spice
+
 layout-png: gds
 	$(PYTHON) layout/render.py build/gds/ptat_bias.gds doc/layout_ptat_bias.png
 
-conversion: setup gds
+conversion: extracted
 	signoff sim $(CONFIG) conversion --corner tt
 
-signoff: setup gds
+signoff: extracted
 	signoff run $(CONFIG)
 
 # each block's short benches at the crossings of the ranges, outside CI; a missed row is
