@@ -517,3 +517,18 @@ Headroom deck after extraction
    VDD voltages. At slow_cold, 85 C and 2.25 V it gives a 0.108 V margin, against the
    0.11 V of the schematic's XMCR (``signoff sim headroom`` at slow_cold, extracted bias
    cell).
+
+Run time of the extracted bias cell
+   Magic's netlist of the bias cell holds every MOS finger as a device of its own (458
+   where the schematic has 23) and every dummy of the HBT arrays as a full npn13G2 (68).
+   With it the startup deck at tt took 180 s against 37 s on the schematic (``signoff
+   sim startup`` at tt, build/text and build/tsch), which would have taken the
+   conversion deck past its 30 minute limit. Scratch copies of that run showed the
+   dummies to be the cost: without the 533 wiring capacitors the time barely moved,
+   and without the 68 shorted npn13G2 the run took 25 s. ``make extracted`` now reduces
+   Magic's netlist as LVS reads it, with every device whose four terminals sit on one
+   net dropped and parallel MOS fingers merged into one device with ng set, and
+   signoff/tokl1fe.toml names that netlist as the cell's extraction. signoff matches it
+   against the schematic and against Magic's capacitance (a halved XMCR planted in a
+   scratch copy was refused). The startup deck at tt then took 25 s with the same
+   figures (``signoff sim startup`` at tt, build/tred2).
