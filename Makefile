@@ -14,17 +14,17 @@ gds:
 
 # extracted netlists of the drawn blocks for tokl1fe.toml, parallel fingers merged; Magic's
 # netlist comes through the block's own configuration, which names no extracted file
-extracted: setup gds
+extracted: gds
 	signoff extract signoff/ptat_bias.toml ptat_bias
 	$(PYTHON) -m tokl1fe.reduce build/extracted/ptat_bias.spice build/reduced/ptat_bias.spice
 
 layout-png: gds
 	$(PYTHON) layout/render.py build/gds/ptat_bias.gds doc/layout_ptat_bias.png
 
-conversion: extracted
+conversion: setup extracted
 	signoff sim $(CONFIG) conversion --corner tt
 
-signoff: extracted
+signoff: setup extracted
 	signoff run $(CONFIG)
 
 # each block's short benches at the crossings of the ranges, outside CI; a missed row is
