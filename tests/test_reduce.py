@@ -87,9 +87,16 @@ def test_missing_width_fails():
         reduce.reduce(CELL.replace("w=10u l=2u", "l=2u"))
 
 
-def test_netlist_without_mos_fails():
-    with pytest.raises(reduce.NetlistError):
+def test_netlist_without_devices_fails():
+    with pytest.raises(reduce.NetlistError, match="no device"):
         reduce.reduce(".subckt cell A B\nC0 A B 1f\n.ends cell\n")
+
+
+def test_bipolar_cell_loses_its_dummies_only():
+    cell = ".subckt cell C B E GND\nX0 C B E GND npn13g2 nx=1\nX1 GND GND GND GND npn13g2 nx=1\n.ends cell\n"
+    text, counts = reduce.reduce(cell)
+    assert counts == (0, 0, 1)
+    assert "X0 C B E GND npn13g2 nx=1" in text and "X1 " not in text
 
 
 def test_command(tmp_path, capsys):

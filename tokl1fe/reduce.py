@@ -85,8 +85,8 @@ def reduce(text, models=("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_l
         for param in SUMMED:
             source_param = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(param, param) if swapped else param
             group["sums"][param] += number(params.get(source_param, "0"))
-    if devices == 0:
-        raise NetlistError("the netlist has no MOS device")
+    if devices == 0 and not any(re.match(r"\s*x", line, re.I) for line in lines if isinstance(line, str)):
+        raise NetlistError("the netlist has no device")
     out = []
     for line in lines:
         if isinstance(line, str):
