@@ -482,18 +482,6 @@ Multi-emitter HBT from the PCell
    XQFL (Nx = 4) are drawn as that many parallel kit cells, whose emitters signoff counts
    against Nx.
 
-Reference units read as one device
-   With the extracted bias cell the trim bench missed lna_current_trimmed at fast_hot
-   (13.87 % in sample 7, 6 of 20 samples over 5 %), and the pre-trim sigma at tt rose
-   from 1.7 % to 7.2 % (``signoff sim trim --samples 20`` at the three corners,
-   build/m4trim). The extraction groups the one-emitter kit cells on the same three
-   nets and writes a group whose count equals an Nx of the schematic as one device of
-   that Nx. The eight LNA reference units on CR, BREF and EREF matched the Nx = 8 of
-   XQC1, so they were simulated as one device with one 10 % area draw in place of eight,
-   and the reference current took the full draw. XQC1 and XQC2 are now eight one-emitter
-   instances in the schematic too, as they are drawn, and the extraction writes eight
-   reference devices again.
-
 HBT pitch
    At 7.0 um pitch the pSD frames of neighbouring kit cells were 0.30 um apart against
    the 0.31 um of pSD.b. The arrays use a 7.1 um pitch. Scratch ``signoff run --only drc``.

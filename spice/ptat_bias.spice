@@ -151,24 +151,8 @@ XQ2_127 C2 BASE E2 GND npn13G2 Nx=1
 XQ2_128 C2 BASE E2 GND npn13G2 Nx=1
 
 * core cascodes
-* one-emitter units as drawn; an Nx = 8 device here made the extraction read the eight
-* separate reference units as one device with one mismatch draw
-XQC1_1 A A BASE GND npn13G2 Nx=1 $ 8 units, diode, sets A at 2 Vbe so that Q1 and Q2 both sit one Vbe high
-XQC1_2 A A BASE GND npn13G2 Nx=1
-XQC1_3 A A BASE GND npn13G2 Nx=1
-XQC1_4 A A BASE GND npn13G2 Nx=1
-XQC1_5 A A BASE GND npn13G2 Nx=1
-XQC1_6 A A BASE GND npn13G2 Nx=1
-XQC1_7 A A BASE GND npn13G2 Nx=1
-XQC1_8 A A BASE GND npn13G2 Nx=1
-XQC2_1 PG A C2 GND npn13G2 Nx=1 $ 8 units as XQC1, holds Q2's Vce near Q1's
-XQC2_2 PG A C2 GND npn13G2 Nx=1
-XQC2_3 PG A C2 GND npn13G2 Nx=1
-XQC2_4 PG A C2 GND npn13G2 Nx=1
-XQC2_5 PG A C2 GND npn13G2 Nx=1
-XQC2_6 PG A C2 GND npn13G2 Nx=1
-XQC2_7 PG A C2 GND npn13G2 Nx=1
-XQC2_8 PG A C2 GND npn13G2 Nx=1
+XQC1 A A BASE GND npn13G2 Nx=8 $ diode, sets A at 2 Vbe so that Q1 and Q2 both sit one Vbe high
+XQC2 PG A C2 GND npn13G2 Nx=8 $ same size as XQC1, holds Q2's Vce near Q1's
 
 * trimmed PTAT resistor
 * a set TRIM bit shorts its segment, so the current rises with the code
