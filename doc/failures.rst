@@ -478,9 +478,28 @@ Neighbouring HBTs joined on Metal1
 Multi-emitter HBT from the PCell
    The KLayout npn13G2 PCell with Nx = 8, alone in a scratch cell, did not extract as the
    kit's device. Magic put its collector on the substrate net, and ``signoff extract``
-   reported the collector and emitter ports shorted. XQC1 and XQC2 (Nx = 8), XQPC and
-   XQFL (Nx = 4) are drawn as that many parallel kit cells, whose emitters signoff counts
-   against Nx.
+   reported the collector and emitter ports shorted. XQC1 and XQC2 (Nx = 6 since
+   "Reference units read as one device"), XQPC and XQFL (Nx = 4) are drawn as that many
+   parallel kit cells, whose emitters signoff counts against Nx.
+
+Reference units read as one device
+   With the extracted bias cell the trim bench missed lna_current_trimmed at fast_hot
+   (13.87 % in sample 7, 6 of 20 samples over 5 %), and the pre-trim sigma at tt rose
+   from 1.7 % to 7.2 % (``signoff sim trim --samples 20`` at the three corners,
+   build/m4trim). The extraction groups the one-emitter kit cells on the same three nets
+   and writes a group whose count equals an Nx of the schematic as one device of that
+   Nx. The eight LNA reference units on CR, BREF and EREF matched the Nx = 8 of the core
+   cascodes XQC1 and XQC2, so they were simulated as one device with one 10 % area draw
+   in place of eight, and the reference current took the full draw.
+
+   Attempt 1 wrote XQC1 and XQC2 as eight one-emitter instances each, as drawn. The
+   extraction then kept the eight reference units apart, but 42 of the 60 trim samples
+   lost their operating point, on the schematic too (build/m5trim, build/t6sch). It was
+   reverted. Attempt 2 gives XQC1 and XQC2 six emitters each, drawn as six kit cells.
+   Both sit one Vbe above Q1 and Q2, and moving both by the same 7 mV keeps the two core
+   devices at the same Vce. The extraction now writes the eight reference units as eight
+   devices, and the trim samples converge (``signoff sim trim --samples 4`` at tt on the
+   schematic and at fast_hot extracted, build/t7sch and build/t7ext).
 
 HBT pitch
    At 7.0 um pitch the pSD frames of neighbouring kit cells were 0.30 um apart against

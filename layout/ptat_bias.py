@@ -388,14 +388,14 @@ def draw():
     y -= 12.0
     lanes = {("DPC", "c"): HBT_C, ("BASE", "e"): 0.4, ("GND", "e"): -0.4, ("A", "b"): HBT_B, ("BASE", "b"): -1.9}
     x = 0.0
-    for nets, count in ((("A", "A", "BASE"), 8), (("DPC", "BASE", "GND"), 4)):
+    for nets, count in ((("A", "A", "BASE"), 6), (("DPC", "BASE", "GND"), 4)):
         for _ in range(count):
             below.hbt(x, y, nets, lanes)
             x += HBT_PITCH_X
     below.reach(x)
     y -= 9.0
     lanes = {("PG", "c"): HBT_C, ("C2", "e"): 0.4, ("A", "b"): HBT_B}
-    for n in range(8):
+    for n in range(6):
         below.hbt(n * HBT_PITCH_X, y, ("PG", "A", "C2"), lanes)
 
     # core array

@@ -151,8 +151,8 @@ XQ2_127 C2 BASE E2 GND npn13G2 Nx=1
 XQ2_128 C2 BASE E2 GND npn13G2 Nx=1
 
 * core cascodes
-XQC1 A A BASE GND npn13G2 Nx=8 $ diode, sets A at 2 Vbe so that Q1 and Q2 both sit one Vbe high
-XQC2 PG A C2 GND npn13G2 Nx=8 $ same size as XQC1, holds Q2's Vce near Q1's
+XQC1 A A BASE GND npn13G2 Nx=6 $ diode, sets A at 2 Vbe so that Q1 and Q2 both sit one Vbe high; six, not eight, so that no Nx here equals the reference unit count that the extraction groups
+XQC2 PG A C2 GND npn13G2 Nx=6 $ same size as XQC1, holds Q2's Vce near Q1's
 
 * trimmed PTAT resistor
 * a set TRIM bit shorts its segment, so the current rises with the code
