@@ -14,84 +14,84 @@ XCBEN BN LEN cap_cmim w=28e-6 l=28e-6 $ 1.18 pF, as XCBEP
 
 * Q1a, 32 units at 34 uA
 * each unit is its own instance because the kit draws one area per instance
-XQ1A01 CEP BP LEP GND npn13G2 Nx=1
-XQ1A02 CEP BP LEP GND npn13G2 Nx=1
-XQ1A03 CEP BP LEP GND npn13G2 Nx=1
-XQ1A04 CEP BP LEP GND npn13G2 Nx=1
-XQ1A05 CEP BP LEP GND npn13G2 Nx=1
-XQ1A06 CEP BP LEP GND npn13G2 Nx=1
-XQ1A07 CEP BP LEP GND npn13G2 Nx=1
-XQ1A08 CEP BP LEP GND npn13G2 Nx=1
-XQ1A09 CEP BP LEP GND npn13G2 Nx=1
-XQ1A10 CEP BP LEP GND npn13G2 Nx=1
-XQ1A11 CEP BP LEP GND npn13G2 Nx=1
-XQ1A12 CEP BP LEP GND npn13G2 Nx=1
-XQ1A13 CEP BP LEP GND npn13G2 Nx=1
-XQ1A14 CEP BP LEP GND npn13G2 Nx=1
-XQ1A15 CEP BP LEP GND npn13G2 Nx=1
-XQ1A16 CEP BP LEP GND npn13G2 Nx=1
-XQ1A17 CEP BP LEP GND npn13G2 Nx=1
-XQ1A18 CEP BP LEP GND npn13G2 Nx=1
-XQ1A19 CEP BP LEP GND npn13G2 Nx=1
-XQ1A20 CEP BP LEP GND npn13G2 Nx=1
-XQ1A21 CEP BP LEP GND npn13G2 Nx=1
-XQ1A22 CEP BP LEP GND npn13G2 Nx=1
-XQ1A23 CEP BP LEP GND npn13G2 Nx=1
-XQ1A24 CEP BP LEP GND npn13G2 Nx=1
-XQ1A25 CEP BP LEP GND npn13G2 Nx=1
-XQ1A26 CEP BP LEP GND npn13G2 Nx=1
-XQ1A27 CEP BP LEP GND npn13G2 Nx=1
-XQ1A28 CEP BP LEP GND npn13G2 Nx=1
-XQ1A29 CEP BP LEP GND npn13G2 Nx=1
-XQ1A30 CEP BP LEP GND npn13G2 Nx=1
-XQ1A31 CEP BP LEP GND npn13G2 Nx=1
-XQ1A32 CEP BP LEP GND npn13G2 Nx=1
+XQ1A01 CEP1 BP LEP GND npn13G2 Nx=1
+XQ1A02 CEP1 BP LEP GND npn13G2 Nx=1
+XQ1A03 CEP1 BP LEP GND npn13G2 Nx=1
+XQ1A04 CEP1 BP LEP GND npn13G2 Nx=1
+XQ1A05 CEP1 BP LEP GND npn13G2 Nx=1
+XQ1A06 CEP1 BP LEP GND npn13G2 Nx=1
+XQ1A07 CEP1 BP LEP GND npn13G2 Nx=1
+XQ1A08 CEP1 BP LEP GND npn13G2 Nx=1
+XQ1A09 CEP2 BP LEP GND npn13G2 Nx=1
+XQ1A10 CEP2 BP LEP GND npn13G2 Nx=1
+XQ1A11 CEP2 BP LEP GND npn13G2 Nx=1
+XQ1A12 CEP2 BP LEP GND npn13G2 Nx=1
+XQ1A13 CEP2 BP LEP GND npn13G2 Nx=1
+XQ1A14 CEP2 BP LEP GND npn13G2 Nx=1
+XQ1A15 CEP2 BP LEP GND npn13G2 Nx=1
+XQ1A16 CEP2 BP LEP GND npn13G2 Nx=1
+XQ1A17 CEP3 BP LEP GND npn13G2 Nx=1
+XQ1A18 CEP3 BP LEP GND npn13G2 Nx=1
+XQ1A19 CEP3 BP LEP GND npn13G2 Nx=1
+XQ1A20 CEP3 BP LEP GND npn13G2 Nx=1
+XQ1A21 CEP3 BP LEP GND npn13G2 Nx=1
+XQ1A22 CEP3 BP LEP GND npn13G2 Nx=1
+XQ1A23 CEP3 BP LEP GND npn13G2 Nx=1
+XQ1A24 CEP3 BP LEP GND npn13G2 Nx=1
+XQ1A25 CEP4 BP LEP GND npn13G2 Nx=1
+XQ1A26 CEP4 BP LEP GND npn13G2 Nx=1
+XQ1A27 CEP4 BP LEP GND npn13G2 Nx=1
+XQ1A28 CEP4 BP LEP GND npn13G2 Nx=1
+XQ1A29 CEP4 BP LEP GND npn13G2 Nx=1
+XQ1A30 CEP4 BP LEP GND npn13G2 Nx=1
+XQ1A31 CEP4 BP LEP GND npn13G2 Nx=1
+XQ1A32 CEP4 BP LEP GND npn13G2 Nx=1
 
 * Q1b, 32 units at 34 uA
-XQ1B01 CEN BN LEN GND npn13G2 Nx=1
-XQ1B02 CEN BN LEN GND npn13G2 Nx=1
-XQ1B03 CEN BN LEN GND npn13G2 Nx=1
-XQ1B04 CEN BN LEN GND npn13G2 Nx=1
-XQ1B05 CEN BN LEN GND npn13G2 Nx=1
-XQ1B06 CEN BN LEN GND npn13G2 Nx=1
-XQ1B07 CEN BN LEN GND npn13G2 Nx=1
-XQ1B08 CEN BN LEN GND npn13G2 Nx=1
-XQ1B09 CEN BN LEN GND npn13G2 Nx=1
-XQ1B10 CEN BN LEN GND npn13G2 Nx=1
-XQ1B11 CEN BN LEN GND npn13G2 Nx=1
-XQ1B12 CEN BN LEN GND npn13G2 Nx=1
-XQ1B13 CEN BN LEN GND npn13G2 Nx=1
-XQ1B14 CEN BN LEN GND npn13G2 Nx=1
-XQ1B15 CEN BN LEN GND npn13G2 Nx=1
-XQ1B16 CEN BN LEN GND npn13G2 Nx=1
-XQ1B17 CEN BN LEN GND npn13G2 Nx=1
-XQ1B18 CEN BN LEN GND npn13G2 Nx=1
-XQ1B19 CEN BN LEN GND npn13G2 Nx=1
-XQ1B20 CEN BN LEN GND npn13G2 Nx=1
-XQ1B21 CEN BN LEN GND npn13G2 Nx=1
-XQ1B22 CEN BN LEN GND npn13G2 Nx=1
-XQ1B23 CEN BN LEN GND npn13G2 Nx=1
-XQ1B24 CEN BN LEN GND npn13G2 Nx=1
-XQ1B25 CEN BN LEN GND npn13G2 Nx=1
-XQ1B26 CEN BN LEN GND npn13G2 Nx=1
-XQ1B27 CEN BN LEN GND npn13G2 Nx=1
-XQ1B28 CEN BN LEN GND npn13G2 Nx=1
-XQ1B29 CEN BN LEN GND npn13G2 Nx=1
-XQ1B30 CEN BN LEN GND npn13G2 Nx=1
-XQ1B31 CEN BN LEN GND npn13G2 Nx=1
-XQ1B32 CEN BN LEN GND npn13G2 Nx=1
+XQ1B01 CEN1 BN LEN GND npn13G2 Nx=1
+XQ1B02 CEN1 BN LEN GND npn13G2 Nx=1
+XQ1B03 CEN1 BN LEN GND npn13G2 Nx=1
+XQ1B04 CEN1 BN LEN GND npn13G2 Nx=1
+XQ1B05 CEN1 BN LEN GND npn13G2 Nx=1
+XQ1B06 CEN1 BN LEN GND npn13G2 Nx=1
+XQ1B07 CEN1 BN LEN GND npn13G2 Nx=1
+XQ1B08 CEN1 BN LEN GND npn13G2 Nx=1
+XQ1B09 CEN2 BN LEN GND npn13G2 Nx=1
+XQ1B10 CEN2 BN LEN GND npn13G2 Nx=1
+XQ1B11 CEN2 BN LEN GND npn13G2 Nx=1
+XQ1B12 CEN2 BN LEN GND npn13G2 Nx=1
+XQ1B13 CEN2 BN LEN GND npn13G2 Nx=1
+XQ1B14 CEN2 BN LEN GND npn13G2 Nx=1
+XQ1B15 CEN2 BN LEN GND npn13G2 Nx=1
+XQ1B16 CEN2 BN LEN GND npn13G2 Nx=1
+XQ1B17 CEN3 BN LEN GND npn13G2 Nx=1
+XQ1B18 CEN3 BN LEN GND npn13G2 Nx=1
+XQ1B19 CEN3 BN LEN GND npn13G2 Nx=1
+XQ1B20 CEN3 BN LEN GND npn13G2 Nx=1
+XQ1B21 CEN3 BN LEN GND npn13G2 Nx=1
+XQ1B22 CEN3 BN LEN GND npn13G2 Nx=1
+XQ1B23 CEN3 BN LEN GND npn13G2 Nx=1
+XQ1B24 CEN3 BN LEN GND npn13G2 Nx=1
+XQ1B25 CEN4 BN LEN GND npn13G2 Nx=1
+XQ1B26 CEN4 BN LEN GND npn13G2 Nx=1
+XQ1B27 CEN4 BN LEN GND npn13G2 Nx=1
+XQ1B28 CEN4 BN LEN GND npn13G2 Nx=1
+XQ1B29 CEN4 BN LEN GND npn13G2 Nx=1
+XQ1B30 CEN4 BN LEN GND npn13G2 Nx=1
+XQ1B31 CEN4 BN LEN GND npn13G2 Nx=1
+XQ1B32 CEN4 BN LEN GND npn13G2 Nx=1
 
-* cascodes, 4 units each
-* four units put the cascode at the density of a one-unit replica in the bias cell and
-* average their area draws, so the two input devices see the same Vcb
-XQ2A1 LOUTP CASC CEP GND npn13G2 Nx=1
-XQ2A2 LOUTP CASC CEP GND npn13G2 Nx=1
-XQ2A3 LOUTP CASC CEP GND npn13G2 Nx=1
-XQ2A4 LOUTP CASC CEP GND npn13G2 Nx=1
-XQ2B1 LOUTN CASC CEN GND npn13G2 Nx=1
-XQ2B2 LOUTN CASC CEN GND npn13G2 Nx=1
-XQ2B3 LOUTN CASC CEN GND npn13G2 Nx=1
-XQ2B4 LOUTN CASC CEN GND npn13G2 Nx=1
+* cascodes, 4 units each, every unit over 8 input units
+* four units put the cascode at the density of a one-unit replica in the bias cell and average
+* their area draws over each input device; kept apart, each is one device that benches can probe
+XQ2A1 LOUTP CASC CEP1 GND npn13G2 Nx=1
+XQ2A2 LOUTP CASC CEP2 GND npn13G2 Nx=1
+XQ2A3 LOUTP CASC CEP3 GND npn13G2 Nx=1
+XQ2A4 LOUTP CASC CEP4 GND npn13G2 Nx=1
+XQ2B1 LOUTN CASC CEN1 GND npn13G2 Nx=1
+XQ2B2 LOUTN CASC CEN2 GND npn13G2 Nx=1
+XQ2B3 LOUTN CASC CEN3 GND npn13G2 Nx=1
+XQ2B4 LOUTN CASC CEN4 GND npn13G2 Nx=1
 
 * cascode base, VDD/2 + Vbe
 * the divider diodes run below Q2's density, so the tap is set near half of VDD - 2 Vbe
@@ -109,16 +109,4 @@ XRTANK LOUTP LOUTN GND rppd w=4e-6 l=16e-6 b=0 $ 1.06 kohm differential, about 1
 * supply decoupling
 XCVCC VCCLNA GND cap_cmim w=82e-6 l=82e-6 $ 10 pF at the load centre tap
 
-* est. wire
-XWRFP RFP GND cparasitic c=100f $ est. pad to dc block with its bottom plate
-XWRFN RFN GND cparasitic c=100f $ est. as XWRFP
-XWBP BP GND cparasitic c=20f $ est. base rail across 32 units
-XWBN BN GND cparasitic c=20f $ est. as XWBP
-XWEP LEP GND cparasitic c=60f $ est. emitter rail to the Le spiral with the XCBEP bottom plate
-XWEN LEN GND cparasitic c=60f $ est. as XWEP
-XWCP CEP GND cparasitic c=10f $ est. Q1a collectors to Q2a
-XWCN CEN GND cparasitic c=10f $ est. as XWCP
-XWOP LOUTP GND cparasitic c=20f $ est. tank to the Ld spiral
-XWON LOUTN GND cparasitic c=25f $ est. as XWOP with the XCTANK bottom plate
-XWCASC CASC GND cparasitic c=10f $ est. cascode base line
 .ends lna
