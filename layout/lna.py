@@ -15,7 +15,7 @@ PIN = 2
 TEXT = 25
 
 # unit pitch of the input array; a row gap holds two tracks
-PITCH_X = 7.0
+PITCH_X = 7.1
 PITCH_Y = 10.0
 COLUMNS = 10
 ROWS = 10
@@ -29,7 +29,7 @@ TRACK_OFFSET = 0.6
 EMITTER_OFFSET = 0.45
 
 # trunks beside the array, left side; the right side mirrors them
-RING_X = 35.6
+RING_X = 36.2
 BASE_TRUNK = 40.0
 EMITTER_TRUNK = 42.0
 
@@ -82,6 +82,18 @@ class Drawing:
         trans = db.DTrans(rotation, False, x, y)
         pads = [shape.dbox.transformed(trans) for shape in cell.shapes(self.layer("Metal1", PIN)).each()]
         return sorted(pads, key=lambda pad: (pad.center().x, pad.center().y))
+
+
+def mim_block(draw, side, x, y, columns, rows):
+    """MIM squares of one size from their lower left corner at x, y, 2 um apart, with both plates filled across"""
+    unit = draw.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
+    pitch = side + 2.0
+    for column in range(columns):
+        for row in range(rows):
+            draw.place(unit, x + column * pitch, y + row * pitch)
+    right, top = x + columns * pitch - 2.0, y + rows * pitch - 2.0
+    draw.box("Metal5", x - 0.6, y - 0.6, right + 0.6, top + 0.6)
+    draw.box("TopMetal1", x + 0.15, y + 0.15, right - 0.15, top - 0.15)
 
 
 def kit_npn(layout):
@@ -171,9 +183,9 @@ def draw_array(draw, npn):
                 strip = COLLECTOR_Y
                 draw.hline("Metal2", -inner, inner, track_y, TRACK_WIDTH)
                 x = -s * column_x(1 + gap // 2)
-                draw.via("Metal2", "Metal4", x, track_y, 2, 1)
+                draw.via("Metal2", "Metal4", x, track_y)
                 draw.vline("Metal4", x, track_y - 0.3, cascode_y + 0.3, 0.8)
-                draw.via("Metal2", "Metal4", x, cascode_y, 2, 1)
+                draw.via("Metal2", "Metal4", x, cascode_y)
                 # the four collector nets are alike, so only their names tell the cascodes apart
                 draw.name("Metal4", f"CE{'P' if s < 0 else 'N'}{1 + gap // 2}", x, cascode_y - 3.0)
             else:
@@ -235,15 +247,14 @@ def draw_ring(draw):
 
 def draw_inputs(draw):
     """dc blocks, base-emitter capacitors and base resistors, mirrored about x = 0"""
-    dc_block = draw.pcell("cmim", w="120u", l="120u")
     base_emitter = draw.pcell("cmim", w="28u", l="28u")
     base = draw.pcell("rppd", w="2u", l="154u", b=0)
 
     for s, side in ((-1, "P"), (1, "N")):
         # cmim origin is its lower left MIM corner
-        draw.place(dc_block, -200.0 if s < 0 else 80.0, 0.0)
+        mim_block(draw, 60.0, -202.0 if s < 0 else 80.0, 0.0, 2, 2)
         draw.place(base_emitter, -75.0 if s < 0 else 47.0, 31.0)
-        draw.pin("Metal5", f"RF{side}", s * 200.6, 58.0, s * 198.0, 62.0)
+        draw.pin("Metal5", f"RF{side}", s * 202.6, 58.0, s * 200.0, 62.0)
 
         # base node on TopMetal1: dc block, base-emitter capacitor, base trunk
         draw.hline("TopMetal1", s * 81.0, s * 74.0, 45.0, 4.0)
@@ -294,7 +305,6 @@ def draw_divider(draw, npn, casc_y):
     top = draw.pcell("rppd", w="1u", l="17.6u", b=0)
     bottom = draw.pcell("rppd", w="1u", l="19.1u", b=0)
     cascode_cap = draw.pcell("cmim", w="58u", l="58u")
-    supply_cap = draw.pcell("cmim", w="82u", l="82u")
 
     # CASC: both resistors start at y = 112, the cascode base line rises at x = -46
     draw.place(top, -50.0, 112.0)
@@ -327,7 +337,7 @@ def draw_divider(draw, npn, casc_y):
     draw.vline("Metal2", -62.0, 113.7, 120.0, 0.7)
     draw.hline("Metal2", -62.35, -36.0, 114.0, 0.6)
     draw.via("Metal2", "Metal5", -36.0, 114.0)
-    draw.place(supply_cap, 22.0, 150.0)
+    mim_block(draw, 58.0, 22.0, 150.0, 2, 1)
     draw.hline("Metal5", -24.0, 22.0, 151.0, 2.0)
     for s in (-1, 1):
         draw.via("Metal1", "Metal5", s * RING_X, RING_TOP)

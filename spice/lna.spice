@@ -1,8 +1,15 @@
 .subckt lna RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB CASC VDD GND
 
-* input dc blocks, bottom plate on the pad side
-XCDCP BP RFP cap_cmim w=120e-6 l=120e-6 $ 21.6 pF, -4.7 ohm at 1.575 GHz, small beside the 50 ohm input
-XCDCN BN RFN cap_cmim w=120e-6 l=120e-6 $ 21.6 pF, as XCDCP
+* input dc blocks, bottom plate on the pad side, four 60 um squares a side
+* the kit allows at most 5625 um2 of MIM in one device
+XCDCP1 BP RFP cap_cmim w=60e-6 l=60e-6 $ 21.6 pF with XCDCP2..4, -4.7 ohm at 1.575 GHz, small beside the 50 ohm input
+XCDCP2 BP RFP cap_cmim w=60e-6 l=60e-6 $ as XCDCP1
+XCDCP3 BP RFP cap_cmim w=60e-6 l=60e-6 $ as XCDCP1
+XCDCP4 BP RFP cap_cmim w=60e-6 l=60e-6 $ as XCDCP1
+XCDCN1 BN RFN cap_cmim w=60e-6 l=60e-6 $ as XCDCP1
+XCDCN2 BN RFN cap_cmim w=60e-6 l=60e-6 $ as XCDCP1
+XCDCN3 BN RFN cap_cmim w=60e-6 l=60e-6 $ as XCDCP1
+XCDCN4 BN RFN cap_cmim w=60e-6 l=60e-6 $ as XCDCP1
 
 * base bias
 XRBP VB BP GND rppd w=2e-6 l=154e-6 b=0 $ 20 kohm, one quarter of the 80 kohm reference base resistor; 308 um2 for 0.1 % sigma
@@ -107,6 +114,7 @@ XCTANK LOUTP LOUTN cap_cmim w=28.2e-6 l=28.2e-6 $ 1.19 pF differential
 XRTANK LOUTP LOUTN GND rppd w=4e-6 l=16e-6 b=0 $ 1.06 kohm differential, about 17.8 dB with the Ld loss and the mixer input
 
 * supply decoupling
-XCVCC VCCLNA GND cap_cmim w=82e-6 l=82e-6 $ 10 pF at the load centre tap
+XCVCC1 VCCLNA GND cap_cmim w=58e-6 l=58e-6 $ 10 pF with XCVCC2 at the load centre tap
+XCVCC2 VCCLNA GND cap_cmim w=58e-6 l=58e-6 $ as XCVCC1
 
 .ends lna
