@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tokl1fe.toml
 
-.PHONY: setup test conversion signoff crossings clean
+.PHONY: setup test gds conversion signoff crossings clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --editable ".[test]"
@@ -9,10 +9,22 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q
 
-conversion: setup
+# drawn cells, built from their scripts; every configuration reads them from build/gds
+DRAWN := lna
+GDS := $(DRAWN:%=build/gds/%.gds)
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/draw.py layout/%.py
+	$(PYTHON) layout/draw.py build/gds $*
+
+doc/layout_%.png: build/gds/%.gds layout/picture.py
+	$(PYTHON) layout/picture.py $< $@
+
+conversion: setup gds
 	signoff sim $(CONFIG) conversion --corner tt
 
-signoff: setup
+signoff: setup gds
 	signoff run $(CONFIG)
 
 # each block's short benches at the crossings of the ranges, outside CI; a missed row is
@@ -21,7 +33,7 @@ CROSSING_CORNERS := slow_cold,slow_hot_low,fast_hot_low,fast_cold_high,slow_cold
 CROSSING_BENCHES := lna_noise input_match stability bias_loop startup headroom mixer_alone
 JOBS ?= 8
 
-crossings: setup
+crossings: setup gds
 	mkdir -p build
 	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1

@@ -124,6 +124,43 @@ Common-mode stability
    both rows stay open. ``signoff sim stability`` at tt and fast_hot (schematic,
    build/run3), and scratch copies of the tt deck.
 
+LNA layout
+----------
+
+Runs named ``signoff extract`` and ``signoff run`` here were made on signoff/lna.toml
+with the GDS from ``make gds``.
+
+Shared stubs across a row gap
+   The first drawing matched neither device: Q1a and Q1b had one collector net and one
+   base net (``signoff extract``). In a checkerboard column the unit below a gap and the
+   unit above it belong to different devices, and both Metal1 stubs ran on the unit's
+   centre line to their tracks, so they overlapped in the gap. The stubs now sit 0.55 um
+   left of the centre for the lower track and right of it for the upper track.
+
+Cascode probes after extraction
+   With the four cascode units of a side in parallel, the extracted netlist gave them no
+   schematic names, and lna_noise stopped at tt with "no such device or model name
+   q.xfe.xlna.xq2a1.qnpn13g2" (``signoff sim signoff/lna.toml lna_noise``). Only an
+   npn13G2 that is alone on its collector, base and emitter nets keeps its name. Each
+   cascode unit now takes the collectors of the 8 input units of one row gap (CEP1 to
+   CEP4 and CEN1 to CEN4 in the schematic), and a name on each collector wire tells the
+   four alike nets apart. The cascode density and the averaging of their area draws
+   over a device are unchanged.
+
+pSD spacing of the unit array
+   At a 7.0 um pitch the pSD rings of neighbouring npn13G2 units were 0.30 um apart,
+   under the 0.31 um of pSD.b (99 places, ``signoff run``). The pitch is 7.1 um.
+
+Metal3 area in the collector vias
+   The Metal2 to Metal4 via stacks of one row of two cuts left 0.14 um2 of Metal3 against
+   the 0.144 um2 of M3.d (16 places). They are two by two.
+
+MIM area of one device
+   The 120 um DC blocks (14400 um2) and the 82 um VCCLNA capacitor (6724 um2) broke the
+   5625 um2 limit of MIM.g for one MIM device. Each DC block is four 60 um squares and
+   the decoupling two 58 um squares (6728 um2, 0.06 % more), in the schematic and in the
+   drawing, with both plates filled across the 2 um gaps.
+
 Benches
 -------
 

@@ -17,7 +17,7 @@ def main(gds, png, width=1200, height=900):
     view = lay.LayoutView()
     view.load_layout(str(gds))
     view.load_layer_props(str(LAYER_PROPERTIES))
-    view.max_hier()
+    view.max_hier_levels = 20
     for layer in view.each_layer():
         if (layer.source_layer, layer.source_datatype) in HIDDEN or layer.source_datatype not in (0,):
             layer.visible = False
