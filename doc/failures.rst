@@ -293,6 +293,13 @@ Operating point of the RF decks at -20 C and 2.75 V
    (1.53 dB), but the error of the first start stays in the log, and signoff rightly
    voids such a run. The decks keep the plain start, and the two rows at -20 C and
    2.75 V stay open at tt. Scratch ``signoff sim lna_noise input_match`` matrices.
+   With the extracted LNA core in place of its schematic, whose cascode units each
+   carry one group of input units, the fresh operating point holds again at all three
+   corners at -20 C and 2.75 V: 1.71, 1.97 and 1.49 dB noise figure and -27.63, -23.89
+   and -20.14 dB input match at tt, slow_cold and fast_hot (``signoff sim
+   signoff/tokl1fe.toml lna_noise input_match --corner tt`` and ``--corner
+   slow_cold,fast_hot``, extracted LNA). The rows are no longer pending. The start
+   stays as fragile as this entry describes.
 
 PTAT bias
 ---------
