@@ -28,8 +28,9 @@ spread and the Le loss cancel to first order, and what is common is trimmed at 2
 
 ## Results
 
-All figures are from the schematic netlists (no block is drawn yet), simulated by
-`signoff run signoff/tokl1fe.toml` in the CI run of commit d01a1a6. Each RF bench first
+The figures in this table are from the schematic netlists, simulated by
+`signoff run signoff/tokl1fe.toml` in the CI run of commit d01a1a6, before the LNA core was
+drawn. Each RF bench first
 runs the production trim procedure on its own corner and sample, and measures at the code it
 returns. The model rows have no model yet.
 
@@ -67,6 +68,57 @@ continuation's end (doc/failures.rst, "Operating point after the continuation").
 headroom deck's trim path, with the supply at 0 V, converges only by ngspice's fallback
 transient, which signoff notes; every later point of that path is a DC solution continued
 from it, and the measurement itself starts from a fresh solution at 0.6 V.
+
+## LNA core layout
+
+layout/lna.py draws the LNA core from the kit's npn13G2 cell and its cmim, rppd, ptap1 and
+via PCells, and `make gds` writes build/gds/lna.gds. `make doc/layout_lna.png` renders the
+picture below from that file with layout/picture.py.
+
+![LNA core layout](doc/layout_lna.png)
+
+The 64 input units form an 8 by 8 checkerboard of Q1a and Q1b inside a ring of 36 dummy
+units, whose collector, base and emitter are tied to the GND ring. Rows alternate in
+orientation, so each gap between two rows carries either the two collector tracks or the
+two base tracks of both rows. The 8 Q1a collectors of one gap feed one cascode unit in the
+row above the array on Metal4 (CEP1 to CEP4, mirrored as CEN1 to CEN4), which keeps every
+cascode unit a single device that the benches can probe after extraction. The DC blocks
+(four 60 um MIM squares a side), the base-emitter capacitors and the base resistors are
+mirrored about the centre line. The base resistors run under the array from VB at the
+centre. The tank resistor crosses the centre line below the tank capacitor, and the cascode
+divider with its decoupling sits on the left, the VCCLNA decoupling on the right.
+
+| Port | Layer | Place |
+|---|---|---|
+| RFP, RFN | Metal5 | outer edges of the DC block bottom plates |
+| LEP, LEN | Metal3 | emitter trunks beside the array |
+| LOUTP, LOUTN | Metal3 | risers to the tank above the cascode row |
+| VCCLNA | TopMetal1 | top plate of the VCCLNA decoupling |
+| VB | Metal1 | between the two base resistors, below the array |
+| CASC | Metal2 | cascode base line, left of the cascode row |
+| VDD | Metal1 | top end of XRTOP |
+| GND | Metal1 | ring around the array |
+
+`signoff run signoff/lna.toml` ends in SIGNOFF PASS on the extracted layout:
+
+| Item | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no error |
+| LVS | match |
+| area | 89873 um2 |
+| extracted wiring capacitance | 914 fF |
+| lna_noise_figure | 1.974 dB at tt, 1.968 dB at slow_cold, 1.999 dB at fast_hot (at most 3.0 dB) |
+
+signoff/tokl1fe.toml simulates the same extracted core in every bench.
+`signoff sim signoff/tokl1fe.toml lna_noise input_match stability --corner tt` gave, with the
+other blocks as schematics:
+
+| Figure | tt |
+|---|---|
+| lna_noise nf_db | 1.974 dB |
+| input_match s11_max_db | -27.76 dB |
+| stability rollett_k_min, mu_min | 176.9, 1.005 |
+| stability rollett_k_min_cm, mu_min_cm | -0.224, 0.187 (open, see signoff/pending) |
 
 ## Pins
 
@@ -108,6 +160,7 @@ the Python package and its test dependency first.
 |---|---|
 | `make conversion` | runs the whole front end at tt and prints `gain_db` (about 10 CPU minutes) |
 | `make test` | runs the tests of the trim procedure and of the measurement scripts |
+| `make gds` | draws the LNA core into build/gds, which every configuration reads |
 | `make signoff` | runs `signoff run signoff/tokl1fe.toml`, every bench at every corner |
 
 `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is
@@ -122,4 +175,5 @@ signed off. While items stand in signoff/pending a clean run ends in `SIGNOFF OP
 | tokl1fe/ | the trim procedure, the trim bench, and the measurement scripts that benches call |
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configuration, the specification's limits and the list of open items |
-| doc/ | the design review findings and the design failures |
+| layout/ | draw.py, which writes build/gds/CELL.gds for each drawn cell, the cell's own drawing (lna.py) and picture.py |
+| doc/ | the design review findings, the design failures and the layout picture |
