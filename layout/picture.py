@@ -10,7 +10,7 @@ import klayout.lay as lay
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # fill and device markers that hide the wiring at this scale
-HIDDEN = {(40, 0), (51, 0), (52, 0), (26, 0), (33, 0), (63, 0), (111, 0), (128, 0), (14, 0), (7, 0), (28, 0)}
+HIDDEN = {(40, 0), (51, 0), (52, 0), (26, 0), (33, 0), (63, 0), (111, 0), (14, 0), (7, 0), (28, 0)}
 
 
 def main(gds, png, width=1200, height=900):
@@ -26,6 +26,7 @@ def main(gds, png, width=1200, height=900):
     view.set_config("text-visible", "false")
     view.zoom_fit()
     view.save_image(str(png), width, height)
+    print(f"{png}: {gds} drawn by layout/picture.py")
 
 
 if __name__ == "__main__":

@@ -153,8 +153,8 @@ implausible reading raises `tokl1fe.trim.ReadingError`.
 ## Set-up and use
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command,
-which are part of the machine image, and Python 3.11 or newer. Each of these commands installs
-the Python package and its test dependency first.
+which are part of the machine image, and Python 3.11 or newer. Each of these commands but
+`make gds` installs the Python package and its test dependency first.
 
 | Command | What it does |
 |---|---|
