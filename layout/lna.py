@@ -14,7 +14,7 @@ LAYERS = {
 PIN = 2
 TEXT = 25
 
-# unit pitch of the input array; a row gap holds two tracks
+# unit pitch of the input array, with two tracks in each row gap
 PITCH_X = 7.1
 PITCH_Y = 10.0
 COLUMNS = 10
@@ -28,7 +28,7 @@ TRACK_WIDTH = 0.6
 TRACK_OFFSET = 0.6
 EMITTER_OFFSET = 0.45
 
-# trunks beside the array, left side; the right side mirrors them
+# ring and trunks beside the array, left side
 RING_X = 36.2
 BASE_TRUNK = 40.0
 EMITTER_TRUNK = 42.0
@@ -271,7 +271,7 @@ def draw_inputs(draw):
         x = -2.0 if s < 0 else 156.0
         draw.place(base, x, -13.0, rotation=1)
         pads = draw.pads(base, x, -13.0, rotation=1)
-        far, centre = (pads[0], pads[1]) if s < 0 else (pads[1], pads[0])
+        far = pads[0] if s < 0 else pads[1]
         draw.via("Metal1", "TopMetal1", far.center().x, far.center().y)
         draw.vline("TopMetal1", far.center().x, far.center().y, 1.0, 2.0)
 
@@ -333,10 +333,14 @@ def draw_divider(draw, npn, casc_y):
     draw.vline("Metal2", -57.5, 121.0, 131.75, 0.7)
     draw.via("Metal1", "Metal2", -57.5, 121.0, 2, 1)
 
-    # QD2 emitter and the decoupling bottom plates to GND
+    # QD2 emitter to the GND riser
     draw.vline("Metal2", -62.0, 113.7, 120.0, 0.7)
     draw.hline("Metal2", -62.35, -36.0, 114.0, 0.6)
     draw.via("Metal2", "Metal5", -36.0, 114.0)
+
+
+def draw_decoupling(draw):
+    # VCCLNA decoupling, bottom plates joined to CCASC and to the ring
     mim_block(draw, 58.0, 22.0, 150.0, 2, 1)
     draw.hline("Metal5", -24.0, 22.0, 151.0, 2.0)
     for s in (-1, 1):
@@ -356,4 +360,5 @@ def draw(layout):
     draw_inputs(draw)
     draw_tank(draw, lout_y)
     draw_divider(draw, npn, casc_y)
+    draw_decoupling(draw)
     return cell
