@@ -280,25 +280,36 @@ def draw_inputs(draw):
 
 
 def draw_tank(draw, lout_y):
-    tank_resistor = draw.pcell("rppd", w="4u", l="16u", b=0)
+    half = draw.pcell("rppd", w="4u", l="7.9u", b=0)
     tank_cap = draw.pcell("cmim", w="28.2u", l="28.2u")
 
-    # resistor across the centre line, LOUTP on the left end
-    draw.place(tank_resistor, 8.0, 109.0, rotation=1)
-    pads = draw.pads(tank_resistor, 8.0, 109.0, rotation=1)
+    # XRTANKP and XRTANKN end to end across the centre line, TANKMID between them
+    draw.place(half, -1.6, 109.0, rotation=1)
+    draw.place(half, 9.5, 109.0, rotation=1)
+    left = draw.pads(half, -1.6, 109.0, rotation=1)
+    right = draw.pads(half, 9.5, 109.0, rotation=1)
     draw.place(tank_cap, -14.1, 117.0)
-    for s, pad, net in ((-1, pads[0], "LOUTP"), (1, pads[1], "LOUTN")):
-        draw.hline("Metal1", pad.center().x, s * 9.35, 111.0, 1.0)
-        draw.via("Metal1", "Metal3", s * 9.0, 111.0)
-        draw.vline("Metal3", s * 9.0, lout_y, 114.8, 1.0)
-        draw.via("Metal2", "Metal3", s * 9.0, lout_y, 2, 1)
-        draw.pin("Metal3", net, s * 9.5, 107.5, s * 8.5, 108.5)
+    for s, pad, net in ((-1, left[0], "LOUTP"), (1, right[1], "LOUTN")):
+        draw.hline("Metal1", pad.center().x, s * 10.85, 111.0, 1.0)
+        draw.via("Metal1", "Metal3", s * 10.5, 111.0)
+        draw.vline("Metal3", s * 10.5, lout_y, 114.8, 1.0)
+        draw.via("Metal2", "Metal3", s * 10.5, lout_y, 2, 1)
+        draw.pin("Metal3", net, s * 11.0, 107.5, s * 10.0, 108.5)
 
     # LOUTP on the top plate, LOUTN on the bottom plate
-    draw.via("Metal3", "TopMetal1", -9.0, 114.5)
-    draw.vline("TopMetal1", -9.0, 113.7, 118.0, 2.0)
-    draw.via("Metal3", "Metal5", 9.0, 114.5)
-    draw.vline("Metal5", 9.0, 114.2, 117.0, 1.0)
+    draw.via("Metal3", "TopMetal1", -10.5, 114.5)
+    draw.vline("TopMetal1", -10.5, 113.7, 118.0, 2.0)
+    draw.via("Metal3", "Metal5", 10.5, 114.5)
+    draw.vline("Metal5", 10.5, 114.2, 117.0, 1.0)
+
+    # TANKMID rises on the centre line to XCMID above the decoupling
+    draw.hline("Metal1", left[1].left, right[0].right, 111.0, 1.0)
+    draw.via("Metal1", "Metal3", 0.0, 111.0)
+    # the tab lands on one MIM square, clear of the gap between the two
+    draw.vline("Metal3", 0.0, 111.0, 211.5, 1.0)
+    draw.hline("Metal3", -0.5, 20.0, 211.5, 1.0)
+    draw.via("Metal3", "TopMetal1", 20.0, 211.5)
+    draw.vline("TopMetal1", 20.0, 211.5, 215.0, 2.0)
 
 
 def draw_divider(draw, npn, casc_y):
@@ -340,13 +351,35 @@ def draw_divider(draw, npn, casc_y):
 
 
 def draw_decoupling(draw):
-    # VCCLNA decoupling, bottom plates joined to CCASC and to the ring
+    damping = draw.pcell("rppd", w="20u", l="0.9u", b=0)
+    tap = draw.pcell("rppd", w="20u", l="2.2u", b=0)
+
+    # XCMID over the decoupling, its bottom plate joined to the XCCASC one
+    mim_block(draw, 58.0, -59.0, 214.0, 2, 1)
+    draw.box("Metal5", -45.0, 208.0, -35.0, 214.0)
+
+    # XCVCC on DAMP, returned to the ring through XRVCC
     mim_block(draw, 58.0, 22.0, 150.0, 2, 1)
-    draw.hline("Metal5", -24.0, 22.0, 151.0, 2.0)
+    draw.place(damping, 40.0, 143.0)
+    ground, damp = draw.pads(damping, 40.0, 143.0)
+    draw.box("Metal1", 35.85, 141.65, ground.right, ground.top)
+    draw.via("Metal1", "Metal5", RING_X, 142.0)
+    draw.box("Metal1", 45.0, damp.bottom, 55.0, 145.6)
+    draw.via("Metal1", "Metal5", 50.0, 145.2, 8, 2)
+    draw.vline("Metal5", 50.0, 145.2, 150.0, 3.0)
     for s in (-1, 1):
         draw.via("Metal1", "Metal5", s * RING_X, RING_TOP)
-        draw.vline("Metal5", s * RING_X, RING_TOP, 150.5, 1.0)
+    draw.vline("Metal5", -RING_X, RING_TOP, 150.5, 1.0)
+    draw.vline("Metal5", RING_X, RING_TOP, 142.0, 1.0)
     draw.pin("Metal1", "GND", -RING_X - 0.5, 50.0, -RING_X + 0.5, 51.0)
+
+    # XRTAP from the VCCLNA plate to the load centre tap
+    draw.place(tap, 95.0, 215.0)
+    vcclna, loadtap = draw.pads(tap, 95.0, 215.0)
+    draw.box("Metal1", 104.65, 213.8, 105.35, vcclna.top)
+    draw.via("Metal1", "TopMetal1", 105.0, 213.8)
+    draw.vline("TopMetal1", 105.0, 207.5, 213.8, 2.0)
+    draw.pin("Metal1", "LOADTAP", loadtap.left, loadtap.bottom, loadtap.right, loadtap.top)
     draw.pin("TopMetal1", "VCCLNA", 60.0, 190.0, 64.0, 194.0)
 
 

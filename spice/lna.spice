@@ -1,4 +1,4 @@
-.subckt lna RFP RFN LEP LEN LOUTP LOUTN VCCLNA VB CASC VDD GND
+.subckt lna RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA VB CASC VDD GND
 
 * input dc blocks, bottom plate on the pad side, four 60 um squares a side
 * the kit allows at most 5625 um2 of MIM in one device
@@ -111,10 +111,18 @@ XCCASC CASC GND cap_cmim w=58e-6 l=58e-6 $ 5 pF, 20 ohm at 1.575 GHz against the
 
 * tank, tuned with Ld = 8 nH and the mixer input
 XCTANK LOUTP LOUTN cap_cmim w=28.2e-6 l=28.2e-6 $ 1.19 pF differential
-XRTANK LOUTP LOUTN GND rppd w=4e-6 l=16e-6 b=0 $ 1.06 kohm differential, about 17.8 dB with the Ld loss and the mixer input
+XRTANKP LOUTP TANKMID GND rppd w=4e-6 l=7.9e-6 b=0 $ 530 ohm, half of the 1.06 kohm differential load, about 17.8 dB with the Ld loss and the mixer input
+XRTANKN TANKMID LOUTN GND rppd w=4e-6 l=7.9e-6 b=0 $ 530 ohm, as XRTANKP
 
-* supply decoupling
-XCVCC1 VCCLNA GND cap_cmim w=58e-6 l=58e-6 $ 10 pF with XCVCC2 at the load centre tap
-XCVCC2 VCCLNA GND cap_cmim w=58e-6 l=58e-6 $ as XCVCC1
-
+* common-mode damping
+* The centre tap and the tank midpoint carry no differential signal, so these parts load
+* only the common mode, which the shared VCCLNA and ground bond wires would otherwise
+* leave with K below 1 from 0.3 to 10 GHz.
+* The 10 pF capacitors are two 58 um squares each, within the kit's 5625 um2 of one MIM.
+XCMID1 TANKMID GND cap_cmim w=58e-6 l=58e-6 $ 10 pF with XCMID2, 265 ohm common-mode load on the tank from 0.2 GHz up
+XCMID2 TANKMID GND cap_cmim w=58e-6 l=58e-6 $ as XCMID1
+XRTAP VCCLNA LOADTAP GND rppd w=20e-6 l=2.2e-6 b=0 $ 33 ohm in series with the Ld centre tap, 73 mV at 2.2 mA
+XCVCC1 VCCLNA DAMP cap_cmim w=58e-6 l=58e-6 $ 10 pF supply decoupling with XCVCC2
+XCVCC2 VCCLNA DAMP cap_cmim w=58e-6 l=58e-6 $ as XCVCC1
+XRVCC DAMP GND GND rppd w=20e-6 l=0.9e-6 b=0 $ 15 ohm, near sqrt(L/C) of the 2 nH bond loop, damps its 1.1 GHz resonance
 .ends lna
