@@ -92,14 +92,18 @@ row above the array on Metal4 (CEP1 to CEP4, mirrored as CEN1 to CEN4), which ke
 cascode unit a single device that the benches can probe after extraction. The DC blocks
 (four 60 um MIM squares a side), the base-emitter capacitors and the base resistors are
 mirrored about the centre line. The base resistors run under the array from VB at the
-centre. The tank resistor crosses the centre line below the tank capacitor, and the cascode
-divider with its decoupling sits on the left, the VCCLNA decoupling on the right.
+centre. The tank resistor is drawn as its halves XRTANKP and XRTANKN, end to end across the
+centre line below the tank capacitor, and their midpoint TANKMID rises on the centre line to
+XCMID at the top. The cascode divider with its decoupling sits on the left. The VCCLNA
+decoupling on the right sits on DAMP, which XRVCC returns to the ring, and XRTAP joins its
+top plate to the LOADTAP pin.
 
 | Port | Layer | Place |
 |---|---|---|
 | RFP, RFN | Metal5 | outer edges of the DC block bottom plates |
 | LEP, LEN | Metal3 | emitter trunks beside the array |
 | LOUTP, LOUTN | Metal3 | risers to the tank above the cascode row |
+| LOADTAP | Metal1 | top end of XRTAP, above the VCCLNA decoupling |
 | VCCLNA | TopMetal1 | top plate of the VCCLNA decoupling |
 | VB | Metal1 | between the two base resistors, below the array |
 | CASC | Metal2 | cascode base line, left of the cascode row |
@@ -112,20 +116,20 @@ divider with its decoupling sits on the left, the VCCLNA decoupling on the right
 |---|---|
 | DRC, the kit's KLayout deck | no error |
 | LVS | match |
-| area | 89873 um2 |
-| extracted wiring capacitance | 914 fF |
-| lna_noise_figure | 1.974 dB at tt, 1.968 dB at slow_cold, 1.999 dB at fast_hot (at most 3.0 dB) |
+| area | 115806 um2 |
+| extracted wiring capacitance | 1030 fF |
+| lna_noise_figure | 1.973 dB at tt, 1.967 dB at slow_cold, 1.998 dB at fast_hot (at most 3.0 dB) |
 
-signoff/tokl1fe.toml simulates the same extracted core in every bench.
-`signoff sim signoff/tokl1fe.toml lna_noise input_match stability --corner tt` gave, with the
-other blocks as schematics:
+signoff/tokl1fe.toml simulates the same extracted core in every bench. `signoff sim
+signoff/tokl1fe.toml lna_noise input_match stability --corner tt`, and the stability bench
+at slow_cold and fast_hot, gave with the other blocks as schematics:
 
-| Figure | tt |
-|---|---|
-| lna_noise nf_db | 1.974 dB |
-| input_match s11_max_db | -27.76 dB |
-| stability rollett_k_min, mu_min | 176.9, 1.005 |
-| stability rollett_k_min_cm, mu_min_cm | -0.224, 0.187 (open, see signoff/pending) |
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| lna_noise nf_db | 1.973 dB | not run | not run |
+| input_match s11_max_db | -27.76 dB | not run | not run |
+| stability rollett_k_min, mu_min | 174.8, 1.005 | 154.1, 1.004 | 201.8, 1.006 |
+| stability rollett_k_min_cm, mu_min_cm | 1.83, 1.23 | 1.98, 1.25 | 1.71, 1.21 |
 
 ## Pins
 
