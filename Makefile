@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tokl1fe.toml
 
-.PHONY: setup test gds extracted layout-png conversion signoff crossings clean
+.PHONY: setup test gds extracted conversion signoff crossings clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --editable ".[test]"
@@ -9,17 +9,26 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q
 
-gds:
-	$(PYTHON) layout/draw.py build/gds
+# drawn cells, built from their scripts; every configuration reads them from build/gds
+DRAWN := lna ptat_bias
+GDS := $(DRAWN:%=build/gds/%.gds)
 
-# extracted netlists of the drawn blocks for tokl1fe.toml, parallel fingers merged; Magic's
-# netlist comes through the block's own configuration, which names no extracted file
+gds: $(GDS)
+
+build/gds/%.gds: layout/draw.py layout/%.py
+	$(PYTHON) layout/draw.py build/gds $*
+
+# extracted netlists for tokl1fe.toml, with shorted dummies dropped and parallel fingers
+# merged; Magic's netlist comes through each block's own configuration, which names no
+# extracted file
 extracted: gds
-	signoff extract signoff/ptat_bias.toml ptat_bias
-	$(PYTHON) -m tokl1fe.reduce build/extracted/ptat_bias.spice build/reduced/ptat_bias.spice
+	for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml $$cell && \
+		$(PYTHON) -m tokl1fe.reduce build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
 
-layout-png: gds
-	$(PYTHON) layout/render.py build/gds/ptat_bias.gds doc/layout_ptat_bias.png
+doc/layout_%.png: build/gds/%.gds layout/picture.py
+	$(PYTHON) layout/picture.py $< $@
 
 conversion: setup extracted
 	signoff sim $(CONFIG) conversion --corner tt
@@ -33,7 +42,7 @@ CROSSING_CORNERS := slow_cold,slow_hot_low,fast_hot_low,fast_cold_high,slow_cold
 CROSSING_BENCHES := lna_noise input_match stability bias_loop startup headroom mixer_alone
 JOBS ?= 8
 
-crossings: setup
+crossings: setup extracted
 	mkdir -p build
 	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1

@@ -43,9 +43,9 @@ def kit_library():
 
 
 class Sheet:
-    def __init__(self, name):
+    def __init__(self, name, layout):
         kit_library()
-        self.layout = db.Layout()
+        self.layout = layout
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.pcells = {}
@@ -329,8 +329,8 @@ TRIM_CHAIN = {
 BASE_UNITS = [("GND", "GND"), ("VB", "RB1"), ("RB2", "RB3"), ("RB2", "RB1"), ("BREF", "RB3"), ("GND", "GND")]
 
 
-def draw():
-    sheet = Sheet("ptat_bias")
+def draw(layout):
+    sheet = Sheet("ptat_bias", layout)
     below, above = Rows(sheet), Rows(sheet)
 
     # below the band, top row first, rows going down

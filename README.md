@@ -29,9 +29,8 @@ spread and the Le loss cancel to first order, and what is common is trimmed at 2
 ## Results
 
 The figures in this table are from the schematic netlists, simulated by
-`signoff run signoff/tokl1fe.toml` in the CI run of commit d01a1a6, before the bias cell
-was drawn. Every bench now simulates the extracted layout of ptat_bias instead of its
-schematic (section Bias cell layout). Each RF bench first
+`signoff run signoff/tokl1fe.toml` in the CI run of commit d01a1a6, before the LNA core was
+drawn. Each RF bench first
 runs the production trim procedure on its own corner and sample, and measures at the code it
 returns. The model rows have no model yet.
 
@@ -77,6 +76,61 @@ headroom deck's trim path, with the supply at 0 V, converges only by ngspice's f
 transient, which signoff notes; every later point of that path is a DC solution continued
 from it, and the measurement itself starts from a fresh solution at 0.6 V.
 
+## LNA core layout
+
+layout/lna.py draws the LNA core from the kit's npn13G2 cell and its cmim, rppd, ptap1 and
+via PCells, and `make gds` writes build/gds/lna.gds. `make doc/layout_lna.png` renders the
+picture below from that file with layout/picture.py.
+
+![LNA core layout](doc/layout_lna.png)
+
+The 64 input units form an 8 by 8 checkerboard of Q1a and Q1b inside a ring of 36 dummy
+units, whose collector, base and emitter are tied to the GND ring. Rows alternate in
+orientation, so each gap between two rows carries either the two collector tracks or the
+two base tracks of both rows. The 8 Q1a collectors of one gap feed one cascode unit in the
+row above the array on Metal4 (CEP1 to CEP4, mirrored as CEN1 to CEN4), which keeps every
+cascode unit a single device that the benches can probe after extraction. The DC blocks
+(four 60 um MIM squares a side), the base-emitter capacitors and the base resistors are
+mirrored about the centre line. The base resistors run under the array from VB at the
+centre. The tank resistor is drawn as its halves XRTANKP and XRTANKN, end to end across the
+centre line below the tank capacitor, and their midpoint TANKMID rises on the centre line to
+XCMID at the top. The cascode divider with its decoupling sits on the left. The VCCLNA
+decoupling on the right sits on DAMP, which XRVCC returns to the ring, and XRTAP joins its
+top plate to the LOADTAP pin.
+
+| Port | Layer | Place |
+|---|---|---|
+| RFP, RFN | Metal5 | outer edges of the DC block bottom plates |
+| LEP, LEN | Metal3 | emitter trunks beside the array |
+| LOUTP, LOUTN | Metal3 | risers to the tank above the cascode row |
+| LOADTAP | Metal1 | top end of XRTAP, above the VCCLNA decoupling |
+| VCCLNA | TopMetal1 | top plate of the VCCLNA decoupling |
+| VB | Metal1 | between the two base resistors, below the array |
+| CASC | Metal2 | cascode base line, left of the cascode row |
+| VDD | Metal1 | top end of XRTOP |
+| GND | Metal1 | ring around the array |
+
+`signoff run signoff/lna.toml` ends in SIGNOFF PASS on the extracted layout:
+
+| Item | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no error |
+| LVS | match |
+| area | 115806 um2 |
+| extracted wiring capacitance | 1030 fF |
+| lna_noise_figure | 1.973 dB at tt, 1.967 dB at slow_cold, 1.998 dB at fast_hot (at most 3.0 dB) |
+
+signoff/tokl1fe.toml simulates the same extracted core in every bench. `signoff sim
+signoff/tokl1fe.toml lna_noise input_match stability --corner tt`, and the stability bench
+at slow_cold and fast_hot, gave with the other blocks as schematics:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| lna_noise nf_db | 1.973 dB | not run | not run |
+| input_match s11_max_db | -27.76 dB | not run | not run |
+| stability rollett_k_min, mu_min | 174.8, 1.005 | 154.1, 1.004 | 201.8, 1.006 |
+| stability rollett_k_min_cm, mu_min_cm | 1.83, 1.23 | 1.98, 1.25 | 1.71, 1.21 |
+
 ## Bias cell layout
 
 layout/ptat_bias.py draws the bias cell with klayout.db from the kit's PCells, and places
@@ -117,7 +171,9 @@ bias cell of commit f96b82e and the LNA schematic gave these figures.
 | reference_loop_phase_margin | 64.6 deg | at least 45 deg |
 | reference_loop_gain_margin | 32.9 dB | at least 10 dB |
 
-doc/layout_ptat_bias.png shows the drawing, and `make layout-png` generates it from the GDS.
+`make doc/layout_ptat_bias.png` renders the picture below with layout/picture.py.
+
+![Bias cell layout](doc/layout_ptat_bias.png)
 
 ## Pins
 
@@ -153,16 +209,15 @@ implausible reading raises `tokl1fe.trim.ReadingError`.
 ## Set-up and use
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command,
-which are part of the machine image, and Python 3.11 or newer. Every command but `make gds` and
-`make layout-png`, which need only KLayout's Python module, installs the Python package and
-its test dependency first.
+which are part of the machine image, and Python 3.11 or newer. Each of these commands but
+`make gds` and `make extracted` installs the Python package and its test dependency first.
 
 | Command | What it does |
 |---|---|
 | `make conversion` | runs the whole front end at tt and prints `gain_db` (about 10 CPU minutes) |
 | `make test` | runs the tests of the trim procedure and of the measurement scripts |
-| `make gds` | draws the bias cell into build/gds/ptat_bias.gds |
-| `make layout-png` | renders doc/layout_ptat_bias.png from that GDS |
+| `make gds` | draws the LNA core and the bias cell into build/gds, which every configuration reads |
+| `make extracted` | extracts both drawn cells and writes the reduced netlists that signoff/tokl1fe.toml simulates |
 | `make signoff` | runs `signoff run signoff/tokl1fe.toml`, every bench at every corner |
 
 `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is
@@ -178,4 +233,5 @@ signed off. While items stand in signoff/pending a clean run ends in `SIGNOFF OP
 | layout/ | the klayout.db drawing of the bias cell, draw.py that writes every drawn cell, and the PNG renderer |
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configuration, the specification's limits and the list of open items |
-| doc/ | the design review findings and the design failures |
+| layout/ | draw.py, which writes build/gds/CELL.gds for each drawn cell, the cell's own drawing (lna.py) and picture.py |
+| doc/ | the design review findings, the design failures and the layout picture |
