@@ -198,8 +198,8 @@ logs of a full CI run and short runs at the crossings of the ranges.
      - low
      - The loop breaks are port pairs of ptat_bias that the top level joins and the
        bias_loop bench opens.
-     - bias_loop at every corner; LVS of the drawn cell is not run yet (the cell is not
-       drawn).
+     - bias_loop at every corner, and LVS of the drawn bias cell in
+       signoff/ptat_bias.toml, whose 14 ports include the two loop-break pairs.
    * - 17
      - The LO sources returned to chip ground past the ground bond wire, and the LO
        amplitude at LOP/LON was never measured.
