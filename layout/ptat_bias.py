@@ -370,7 +370,7 @@ def draw(layout):
         if net not in order:
             order.append(net)
     lanes = {net: 2.6 + 0.75 * n for n, net in enumerate(order)}
-    below.resistor("rppd", 0.0, y, dict(w="2u", l="27.75u", b=0), ("E2", "T3"), lanes)
+    below.resistor("rppd", 0.0, y, dict(w="2u", l="28.6u", b=0), ("E2", "T3"), lanes)
     x = 5.0
     used = {bit: 0 for bit in TRIM_CHAIN}
     for unit in TRIM_ORDER.split():

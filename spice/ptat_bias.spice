@@ -156,9 +156,9 @@ XQC2 PG A C2 GND npn13G2 Nx=6 $ same size as XQC1, holds Q2's Vce near Q1's
 
 * trimmed PTAT resistor
 * a set TRIM bit shorts its segment, so the current rises with the code
-* The range covers the pre-trim spread of the corners (-14.4 % at slow_cold to +16.9 % at
-* fast_hot, three sigma) with more than half a step to spare at either end.
-XRFIX E2 T3 GND rppd w=2e-6 l=27.75e-6 b=0 $ 3.59 kohm, 4.39 kohm in all at code 8 gives 12.5 uA
+* The fixed part is one unit above the nominal, because the extracted cell's pre-trim
+* spread reaches +21.5 % at fast_hot and only -14.0 % at slow_cold at three sigma.
+XRFIX E2 T3 GND rppd w=2e-6 l=28.6e-6 b=0 $ 3.70 kohm, 4.39 kohm in all at code 9 gives 12.5 uA
 XRT3_1 T3 T3_1 GND rppd w=4e-6 l=1.425e-6 b=0 $ 8 units
 XRT3_2 T3_1 T3_2 GND rppd w=4e-6 l=1.425e-6 b=0
 XRT3_3 T3_2 T3_3 GND rppd w=4e-6 l=1.425e-6 b=0
