@@ -488,6 +488,21 @@ Trimmed LNA current over supply, attempt 2
    slow_cold and fast_hot in build/trim_tt_a, build/trim_sc_a and build/trim_fh_a, and a
    scratch code sweep at tt.
 
+Trim range on the extracted cells
+   With both drawn cells simulated from their extraction, the pre-trim current at the
+   middle code was +0.8 % at tt, -8.3 % at slow_cold and +11.1 % at fast_hot, with sigma
+   2.6, 1.9 and 3.5 % over 20 samples (the CI run of commit a07f9d3). Three sigma at
+   fast_hot, +21.5 %, needs -17.7 % from the middle code, where code 0 gives -16.6 %, so
+   that tail lacked 1.1 % while slow_cold (-14.0 %) kept 4.6 % at code 15. Every sample
+   still trimmed within 4.0 %. XRFIX was lengthened by one trim unit (27.75 to 28.6 um,
+   3.59 to 3.70 kOhm), which lowers every code by about one step. Pre-trim three sigma
+   is then +18.7 % at fast_hot and -16.1 % at slow_cold, with 0.9 % and 1.7 % to spare
+   at the two ends against half steps of about 1.0 and 1.5 %, and the worst trimmed
+   device is 3.97 % at fast_hot, 3.52 % at tt and 2.36 % at slow_cold (``signoff sim
+   trim --samples 20`` at the three corners, extracted cells, build/rc). The fast_hot
+   tail is 0.1 % short of half a step at three sigma of 20 samples, which is within the
+   estimate's own scatter, and steps wider than 2.5 % would be the next change.
+
 Mixer, LO buffer and low-pass
 -----------------------------
 
