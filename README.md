@@ -21,60 +21,70 @@ procedure picks the trim code on the tester from the VCCLNA supply current.
 ```
 
 The LNA bias current comes from a reference branch inside ptat_bias that copies one LNA
-device at a quarter of its size: 8 unit HBTs at the LNA's emitter density, diode-connected
-through an 80 kOhm base resistor matched to the LNA's 20 kOhm isolation resistors, over an
-emitter resistor of four times the series resistance of Le. The base-current drop, the beta
-spread and the Le loss cancel to first order, and what is common is trimmed at 27 C.
+device at a quarter of its size: 8 unit HBTs at the LNA's emitter density, fed through an
+80 kOhm base resistor matched to the LNA's 20 kOhm isolation resistors, over an emitter
+resistor of four times the series resistance of Le. The reference sits under a replica of
+the LNA cascode on the same cascode base, so it sees the input device's collector voltage,
+and its collector returns to VB through a follower and a level shift that tracks the
+cascode base. A 0.6 pF Miller capacitor compensates that loop. The base-current drop, the
+beta spread, the Le loss and the weak avalanche at high supply then cancel to first order,
+and what is common is trimmed at 27 C.
 
 ## Results
 
-The figures in this table are from the schematic netlists, simulated by
-`signoff run signoff/tokl1fe.toml` in the CI run of commit d01a1a6, before the LNA core was
-drawn. Each RF bench first
-runs the production trim procedure on its own corner and sample, and measures at the code it
-returns. The model rows have no model yet.
+The figures below are from the CI run of commit aa1b1ab (`.ci/run` on a clean clone with an
+empty HOME). The LNA core and the bias cell are simulated from their extracted layouts,
+with Magic's wiring capacitance and no wire resistance, as `make extracted` reduces them.
+The mixer, LO buffer and low-pass are simulated from their schematics. Each figure is the
+worst of its corner, over the temperatures and supplies that the row names. Each RF bench
+first runs the production trim procedure at 27 C and 2.5 V on its own corner and sample,
+reaches its corner by a DC continuation and measures at the code it returns. The model rows
+have no model yet.
 
-| Row | Figure (worst) | Limit | Status | From |
-|---|---|---|---|---|
-| conversion_gain_typical | 26.85 dB at tt | at least 22 dB | met | schematic |
-| conversion_gain | 25.09 dB at fast_hot | at least 22 dB | met | schematic |
-| supply_current | 7.54 mA at tt | at most 14 mA | met | schematic |
-| lna_noise_figure | 2.84 dB at tt | at most 3.0 dB | met | schematic |
-| input_match | -13.59 dB at fast_hot | at most -10 dB | met | schematic |
-| lna_stability | 250 at slow_cold | at least 1 | met | schematic |
-| lna_stability_common_mode | 1.79 at fast_hot | at least 1 | met | schematic |
-| lna_stability_common_mode_mu | 1.22 at fast_hot | at least 1 | met | schematic |
-| hbt_vce | 1.415 V at fast_hot, 85 C and 2.75 V, over all 12 points | at most 1.5 V | met | schematic |
-| lna_current_trimmed | 13.6 % at tt (20 of 20 samples), 7.7 % at slow_cold (20 of 20), 21.9 % at fast_hot (17 of 20; 3 lost their operating point) | at most 5 % | open | schematic |
-| lna_current_pretrim (stretch) | mean +0.9 %, sigma 1.8 % at tt; -9.8 %, 1.4 % at slow_cold; +13.0 %, 2.5 % at fast_hot (17 samples) | printed | not judged (samples missing at fast_hot) | schematic |
-| bias_startup | 0.18 us at fast_hot, 85 C | at most 2 us | met | schematic |
-| bias_loop_stability | -9.71 dB at slow_cold | at most -6 dB | met | schematic |
-| iip3 | not built | at least -18 dBm | open | model |
-| iip3_stretch (stretch) | not built | at least -14 dBm | open | model |
-| dsb_noise_figure (stretch) | not built | at most 3.5 dB | open | model |
-| model_agreement | not built | at most 1.0 dB | open | model |
+| Row | tt | slow_cold | fast_hot | Limit | Status |
+|---|---|---|---|---|---|
+| conversion_gain_typical | 26.40 dB |  |  | at least 22 dB | met |
+| conversion_gain | 26.40 dB | 25.22 dB | 24.46 dB | at least 22 dB | met |
+| supply_current | 7.81 mA |  |  | at most 14 mA | met |
+| lna_noise_figure | 1.97 dB | 1.97 dB | 2.00 dB | at most 3.0 dB | met |
+| input_match | -27.7 dB | -23.7 dB | -20.1 dB | at most -10 dB | met |
+| lna_stability | 175 | 154 | 202 | at least 1 | met |
+| lna_stability_common_mode | 1.56 | 1.66 | 1.47 | at least 1 | met |
+| lna_stability_common_mode_mu | 1.162 | 1.178 | 1.145 | at least 1 | met |
+| hbt_vce | 1.385 V | 1.373 V | 1.404 V | at most 1.5 V | met |
+| lna_current_trimmed | 3.52 % | 2.36 % | 3.97 % | at most 5 % (20 samples) | met |
+| bias_startup | 0.66 us | 0.59 us | 0.69 us | at most 2 us | met |
+| bias_loop_stability | -9.72 dB | -9.71 dB | -9.76 dB | at most -6 dB | met |
+| lna_noise_figure_hot_low | 2.30 dB | 2.64 dB | 2.01 dB | at most 3.0 dB | met |
+| input_match_hot_low | -27.8 dB | -23.0 dB | -20.3 dB | at most -10 dB | met |
+| lna_noise_figure_cold_high | 1.71 dB | 1.97 dB | 1.49 dB | at most 3.0 dB | met |
+| input_match_cold_high | -27.6 dB | -23.8 dB | -20.1 dB | at most -10 dB | met |
+| reference_loop_phase_margin | 64.6 deg | 64.2 deg | 64.9 deg | at least 45 deg | met |
+| reference_loop_gain_margin | 32.8 dB | 32.4 dB | 31.4 dB | at least 10 dB | met |
+| reference_pmos_saturation | 0.132 V | 0.108 V | 0.133 V | at least 0 V | met |
+| reference_loop_release | 2.51 us | 2.58 us | 2.36 us | at most 5 us | met |
+| iip3 | not built | | | at least -18 dBm | open |
+| model_agreement | not built | | | at most 1.0 dB | open |
 
-The two common-mode stability rows are from `signoff sim signoff/tokl1fe.toml stability` at
-tt, slow_cold and fast_hot on the schematic after the common-mode damping of the LNA
-(32 ohm in series with the load centre tap, a damped VCCLNA decoupling and a decoupled tank
-midpoint), not from the CI run above.
+The conversion ran at trim codes 9, 13 and 5 at tt, slow_cold and fast_hot, with
+4.16, 3.62 and 4.60 dB between RFP/RFN and the source side of Lb and 495 mVpp of LO
+differential at LOP/LON. Before trim the LNA current at the middle code was -1.7 %,
+-10.5 % and +8.5 % off its target at the three corners, with a sigma of 2.5, 1.9 and 3.4 %
+over 20 samples, and the trim codes ran from 6 to 10, 10 to 14 and 1 to 7.
 
-At tt the conversion ran at trim code 7, with 1.58 mV differential at RFP/RFN for -50 dBm
-available (1.48 dB above the source side of Lb) and 34.7 mV differential at BBP/BBN. The
-trimmed LNA current misses its limit because the LNA current rises with the supply at
-2.75 V, which the reference branch does not copy; doc/failures.rst gives the analysis. The
-headroom bench lists every HBT's Vce; the lowest is the cascode-gate diode of ptat_bias at
-0.36 V at slow_cold, 2.25 V and 85 C. Every open item, with its reason, is in
-signoff/pending. A fresh operating point of the whole chain is fragile: in a scratch matrix (schematic)
-of 81 corners, temperatures, supplies and codes, 9 failed to converge. The headroom deck
-therefore reads its trim table on a path from 0 V and reaches its supply by a DC ramp from
-0 V, and gives no figure when the LNA draws less than half its target current. The other RF
-decks read their trim table at 27 C and 2.5 V, as the tester does, reach their corner by a
-DC continuation, and fail when the fresh operating point of their analysis differs from the
-continuation's end (doc/failures.rst, "Operating point after the continuation"). The first point of the
-headroom deck's trim path, with the supply at 0 V, converges only by ngspice's fallback
-transient, which signoff notes; every later point of that path is a DC solution continued
-from it, and the measurement itself starts from a fresh solution at 0.6 V.
+The specification's crossings of temperature, supply and process were run once on the
+schematic by `make crossings`, and doc/crossings.rst gives the table with its commit.
+Every row was met there except the two common-mode stability rows, which were fixed
+afterwards (doc/failures.rst, "Common-mode stability"). Every open item, with its reason,
+is in signoff/pending.
+
+A fresh operating point of the whole chain is fragile. The headroom deck therefore reads
+its trim table on a path from 0 V, reaches its supply by a DC ramp from 0 V and gives no
+figure when the LNA draws less than half its target current. Its first point, at 0 V,
+converges only by ngspice's transient fallback, which signoff notes. The other RF decks read
+their trim table at 27 C and 2.5 V, reach their corner by a DC continuation, and fail when
+the fresh operating point of their analysis differs from the continuation's end
+(doc/failures.rst, "Operating point after the continuation").
 
 ## LNA core layout
 
@@ -110,7 +120,8 @@ top plate to the LOADTAP pin.
 | VDD | Metal1 | top end of XRTOP |
 | GND | Metal1 | ring around the array |
 
-`signoff run signoff/lna.toml` ends in SIGNOFF PASS on the extracted layout:
+`signoff run signoff/lna.toml` ended in SIGNOFF PASS on the extracted layout in the CI run
+of commit aa1b1ab:
 
 | Item | Result |
 |---|---|
@@ -118,18 +129,8 @@ top plate to the LOADTAP pin.
 | LVS | match |
 | area | 115806 um2 |
 | extracted wiring capacitance | 1030 fF |
-| lna_noise_figure | 1.973 dB at tt, 1.967 dB at slow_cold, 1.998 dB at fast_hot (at most 3.0 dB) |
-
-signoff/tokl1fe.toml simulates the same extracted core in every bench. `signoff sim
-signoff/tokl1fe.toml lna_noise input_match stability --corner tt`, and the stability bench
-at slow_cold and fast_hot, gave with the other blocks as schematics:
-
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| lna_noise nf_db | 1.973 dB | not run | not run |
-| input_match s11_max_db | -27.76 dB | not run | not run |
-| stability rollett_k_min, mu_min | 174.8, 1.005 | 154.1, 1.004 | 201.8, 1.006 |
-| stability rollett_k_min_cm, mu_min_cm | 1.83, 1.23 | 1.98, 1.25 | 1.71, 1.21 |
+| lna_noise_figure | 2.00 dB worst, at fast_hot (at most 3.0 dB) |
+| planted fault layout_lna_base_resistor | caught by LVS |
 
 ## Bias cell layout
 
@@ -148,28 +149,17 @@ core side and by the mirror side cross on Metal4 buses in a band between them.
 | PMOS mirror and cascodes | two 4 x 10 point-symmetric arrays of 12.5 uA units (XMPR 22, XMPM 8, XMPL 8, XMP1 and XMP2 at the centre), a dummy at each row end |
 | XCVB | two 40 um by 80 um halves, because the MIM area rule limits one device to 5625 um2 |
 
-Every port is labelled on its Metal3 lane. The figures below are from
-`signoff run -j 2 signoff/ptat_bias.toml` on the extracted layout of commit e08241c, which
-ended in `SIGNOFF PASS`.
+Every port is labelled on its Metal3 lane. `signoff run signoff/ptat_bias.toml` ended in
+SIGNOFF PASS on the extracted layout in the CI run of commit aa1b1ab:
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | no violation |
-| LVS | 210 devices and 14 ports match |
-| extraction | 3408 fF of wiring capacitance, no wire resistance |
-| area | 108,204 um2 |
-| bias_startup | 0.683 us at fast_hot and -20 C, the worst of 6 runs (at most 2 us) |
-
-`signoff sim signoff/tokl1fe.toml bias_loop startup --corner tt -j 2` on the extracted
-bias cell of commit f96b82e and the LNA schematic gave these figures.
-
-| Row | Figure at tt | Limit |
-|---|---|---|
-| bias_startup | 0.655 us at -20 C | at most 2 us |
-| reference_loop_release | 2.49 us at -20 C | at most 5 us |
-| bias_loop_stability | -9.72 dB | at most -6 dB |
-| reference_loop_phase_margin | 64.6 deg | at least 45 deg |
-| reference_loop_gain_margin | 32.9 dB | at least 10 dB |
+| LVS | 14 ports match |
+| extraction | 3407 fF of wiring capacitance, no wire resistance |
+| area | 108204 um2 |
+| bias_startup | 0.69 us worst, at fast_hot and -20 C (at most 2 us) |
+| planted fault layout_base_resistor | caught by LVS |
 
 `make doc/layout_ptat_bias.png` renders the picture below with layout/picture.py.
 
@@ -214,11 +204,13 @@ which are part of the machine image, and Python 3.11 or newer. Each of these com
 
 | Command | What it does |
 |---|---|
-| `make conversion` | runs the whole front end at tt and prints `gain_db` (about 10 CPU minutes) |
+| `make conversion` | runs the whole front end at tt and prints `gain_db` (10 to 25 CPU minutes) |
 | `make test` | runs the tests of the trim procedure and of the measurement scripts |
 | `make gds` | draws the LNA core and the bias cell into build/gds, which every configuration reads |
 | `make extracted` | extracts both drawn cells and writes the reduced netlists that signoff/tokl1fe.toml simulates |
 | `make signoff` | runs `signoff run signoff/tokl1fe.toml`, every bench at every corner |
+| `make crossings` | runs each block's short benches at the crossings of the ranges and writes doc/crossings.rst (outside CI) |
+| `make doc/layout_lna.png` | renders a drawn cell's picture from its GDS (also `doc/layout_ptat_bias.png`) |
 
 `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is
 signed off. While items stand in signoff/pending a clean run ends in `SIGNOFF OPEN`.
@@ -229,9 +221,8 @@ signed off. While items stand in signoff/pending a clean run ends in `SIGNOFF OP
 |---|---|
 | spice/ | one subcircuit a block (lna, ptat_bias, mixer, lo_buffer, lowpass), the top level tokl1fe.spice and the board parts board.spice used by the benches |
 | benches/ | ngspice decks, one a bench, and the production-trim step that the RF decks include |
-| tokl1fe/ | the trim procedure, the trim bench, and the measurement scripts that benches call |
-| layout/ | the klayout.db drawing of the bias cell, draw.py that writes every drawn cell, and the PNG renderer |
+| tokl1fe/ | the trim procedure, the trim bench, the measurement scripts that benches call, and the reduction of extracted netlists |
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configuration, the specification's limits and the list of open items |
-| layout/ | draw.py, which writes build/gds/CELL.gds for each drawn cell, the cell's own drawing (lna.py) and picture.py |
-| doc/ | the design review findings, the design failures and the layout picture |
+| layout/ | draw.py, which writes build/gds/CELL.gds for each drawn cell, the klayout.db drawings lna.py and ptat_bias.py, and picture.py |
+| doc/ | the design review findings, the design failures, the crossing table and the layout pictures |
