@@ -600,6 +600,16 @@ Headroom deck after extraction
    0.11 V of the schematic's XMCR (``signoff sim headroom`` at slow_cold, extracted bias
    cell).
 
+Headroom deck on the schematic at tt and -20 C
+   With both drawn cells simulated from their extraction, the headroom deck converges at
+   all twelve points (the CI run of commit aa1b1ab). A ``--schematic`` run of the same
+   commit, in which the drawn cells have lost their wire estimates, lost the operating
+   point of the trim path at tt and -20 C at both supplies ("timestep too small" in the
+   transient fallback of the first point), and met every other point (1.40 V worst,
+   ``signoff sim headroom --schematic`` at the three corners, build/final_sch). It is the
+   same fragility as "Operating point of the whole chain". Signoff judges the extracted
+   cells, so no row is open, but a schematic-only run of this deck can fail there.
+
 Run time of the extracted bias cell
    Magic's netlist of the bias cell holds every MOS finger as a device of its own (458
    where the schematic has 23) and every dummy of the HBT arrays as a full npn13G2 (68).
