@@ -1,0 +1,219 @@
+"""Model bench: the block benches at one corner, the Verilog-A model's parameters fitted to
+them, and the model's IIP3, conversion gain and a Friis estimate of the DSB noise figure."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tokl1fe import model_fit, spice_run
+
+ROOT = Path.cwd()
+CELLS = ("lna", "ptat_bias", "mixer", "lo_buffer", "lowpass")
+BLOCKS = ROOT / "benches" / "model"
+TONES = 5
+BASE_OFFSET = 0.02
+SETTLED = 0.01
+TONE_DBM = -35.0
+FLO, FIRST, SECOND = 1.575e9, 1.0e6, 1.2e6
+
+MODEL_CONVERSION = """model conversion: RF at LO + 1 MHz, -50 dBm, as the conversion bench
+.param flo={flo} fif=1e6 frf={{flo+fif}}
+VRFP srcp 0 dc 0 sin(0 1.4142m {{frf}})
+VRFN srcn 0 dc 0 sin(0 -1.4142m {{frf}})
+RSP srcp rfp 50
+RSN srcn rfn 50
+{common}
+BRFC rfc 0 v={{(v(rfp)-v(rfn))*cos(2*pi*frf*time)}}
+BRFS rfs 0 v={{(v(rfp)-v(rfn))*sin(2*pi*frf*time)}}
+BBBC bbc 0 v={{(v(bbp)-v(bbn))*cos(2*pi*fif*time)}}
+BBBS bbs 0 v={{(v(bbp)-v(bbn))*sin(2*pi*fif*time)}}
+.options method=trap reltol=1e-4
+.control
+tran 20p 1.3u 0 20p
+meas tran rf_cos integ v(rfc) from=0.3u to=1.3u
+meas tran rf_sin integ v(rfs) from=0.3u to=1.3u
+meas tran bb_cos integ v(bbc) from=0.3u to=1.3u
+meas tran bb_sin integ v(bbs) from=0.3u to=1.3u
+let gain = 20*log10(sqrt(bb_cos^2 + bb_sin^2)/sqrt(rf_cos^2 + rf_sin^2))
+echo "model_gain_db = $&gain"
+.endc
+.end
+"""
+
+MODEL_TWO_TONE = """model two-tone: {tone_dbm} dBm a tone at LO + 1.0 and LO + 1.2 MHz
+.param flo={flo} f1={{flo+{first}}} f2={{flo+{second}}}
+VRF1P srcp mid_p dc 0 sin(0 {half} {{f1}})
+VRF2P mid_p 0 dc 0 sin(0 {half} {{f2}})
+VRF1N srcn mid_n dc 0 sin(0 -{half} {{f1}})
+VRF2N mid_n 0 dc 0 sin(0 -{half} {{f2}})
+RSP srcp rfp 50
+RSN srcn rfn 50
+{common}
+{products}
+.options method=trap reltol=1e-4
+.control
+tran 20p 5.3u 0 20p
+{measures}
+.endc
+.end
+"""
+
+MODEL_COMMON = """VLOP lop_emf 0 dc 0 sin(0 125m {{flo}})
+VLON lon_emf 0 dc 0 sin(0 -125m {{flo}})
+RLOP lop_emf lop 50
+RLON lon_emf lon 50
+NFE rfp rfn lop lon bbp bbn 0 front_end
+.model front_end tokl1fe_model {parameters}
+CBBP bbp 0 2p
+CBBN bbn 0 2p
+RBB bbp bbn 20k"""
+
+
+def block(name, folder, names, values=None, nodeset=""):
+    text = spice_run.inline(BLOCKS / f"{name}.sp", ROOT, CELLS, os.environ["SIGNOFF_HEADER"],
+                            os.environ["SIGNOFF_NETLIST"])
+    for key, value in (values or {}).items():
+        text = _set_parameter(text, key, value)
+    if nodeset:
+        if "\n.control\n" not in text:
+            raise spice_run.SimulationError(f"{name} has no .control block")
+        text = text.replace("\n.control\n", "\n" + nodeset + ".control\n", 1)
+    log = spice_run.run(text, folder, name)
+    return spice_run.figures(log, names)
+
+
+def _set_parameter(text, key, value):
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.lower().startswith(".param "):
+            words = line.split()
+            for position, word in enumerate(words):
+                if word.startswith(f"{key}="):
+                    words[position] = f"{key}={value}"
+                    lines[index] = " ".join(words)
+                    return "\n".join(lines) + "\n"
+    raise spice_run.SimulationError(f"no .param line sets {key}")
+
+
+def transfer(path):
+    """(x, y) columns of a two-column wrdata file."""
+    try:
+        rows = [[float(word) for word in line.split()] for line in Path(path).read_text().splitlines()
+                if line.strip()]
+    except (OSError, ValueError) as error:
+        raise spice_run.SimulationError(f"{path}: {error}") from None
+    if not rows or any(len(row) != 2 for row in rows):
+        raise spice_run.SimulationError(f"{path} is not two columns")
+    return np.array(rows).T
+
+
+def blocks(folder):
+    lna = block("lna_block", folder, ["trim_code", "lna_gain", "pin_division", "lna_nf_db"]
+                + [f"tone_{index}" for index in range(TONES)])
+    code = int(round(lna["trim_code"][0]))
+    conversion = block("mixer_conversion", folder, ["bias_point", "lo_gain", "lo_resistance", "coupling",
+                                                     "conversion_0", "conversion_90"], {"code": code})
+    base_p, base_n, quad_cm = conversion["bias_point"]
+
+    # A fresh operating point with the quad or the bases held lost the bias cell, so those
+    # decks start from the free mixer block's operating point.
+    start = spice_run.nodeset(folder / "mixer_op.raw")
+    noise = block("mixer_noise", folder, ["static_gain", "static_noise", "inject_1e3", "inject_1e6"],
+                  {"code": code, "quad_cm": quad_cm}, start)
+    block("mixer_static", folder, [], {"code": code, "quad_cm": quad_cm, "base_p": base_p, "base_n": base_n},
+          start)
+    rising, falling = transfer(folder / "rf_rising.txt"), transfer(folder / "rf_falling.txt")
+    rf_transfer = np.concatenate([falling[:, ::-1], rising[:, 1:]], axis=1)
+    rf_transfer[0] += BASE_OFFSET
+
+    phases = []
+    for phase in ("conversion_0", "conversion_90"):
+        pin, early, late, quad, lo = conversion[phase]
+        if abs(late - early) > SETTLED * max(abs(late), 1e-6 * pin):
+            raise spice_run.SimulationError(f"{phase}: the baseband moved from {early} to {late} V")
+        phases.append((pin, late, quad, lo))
+    injection = {}
+    for key, frequency in (("inject_1e3", 1e3), ("inject_1e6", 1e6)):
+        bb_re, bb_im, if_re, if_im = noise[key]
+        injection[frequency] = (complex(bb_re, bb_im), complex(if_re, if_im))
+    lna_results = {
+        "gain": lna["lna_gain"][0],
+        "division": lna["pin_division"][0],
+        "nf_db": lna["lna_nf_db"][0],
+        "tones": [tuple(lna[f"tone_{index}"][1:]) for index in range(TONES)],
+    }
+    mixer_results = {
+        "lo_gain": conversion["lo_gain"][0],
+        "lo_resistance": conversion["lo_resistance"][0],
+        "coupling": conversion["coupling"][0],
+        "conversion": [(pin, late) for pin, late, _, _ in phases],
+        "quad": sum(quad for _, _, quad, _ in phases) / 2,
+        "lo": sum(lo for _, _, _, lo in phases) / 2,
+        "static_gain": noise["static_gain"][0],
+        "static_noise": noise["static_noise"][0],
+        "injection": injection,
+        "rf_transfer": rf_transfer,
+        "lo_transfer": transfer(folder / "lo_transfer.txt"),
+    }
+    print(f"blocks: trim code {code}")
+    return lna_results, mixer_results
+
+
+def model_figures(parameters, folder):
+    """Conversion gain and IIP3 of the model, from its own transient runs."""
+    common = MODEL_COMMON.format(parameters=" ".join(f"{key}={value:.9g}" for key, value in parameters.items()))
+    text = MODEL_CONVERSION.format(flo=FLO, common=common)
+    gain = spice_run.figures(spice_run.run(text, folder, "model_conversion"), ["model_gain_db"])["model_gain_db"][0]
+
+    network = model_fit.Network(parameters["r_load"], parameters["r_lp"], parameters["c_lp"])
+    products, measures, names = [], [], []
+    for name, frequency in (("first", FIRST), ("second", SECOND), ("lower", 2 * FIRST - SECOND),
+                            ("upper", 2 * SECOND - FIRST)):
+        products.append(f"B{name}c {name}_c 0 v={{(v(bbp)-v(bbn))*cos(2*pi*{frequency:g}*time)}}")
+        products.append(f"B{name}s {name}_s 0 v={{(v(bbp)-v(bbn))*sin(2*pi*{frequency:g}*time)}}")
+        measures.append(f"meas tran {name}_cos integ v({name}_c) from=0.3u to=5.3u")
+        measures.append(f"meas tran {name}_sin integ v({name}_s) from=0.3u to=5.3u")
+        measures.append(f"let {name}_amplitude = 2*sqrt({name}_cos^2 + {name}_sin^2)/5e-6")
+        measures.append(f'echo "{name}_amplitude = ${name}_amplitude"'.replace("$", "$&"))
+        names.append(f"{name}_amplitude")
+    half = math.sqrt(8 * model_fit.SOURCE_RESISTANCE * 1e-3 * 10 ** (TONE_DBM / 10)) / 2
+    text = MODEL_TWO_TONE.format(tone_dbm=TONE_DBM, flo=FLO, first=FIRST, second=SECOND, half=f"{half:.9g}",
+                                 common=common, products="\n".join(products), measures="\n".join(measures))
+    found = spice_run.figures(spice_run.run(text, folder, "model_two_tone"), names)
+    amplitude = {name: found[f"{name}_amplitude"][0] for name in ("first", "second", "lower", "upper")}
+
+    # each product is taken back through the low-pass to its tone's frequency
+    def referred(name, frequency, tone):
+        return amplitude[name] * abs(network.transimpedance(tone) / network.transimpedance(frequency))
+
+    lower = model_fit.intercept_dbm(TONE_DBM, amplitude["first"], referred("lower", 2 * FIRST - SECOND, FIRST))
+    upper = model_fit.intercept_dbm(TONE_DBM, amplitude["second"], referred("upper", 2 * SECOND - FIRST, SECOND))
+    return gain, lower, upper
+
+
+def run(folder):
+    lna, mixer = blocks(folder)
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    parameters, derived = model_fit.fit(lna, mixer, temperature)
+    print("model parameters: " + " ".join(f"{key}={value:.5g}" for key, value in parameters.items()))
+    print("fit: " + ", ".join(f"{key} {value:.4g}" for key, value in derived.items()))
+    gain, lower, upper = model_figures(parameters, folder)
+    print(f"model two-tone: IIP3 {lower:.3f} dBm below and {upper:.3f} dBm above the tones, "
+          f"{derived['iip3_dbm']:.3f} dBm from the fitted cubic")
+    return {"iip3_dbm": min(lower, upper), "dsb_nf_db": derived["dsb_nf_db"], "cg_db": gain}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    figures = run(folder)
+    print("dsb_nf_db is a Friis estimate from each block's .noise")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
