@@ -198,12 +198,12 @@ def run(folder):
     lna, mixer = blocks(folder)
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     parameters, derived = model_fit.fit(lna, mixer, temperature)
-    print("model parameters: " + " ".join(f"{key}={value:.5g}" for key, value in parameters.items()))
+    print("model parameters: " + ", ".join(f"{key} {value:.5g}" for key, value in parameters.items()))
     print("fit: " + ", ".join(f"{key} {value:.4g}" for key, value in derived.items()))
     gain, lower, upper = model_figures(parameters, folder)
     print(f"model two-tone: IIP3 {lower:.3f} dBm below and {upper:.3f} dBm above the tones, "
           f"{derived['iip3_dbm']:.3f} dBm from the fitted cubic")
-    return {"iip3_dbm": min(lower, upper), "dsb_nf_db": derived["dsb_nf_db"], "cg_db": gain}
+    return {"iip3_dbm": model_fit.worst_intercept(lower, upper), "dsb_nf_db": derived["dsb_nf_db"], "cg_db": gain}
 
 
 def main():

@@ -251,3 +251,8 @@ def fit(lna, mixer, temperature):
         "iip3_dbm": available_dbm(iip3_pin / division) if math.isfinite(iip3_pin) else math.inf,
     }
     return parameters, derived
+
+
+def worst_intercept(*intercepts):
+    """The lowest of the IIP3 figures taken on either side of the tones."""
+    return min(intercepts)

@@ -46,14 +46,26 @@ def _expand(lines, folder, listed, root, depth):
     return out
 
 
-def run(text, folder, name):
-    """Runs one deck in batch mode in folder and returns its log."""
+def start(text, folder, name):
+    """Starts one deck in batch mode in folder; finish() waits for it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=os.environ.copy()).returncode
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=os.environ.copy())
+    return process, folder, name
+
+
+def run(text, folder, name):
+    """Runs one deck in batch mode in folder and returns its log."""
+    return finish(start(text, folder, name))
+
+
+def finish(started):
+    """Waits for a started deck and returns its log."""
+    process, folder, name = started
+    status = process.wait()
     output = (folder / f"{name}.log").read_text(errors="replace")
     failed = [line for line in output.splitlines() if FAILURE.search(line)]
     if status != 0 or failed:
