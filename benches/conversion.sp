@@ -68,7 +68,7 @@ BBBS bbs GND v={(v(BBP)-v(BBN))*sin(2*pi*fif*time)}
 let code = $trim_code
 let code_out_of_range = $trim_range
 print code code_out_of_range
-tran 20p 2.5u 0 20p
+tran 20p 1.3u 0 20p
 
 * the transient's own operating point must be the continuation's
 let tran_op_ma = -1e3*i(vccl)[0]
@@ -77,19 +77,20 @@ if abs(tran_op_ma/trim_path_ma - 1) > 1e-3
   echo "Error: the transient starts with $&tran_op_ma mA in VCCLNA, the continuation ended at $&trim_path_ma mA"
 end
 
-* the window holds 2 IF periods and 3152 RF periods
-meas tran rf_cos integ v(rfc) from=0.5u to=2.5u
-meas tran rf_sin integ v(rfs) from=0.5u to=2.5u
-meas tran src_cos integ v(src_c) from=0.5u to=2.5u
-meas tran src_sin integ v(src_s) from=0.5u to=2.5u
-meas tran bb_cos integ v(bbc) from=0.5u to=2.5u
-meas tran bb_sin integ v(bbs) from=0.5u to=2.5u
-meas tran isup avg i(vsup) from=0.5u to=2.5u
-meas tran ilna avg i(vccl) from=0.5u to=2.5u
+* the window holds one IF period and 1576 RF periods after 0.3 us, about 9 low-pass
+* time constants
+meas tran rf_cos integ v(rfc) from=0.3u to=1.3u
+meas tran rf_sin integ v(rfs) from=0.3u to=1.3u
+meas tran src_cos integ v(src_c) from=0.3u to=1.3u
+meas tran src_sin integ v(src_s) from=0.3u to=1.3u
+meas tran bb_cos integ v(bbc) from=0.3u to=1.3u
+meas tran bb_sin integ v(bbs) from=0.3u to=1.3u
+meas tran isup avg i(vsup) from=0.3u to=1.3u
+meas tran ilna avg i(vccl) from=0.3u to=1.3u
 let lo_pins = v(lop) - v(lon)
-meas tran lo_pins_vpp pp lo_pins from=0.5u to=2.5u
-let rf_mv = 1e3*sqrt(rf_cos^2 + rf_sin^2)/1e-6
-let bb_mv = 1e3*sqrt(bb_cos^2 + bb_sin^2)/1e-6
+meas tran lo_pins_vpp pp lo_pins from=0.3u to=1.3u
+let rf_mv = 1e3*sqrt(rf_cos^2 + rf_sin^2)/0.5e-6
+let bb_mv = 1e3*sqrt(bb_cos^2 + bb_sin^2)/0.5e-6
 let gain_db = 20*log10(bb_mv/rf_mv)
 let rf_ratio_db = 20*log10(sqrt(rf_cos^2 + rf_sin^2)/sqrt(src_cos^2 + src_sin^2))
 let supply_ma = -1e3*isup
