@@ -61,7 +61,10 @@ BBBS bbs GND v={(v(BBP)-v(BBN))*sin(2*pi*fif*time)}
 
 * 20 ps steps hold 31 points an RF period; gear at reltol 1e-4 took 3.5 times as long
 * as the default tolerance on a 100 ns copy of this deck
-.options method=trap reltol=1e-3
+* pivrel 1e-5, since at the default 1e-3 sparse chose a pivot order at fast_hot with 5 times
+* the fill-in of tt and 3 times the factor time; the order follows the matrix values (1e-6
+* was as bad as 1e-3), so a slow fast_hot run calls for rusage's fill-in count first
+.options method=trap reltol=1e-3 pivrel=1e-5
 
 .control
 .include production_trim.inc

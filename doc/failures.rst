@@ -247,6 +247,40 @@ Transient time of the whole chain
    scratch copies of the tt deck (26 s gear, 16.7 s trapezoidal), and then by
    ``signoff sim conversion`` at tt.
 
+Conversion run time at fast_hot
+   In the CI run of commit aa1b1ab the conversion deck took 14 minutes at tt, 16 at
+   slow_cold and 25 at fast_hot against its 30 minute limit. Scratch copies of that
+   run's tt and fast_hot decks, stopped at 1.5 us and timed with ``rusage all``, needed
+   the same work at both corners: 314000 and 310000 Newton iterations, 81300 and 80900
+   accepted and 11000 and 10700 rejected timepoints, and 4 and 12 s for the trim
+   continuation. The cost was in the matrix. The pivot order that Sparse chose at
+   fast_hot left 27469 fill-ins against 5395 at tt, and the transient spent 414 s in
+   the factor against 127 s (solve 76 s against 35 s, load 343 s against 283 s).
+
+   The order is chosen from the matrix values at each reorder, so it moves with the
+   corner and with pivrel in no regular way. On 2 ns scratch transients at fast_hot,
+   pivrel of 1e-2, 1e-3, 1e-4, 1e-5 and 1e-6 gave 17438, 27397, 9019, 7978 and 26672
+   fill-ins, while tt stayed between 5230 and 5322 and slow_cold between 5580 and 5640.
+   The deck now sets pivrel to 1e-5. The same scratch copies showed that one IF period
+   after 0.3 us of settling reads the gain within 0.001 dB and the supply current within
+   0.01 % of the two-period window after 0.5 us, so the transient now stops at 1.3 us.
+
+   =========  ===========  ===========  =============  ============  =============  ==========
+   corner     gain before  gain after   supply before  supply after  time before    time after
+   =========  ===========  ===========  =============  ============  =============  ==========
+   tt         26.39967 dB  26.40031 dB  7.81360 mA     7.81383 mA    14 min, 753 s  516 s
+   slow_cold  25.22193 dB  25.22259 dB  6.52289 mA     6.52311 mA    16 min         SC s
+   fast_hot   24.45836 dB  24.45854 dB  9.72007 mA     9.72023 mA    25 min         553 s
+   =========  ===========  ===========  =============  ============  =============  ==========
+
+   The figures before the change and the run times in minutes are those of the CI run.
+   ``signoff sim conversion`` at tt on the same commit gave the same figures in 753 s
+   (build/conv_tt_before). The figures after it and the run times in seconds are
+   ``signoff sim conversion`` at each corner with pivrel 1e-5 (build/conv_tt_piv,
+   build/conv_sc_piv, build/conv_fh_piv), with other simulations sharing the machine.
+   Without the pivrel change the one-period deck took 440 s at tt, 575 s at slow_cold
+   and 929 s at fast_hot (build/conv_tt_after, build/conv_sc_after, build/conv_fh_after).
+
 Measures evaluated twice
    In a deck whose analyses run from a .control block, ngspice evaluated the .meas cards
    a second time after the run and reported the derived ``param`` measures as failed,
