@@ -269,7 +269,7 @@ Conversion run time at fast_hot
    corner     gain before  gain after   supply before  supply after  time before    time after
    =========  ===========  ===========  =============  ============  =============  ==========
    tt         26.39967 dB  26.40031 dB  7.81360 mA     7.81383 mA    14 min, 753 s  516 s
-   slow_cold  25.22193 dB  25.22259 dB  6.52289 mA     6.52311 mA    16 min         SC s
+   slow_cold  25.22193 dB  25.22259 dB  6.52289 mA     6.52311 mA    16 min         536 s
    fast_hot   24.45836 dB  24.45854 dB  9.72007 mA     9.72023 mA    25 min         553 s
    =========  ===========  ===========  =============  ============  =============  ==========
 
