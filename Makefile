@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tokl1fe.toml
 
-.PHONY: setup test gds extracted conversion signoff crossings clean
+.PHONY: setup test gds extracted conversion signoff crossings characteristics clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --editable ".[test]"
@@ -49,6 +49,21 @@ crossings: setup extracted
 	tail -n 40 build/crossings.log
 	$(PYTHON) -m tokl1fe.crossings build/crossings/spec/values.csv \
 		--commit "$$(git describe --always --dirty)" --output doc/crossings.rst
+
+# datasheet table from the signoff run in build/signoff and the crossings run, outside CI;
+# give each run's label when it was not made from this commit, as in
+# make characteristics SIGNOFF_RUN="CI run of commit abc1234, extracted LNA and bias"
+REVISION = $(shell git describe --always --dirty)
+SIGNOFF_RUN ?= signoff run of commit $(REVISION), extracted LNA and bias
+CROSSINGS_RUN ?= crossings run of commit $(REVISION), schematic
+
+characteristics:
+	$(PYTHON) -m tokl1fe.datasheet --output doc/characteristics.inc \
+		--config signoff/tokl1fe.toml --config signoff/lna.toml --config signoff/ptat_bias.toml \
+		--run signoff/tokl1fe.toml build/signoff/tokl1fe/spec/values.csv "$(SIGNOFF_RUN)" \
+		--run signoff/lna.toml build/signoff/lna/spec/values.csv "$(SIGNOFF_RUN)" \
+		--run signoff/ptat_bias.toml build/signoff/ptat_bias/spec/values.csv "$(SIGNOFF_RUN)" \
+		--run crossings/crossings.toml build/crossings/spec/values.csv "$(CROSSINGS_RUN)"
 
 clean:
 	rm -rf build

@@ -200,7 +200,8 @@ implausible reading raises `tokl1fe.trim.ReadingError`.
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command,
 which are part of the machine image, and Python 3.11 or newer. Each of these commands but
-`make gds` and `make extracted` installs the Python package and its test dependency first.
+`make gds`, `make extracted` and `make characteristics` installs the Python package and its
+test dependency first.
 
 | Command | What it does |
 |---|---|
@@ -210,6 +211,7 @@ which are part of the machine image, and Python 3.11 or newer. Each of these com
 | `make extracted` | extracts both drawn cells and writes the reduced netlists that signoff/tokl1fe.toml simulates |
 | `make signoff` | runs `signoff run signoff/tokl1fe.toml`, every bench at every corner |
 | `make crossings` | runs each block's short benches at the crossings of the ranges and writes doc/crossings.rst (outside CI) |
+| `make characteristics` | writes the datasheet's table of electrical characteristics, doc/characteristics.inc, from the signoff run in build/signoff and the crossings run (outside CI) |
 | `make doc/layout_lna.png` | renders a drawn cell's picture from its GDS (also `doc/layout_ptat_bias.png`) |
 
 `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is
@@ -225,4 +227,4 @@ signed off. While items stand in signoff/pending a clean run ends in `SIGNOFF OP
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configuration, the specification's limits and the list of open items |
 | layout/ | draw.py, which writes build/gds/CELL.gds for each drawn cell, the klayout.db drawings lna.py and ptat_bias.py, and picture.py |
-| doc/ | the design review findings, the design failures, the crossing table and the layout pictures |
+| doc/ | the design review findings, the design failures, the crossing table, the table of electrical characteristics and the layout pictures |
