@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tokl1fe.toml
 
-.PHONY: setup test gds extracted conversion signoff crossings clean
+.PHONY: setup test gds extracted conversion signoff crossings plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --editable ".[test]"
@@ -49,6 +49,18 @@ crossings: setup extracted
 	tail -n 40 build/crossings.log
 	$(PYTHON) -m tokl1fe.crossings build/crossings/spec/values.csv \
 		--commit "$$(git describe --always --dirty)" --output doc/crossings.rst
+
+# the datasheet's curves from the sweeps of plots/plots.toml and the pre-trim samples of a
+# trim run, by default the one that `make signoff` leaves; outside CI
+PLOT_CORNERS := tt,slow_cold,fast_hot
+PLOT_BENCHES := input_match_sweep lna_noise_sweep lna_current_temperature
+PLOT_JOBS ?= 2
+PRETRIM_RUN ?= build/signoff/tokl1fe
+
+plots: setup extracted
+	$(PYTHON) -m pip install --quiet matplotlib
+	signoff sim plots/plots.toml $(PLOT_BENCHES) --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots
+	$(PYTHON) -m tokl1fe.plots build/plots $(PRETRIM_RUN) --commit "$$(git describe --always --dirty)" --output doc
 
 clean:
 	rm -rf build
