@@ -177,12 +177,12 @@ def pretrim(folder):
 def figure(pyplot, title, caption):
     canvas = pyplot.figure(figsize=(6, 4), dpi=100)
     canvas.suptitle(title, fontsize=10)
-    canvas.text(0.5, 0.01, caption, ha="center", va="bottom", fontsize=6.5, color="0.3")
+    canvas.text(0.5, 0.01, caption, ha="center", va="bottom", fontsize=6.5, color="0.3", linespacing=1.4)
     return canvas
 
 
 def save(pyplot, canvas, path):
-    canvas.tight_layout(rect=(0, 0.04, 1, 0.97))
+    canvas.tight_layout(rect=(0, 0.06, 1, 0.97))
     canvas.savefig(path, dpi=100)
     pyplot.close(canvas)
     print(f"plots: wrote {path} ({path.stat().st_size // 1024} kB)")
@@ -258,7 +258,7 @@ def pretrim_plot(pyplot, samples, caption, path):
     for corner, values in samples.items():
         axes.hist(values, bins=edges, histtype="stepfilled", alpha=0.45, color=COLOURS[corner],
                   edgecolor=COLOURS[corner], label=f"{corner}, {len(values)} samples")
-    axes.set_xlabel("error against 1.1 mA (%)")
+    axes.set_xlabel("mean device current error against 1.1 mA x T/300 K (%)")
     axes.set_ylabel("samples")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
@@ -284,8 +284,8 @@ def main(argv=None):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    caption = f"{SOURCE}; run {arguments.runs}, commit {arguments.commit}"
-    pretrim_caption = f"{SOURCE}; trim bench run {arguments.pretrim}, plotted at commit {arguments.commit}"
+    caption = f"{SOURCE}\nsignoff sim plots/plots.toml, run {arguments.runs}, commit {arguments.commit}"
+    pretrim_caption = f"{SOURCE}\ntrim bench run {arguments.pretrim}, plotted at commit {arguments.commit}"
     try:
         rf_plot(pyplot, arguments.runs, caption, arguments.output / "plot_rf.png")
         code_plot(pyplot, arguments.runs, caption, arguments.output / "plot_trim_code.png")
