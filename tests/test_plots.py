@@ -95,29 +95,29 @@ def test_temperature_curve_refuses(hot, cold, message):
         plots.temperature_curve(hot, cold)
 
 
-def test_pretrim_rows_known_answer():
-    samples, bounds = plots.pretrim_values((CASES / "plots_values.csv").read_text())
-    assert samples == {"tt": [2.5, -1.5, 0.25]}
-    assert bounds == {"fast_hot": (pytest.approx(-1.74894, abs=1e-5), pytest.approx(18.66081, abs=1e-5), 20)}
+def test_pretrim_spread_known_answer():
+    spreads = plots.pretrim_spread((CASES / "plots_values.csv").read_text())
+    assert list(spreads) == ["tt", "slow_cold", "fast_hot"]
+    assert spreads["slow_cold"] == (pytest.approx(-16.13178, abs=1e-5), pytest.approx(-4.91865, abs=1e-5), 20)
 
 
-def test_pretrim_bounds_in_both_orders():
+def test_pretrim_spread_in_both_orders():
     lines = (CASES / "plots_values.csv").read_text().splitlines()
-    swapped = lines[:5] + [lines[6], lines[5]] + lines[7:]
-    _, bounds = plots.pretrim_values("\n".join(swapped))
-    assert bounds["fast_hot"] == (pytest.approx(-1.74894, abs=1e-5), pytest.approx(18.66081, abs=1e-5), 20)
+    swapped = lines[:7] + [lines[8], lines[7]]
+    spreads = plots.pretrim_spread("\n".join(swapped))
+    assert spreads["fast_hot"] == (pytest.approx(-1.74894, abs=1e-5), pytest.approx(18.66081, abs=1e-5), 20)
 
 
 @pytest.mark.parametrize("text, message", [
     ("", "lacks"),
-    ("row,where,value\nlna_current_pretrim,tt sample 1,2.x\n", "not a number"),
-    ("row,where,value\nlna_current_pretrim,tt sample 1,inf\n", "can't read"),
-    ("row,where,value\nlna_current_pretrim,tt,1.0\n", "can't read"),
+    ("row,where,value\nlna_current_pretrim,\"tt, 3sigma of 20 samples\",2.x\n", "not a number"),
+    ("row,where,value\nlna_current_pretrim,\"tt, 3sigma of 20 samples\",inf\n", "can't read"),
+    ("row,where,value\nlna_current_pretrim,tt sample 1,1.0\n", "can't read"),
     ("row,where,value\nlna_current_pretrim,\"tt, 3sigma of 20 samples\",1.0\n", "not 2"),
 ])
-def test_pretrim_rows_garbled(text, message):
+def test_pretrim_spread_garbled(text, message):
     with pytest.raises(PlotError, match=message):
-        plots.pretrim_values(text)
+        plots.pretrim_spread(text)
 
 
 # three samples a corner: 1, 2 and 4 % give a mean of 2.33333 and a sigma of 1.52753
@@ -142,9 +142,11 @@ def test_pretrim_from_sample_logs(tmp_path):
     assert samples == {corner: list(SAMPLES) for corner in plots.CORNERS}
 
 
-def test_pretrim_logs_must_match_values(tmp_path):
+# the spread of twice the samples, and of the samples with their sign swapped
+@pytest.mark.parametrize("spread", [(-4.4985, 13.8318), (-6.91591, 2.24925)])
+def test_pretrim_logs_must_match_values(tmp_path, spread):
     with pytest.raises(PlotError, match="sample logs at tt give"):
-        plots.pretrim(trim_run(tmp_path, spread=(-4.4985, 13.8318)))
+        plots.pretrim(trim_run(tmp_path, spread=spread))
 
 
 def test_pretrim_missing_corner_or_file(tmp_path):

@@ -97,12 +97,12 @@ def temperature_curve(hot, cold):
     return [(temperature, error_pct(current, temperature)) for temperature, current in points]
 
 
-def pretrim_values(text):
-    """({corner: [pre-trim %]} of per-sample rows, {corner: (low, high, samples)} of 3sigma rows) from values.csv."""
+def pretrim_spread(text):
+    """{corner: (low, high, samples)} of the 3sigma rows of lna_current_pretrim in a values.csv."""
     reader = csv.DictReader(text.splitlines())
     if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
         raise PlotError("values file lacks the row, where and value columns")
-    samples, bounds = {}, {}
+    found = {}
     for line, record in enumerate(reader, start=2):
         if record["row"] != PRETRIM_ROW:
             continue
@@ -110,20 +110,16 @@ def pretrim_values(text):
             value = float(record["value"])
         except (TypeError, ValueError):
             raise PlotError(f"line {line}: value {record['value']!r} is not a number") from None
-        sample = re.fullmatch(r"(\w+) sample (\d+)", record["where"] or "")
         spread = re.fullmatch(r"(\w+), 3sigma of (\d+) samples", record["where"] or "")
-        if not math.isfinite(value) or not (sample or spread):
+        if not math.isfinite(value) or not spread:
             raise PlotError(f"line {line}: can't read {record['where']!r} = {record['value']!r}")
-        if sample:
-            samples.setdefault(sample[1], {})[int(sample[2])] = value
-        else:
-            bounds.setdefault((spread[1], int(spread[2])), []).append(value)
+        found.setdefault((spread[1], int(spread[2])), []).append(value)
     spreads = {}
-    for (corner, count), values in bounds.items():
+    for (corner, count), values in found.items():
         if len(values) != 2 or corner in spreads:
             raise PlotError(f"{corner} has {len(values)} 3sigma values of {count} samples, not 2")
         spreads[corner] = (*sorted(values), count)
-    return {corner: [found[key] for key in sorted(found)] for corner, found in samples.items()}, spreads
+    return spreads
 
 
 def sample_logs(folder, corner):
@@ -144,22 +140,21 @@ def sample_logs(folder, corner):
 def pretrim(folder):
     """{corner: [pre-trim %]} of a trim run.
 
-    A run whose values.csv keeps only the 3sigma rows has its samples read from each
-    sample's log, and their mean +- 3 sigma must give those rows back.
+    values.csv keeps only the mean +- 3 sigma of each corner, so the samples are read from
+    the trim bench's log of each sample and must give those two values back.
     """
     path = folder / "spec" / "values.csv"
     try:
-        samples, bounds = pretrim_values(path.read_text())
+        spreads = pretrim_spread(path.read_text())
     except OSError as error:
         raise PlotError(f"{path}: {error.strerror}") from None
     except PlotError as error:
         raise PlotError(f"{path}: {error}") from None
+    samples = {}
     for corner in CORNERS:
-        if corner in samples:
-            continue
-        if corner not in bounds:
+        if corner not in spreads:
             raise PlotError(f"{path}: no {PRETRIM_ROW} rows at {corner}")
-        low, high, count = bounds[corner]
+        low, high, count = spreads[corner]
         values = sample_logs(folder, corner)
         if len(values) != count or count < 2:
             raise PlotError(f"{folder}: {len(values)} trim sample logs at {corner}, where values.csv has {count}")
@@ -168,10 +163,7 @@ def pretrim(folder):
             raise PlotError(f"{folder}: the sample logs at {corner} give {mean - 3 * sigma:.4f} to "
                             f"{mean + 3 * sigma:.4f} %, values.csv {low:.4f} to {high:.4f} %")
         samples[corner] = values
-    missing = [corner for corner in CORNERS if corner not in samples]
-    if missing:
-        raise PlotError(f"{path}: no pre-trim samples at {', '.join(missing)}")
-    return {corner: samples[corner] for corner in CORNERS}
+    return samples
 
 
 def figure(pyplot, title, caption):
