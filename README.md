@@ -86,6 +86,26 @@ their trim table at 27 C and 2.5 V, reach their corner by a DC continuation, and
 the fresh operating point of their analysis differs from the continuation's end
 (doc/failures.rst, "Operating point after the continuation").
 
+## Curves
+
+`make plots` draws the curves below from the extracted LNA core and bias cell, with the
+mixer, LO buffer and low-pass on their schematics, as signoff/tokl1fe.toml simulates them.
+The sweeps are decks in benches/plots, run by `signoff sim plots/plots.toml` at tt,
+slow_cold and fast_hot. Each deck first trims the part at 27 C and 2.5 V as the RF benches
+do, and the code curve is the table that this trim reads. The pre-trim histogram takes the
+20 samples a corner of a trim run from the trim bench's logs (`PRETRIM_RUN`, by default the
+folder that `make signoff` leaves). Each picture names its run and commit. The pictures here
+were made by `make plots PRETRIM_RUN=build/trimrun`, after
+`signoff sim signoff/tokl1fe.toml trim --corner tt,slow_cold,fast_hot --samples 20 --out build/trimrun`.
+
+![S11 and LNA noise figure](doc/plot_rf.png)
+
+![LNA current against trim code](doc/plot_trim_code.png)
+
+![Trimmed LNA current over temperature](doc/plot_trim_temperature.png)
+
+![Pre-trim spread](doc/plot_pretrim.png)
+
 ## LNA core layout
 
 layout/lna.py draws the LNA core from the kit's npn13G2 cell and its cmim, rppd, ptap1 and
@@ -210,6 +230,7 @@ which are part of the machine image, and Python 3.11 or newer. Each of these com
 | `make extracted` | extracts both drawn cells and writes the reduced netlists that signoff/tokl1fe.toml simulates |
 | `make signoff` | runs `signoff run signoff/tokl1fe.toml`, every bench at every corner |
 | `make crossings` | runs each block's short benches at the crossings of the ranges and writes doc/crossings.rst (outside CI) |
+| `make plots` | runs the sweeps of plots/plots.toml and draws the curves into doc/plot_*.png (outside CI, about 5 minutes on 2 cores) |
 | `make doc/layout_lna.png` | renders a drawn cell's picture from its GDS (also `doc/layout_ptat_bias.png`) |
 
 `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is
@@ -220,9 +241,10 @@ signed off. While items stand in signoff/pending a clean run ends in `SIGNOFF OP
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block (lna, ptat_bias, mixer, lo_buffer, lowpass), the top level tokl1fe.spice and the board parts board.spice used by the benches |
-| benches/ | ngspice decks, one a bench, and the production-trim step that the RF decks include |
-| tokl1fe/ | the trim procedure, the trim bench, the measurement scripts that benches call, and the reduction of extracted netlists |
+| benches/ | ngspice decks, one a bench, the production-trim step that the RF decks include, and in benches/plots the sweeps behind the curves |
+| tokl1fe/ | the trim procedure, the trim bench, the measurement scripts that benches call, the reduction of extracted netlists and the drawing of the curves |
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configuration, the specification's limits and the list of open items |
+| plots/ | the configuration of the sweeps behind the curves, which includes signoff/tokl1fe.toml |
 | layout/ | draw.py, which writes build/gds/CELL.gds for each drawn cell, the klayout.db drawings lna.py and ptat_bias.py, and picture.py |
-| doc/ | the design review findings, the design failures, the crossing table and the layout pictures |
+| doc/ | the design review findings, the design failures, the crossing table, the curves and the layout pictures |
