@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tokl1fe.toml
 
-.PHONY: setup test gds extracted conversion signoff crossings characteristics clean
+.PHONY: setup test model gds extracted conversion signoff crossings characteristics plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --editable ".[test]"
@@ -64,6 +64,18 @@ characteristics:
 		--run signoff/lna.toml build/signoff/lna/spec/values.csv "$(SIGNOFF_RUN)" \
 		--run signoff/ptat_bias.toml build/signoff/ptat_bias/spec/values.csv "$(SIGNOFF_RUN)" \
 		--run crossings/crossings.toml build/crossings/spec/values.csv "$(CROSSINGS_RUN)"
+
+# the datasheet's curves from the sweeps of plots/plots.toml and the pre-trim samples of a
+# trim run, by default the one that `make signoff` leaves; outside CI
+PLOT_CORNERS := tt,slow_cold,fast_hot
+PLOT_BENCHES := input_match_sweep lna_noise_sweep lna_current_temperature
+PLOT_JOBS ?= 2
+PRETRIM_RUN ?= build/signoff/tokl1fe
+
+plots: setup extracted
+	$(PYTHON) -m pip install --quiet matplotlib
+	signoff sim plots/plots.toml $(PLOT_BENCHES) --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots
+	$(PYTHON) -m tokl1fe.plots build/plots $(PRETRIM_RUN) --commit "$$(git describe --always --dirty)" --output doc
 
 clean:
 	rm -rf build
