@@ -9,6 +9,13 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q
 
+# the Verilog-A model, which every tokl1fe.toml run loads
+model: build/tokl1fe.osdi
+
+build/tokl1fe.osdi: model/tokl1fe.va
+	mkdir -p build
+	openvaf $< -o $@
+
 # drawn cells, built from their scripts; every configuration reads them from build/gds
 DRAWN := lna ptat_bias
 GDS := $(DRAWN:%=build/gds/%.gds)
@@ -30,10 +37,10 @@ extracted: gds
 doc/layout_%.png: build/gds/%.gds layout/picture.py
 	$(PYTHON) layout/picture.py $< $@
 
-conversion: setup extracted
+conversion: setup model extracted
 	signoff sim $(CONFIG) conversion --corner tt
 
-signoff: setup extracted
+signoff: setup model extracted
 	signoff run $(CONFIG)
 
 # each block's short benches at the crossings of the ranges, outside CI; a missed row is
@@ -42,7 +49,7 @@ CROSSING_CORNERS := slow_cold,slow_hot_low,fast_hot_low,fast_cold_high,slow_cold
 CROSSING_BENCHES := lna_noise input_match stability bias_loop startup headroom mixer_alone
 JOBS ?= 8
 
-crossings: setup extracted
+crossings: setup model extracted
 	mkdir -p build
 	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 -j $(JOBS) --out build/crossings > build/crossings.log 2>&1
@@ -72,7 +79,7 @@ PLOT_BENCHES := input_match_sweep lna_noise_sweep lna_current_temperature
 PLOT_JOBS ?= 2
 PRETRIM_RUN ?= build/signoff/tokl1fe
 
-plots: setup extracted
+plots: setup model extracted
 	$(PYTHON) -m pip install --quiet matplotlib
 	signoff sim plots/plots.toml $(PLOT_BENCHES) --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots
 	$(PYTHON) -m tokl1fe.plots build/plots $(PRETRIM_RUN) --commit "$$(git describe --always --dirty)" --output doc

@@ -243,7 +243,11 @@ def fit(lna, mixer, temperature):
     }
     c3 = gm1 * a3 + gm3 * a1**3
     iip3_pin = intercept_amplitude(a1 * gm1, c3)
+    lna_pin = intercept_amplitude(a1, a3)
+    mixer_pin = intercept_amplitude(gm1, gm3) / a1
     derived = {
+        "lna_iip3_dbm": available_dbm(lna_pin / division) if math.isfinite(lna_pin) else math.inf,
+        "mixer_iip3_dbm": available_dbm(mixer_pin / division) if math.isfinite(mixer_pin) else math.inf,
         "commutation": c1,
         "mixer_conversion_db": 20 * math.log10(conversion),
         "dsb_nf_db": 10 * math.log10(dsb_factor),
