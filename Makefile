@@ -72,17 +72,20 @@ characteristics:
 		--run signoff/ptat_bias.toml build/signoff/ptat_bias/spec/values.csv "$(SIGNOFF_RUN)" \
 		--run crossings/crossings.toml build/crossings/spec/values.csv "$(CROSSINGS_RUN)"
 
-# the datasheet's curves from the sweeps of plots/plots.toml and the pre-trim samples of a
-# trim run, by default the one that `make signoff` leaves; outside CI
+# the datasheet's curves from the sweeps of plots/plots.toml, and the pre-trim samples and
+# fitted model of a signoff run, by default the one that `make signoff` leaves; outside CI
 PLOT_CORNERS := tt,slow_cold,fast_hot
 PLOT_BENCHES := input_match_sweep lna_noise_sweep lna_current_temperature
 PLOT_JOBS ?= 2
 PRETRIM_RUN ?= build/signoff/tokl1fe
+MODEL_RUN ?= build/signoff/tokl1fe
+MODEL_LABEL ?= signoff run of commit $(REVISION)
 
 plots: setup model extracted
 	$(PYTHON) -m pip install --quiet matplotlib
 	signoff sim plots/plots.toml $(PLOT_BENCHES) --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots
 	$(PYTHON) -m tokl1fe.plots build/plots $(PRETRIM_RUN) --commit "$$(git describe --always --dirty)" --output doc
+	$(PYTHON) -m tokl1fe.model_curve $(MODEL_RUN) --label "$(MODEL_LABEL)" --output doc/plot_conversion_if.png
 
 clean:
 	rm -rf build

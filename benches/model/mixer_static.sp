@@ -25,17 +25,17 @@ BFN xmix.bn 0 v={base_n}-0.01-v(rfd)/2
 option gminfactor=2
 
 * rf pair through the quad held fully one way, from 20 mV outwards
-dc vrfd 0 0.13 0.005
+dc vrfd 0 0.13 0.01
 let out = v(bbp)-v(bbn)
 wrdata rf_rising.txt out
 destroy all
-dc vrfd 0 -0.17 -0.005
+dc vrfd 0 -0.17 -0.01
 let out = v(bbp)-v(bbn)
 wrdata rf_falling.txt out
 destroy all
 
 * quad with the rf pair 20 mV apart, from fully one way to fully the other
-dc vlod 0.4 -0.3 -0.005
+dc vlod 0.4 -0.3 -0.01
 let out = v(bbp)-v(bbn)
 wrdata lo_transfer.txt out
 .endc

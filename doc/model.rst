@@ -1,0 +1,119 @@
+Verilog-A model
+===============
+
+model/tokl1fe.va holds one module, ``tokl1fe_model``, that describes the front end from
+the RF and LO pins to the baseband pins. It is continuous time and is compiled by OpenVAF
+(``make model`` writes build/tokl1fe.osdi). Its parameters are fitted at each corner by
+the model bench from block benches at that corner, and never from the chain transient of
+the conversion bench, which the agreement bench compares it with.
+
+Equations
+---------
+
+The differential voltages are taken between the pins of each pair.
+
+.. math::
+
+   v_{in} &= V(RFP, RFN) + e_n \\
+   v_{lna} &= a_1 v_{in} + a_3 v_{in}^3 \\
+   v_{quad} &= v_q \tanh\left(g_{lo} V(LOP, LON) / v_q\right) \\
+   i_{rf} &= g_{m1} v_{lna} + g_{m3} v_{lna}^3 \\
+   i_{if} &= i_{rf} \tanh\left(v_{quad} / v_{sw}\right)
+
+The RF pins are loaded by :math:`r_{in}` and the LO pins by :math:`r_{lo}`. The IF current
+flows between two internal nodes, each loaded by :math:`r_{load}/2` to ground, and each
+reaches its baseband pin through :math:`r_{lp}`. The capacitor :math:`c_{lp}` sits across
+BBP and BBN, so the output pole depends on the baseband load as in the transistor circuit.
+:math:`e_n` is a white noise voltage of density ``en`` and a white noise current of density
+``in_if`` flows between the IF nodes. The load and low-pass resistors of the model are
+noiseless, because ``in_if`` carries their noise.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 80
+
+   * - Name
+     - Unit
+     - Meaning and the block bench that fits it
+   * - r_in
+     - ohm
+     - Input resistance that gives the pin voltage of the matched input, including the
+       board inductors and pads. From the ratio h of the pin voltage to the source emf in
+       the .ac of lna_block: r_in = 100 ohm x h / (1 - h).
+   * - a1
+     - V/V
+     - LNA voltage gain from RFP/RFN to LOUTP/LOUTN at 1.576 GHz, with the mixer as its
+       load. From the .ac of lna_block.
+   * - a3
+     - 1/V\ :sup:`2`
+     - Third-order coefficient of the LNA. From the fundamental of five single-tone
+       transients of lna_block (emf from -40 to -16 dBm), fitted as
+       out/in = a1 + 3/4 a3 A\ :sup:`2` + 5/8 a5 A\ :sup:`4` and scaled to the .ac gain.
+   * - en
+     - V/sqrt(Hz)
+     - Input noise voltage of the LNA. From the noise factor F of the .noise of
+       lna_block: en\ :sup:`2` = (F - 1) x 4 k 290 K x 100 ohm x h\ :sup:`2`.
+   * - r_lo
+     - ohm
+     - LO input resistance, from the .ac of mixer_conversion.
+   * - g_lo
+     - V/V
+     - Small-signal gain of the LO buffer into the quad at 1.575 GHz, from the .ac of
+       mixer_conversion.
+   * - v_q
+     - V
+     - Limit of the LO buffer's output. Solved so that the fundamental of
+       v_q tanh(g_lo v / v_q) equals the fundamental at the quad in the transient of
+       mixer_conversion, at the LO amplitude measured on its pins.
+   * - v_sw
+     - V
+     - Switching voltage of the quad. Least-squares tanh fit to the DC sweep of the quad in
+       mixer_static, with the RF pair's bases held 20 mV apart.
+   * - gm1
+     - S
+     - Transconductance of the RF pair at 1.575 GHz, referred to the mixer pins. From the
+       conversion at zero IF of mixer_conversion (RF at the LO in two phases, 90 degrees
+       apart): gm1 = G / (c1/2 x Z(0)), where G is the conversion, c1 the fundamental of
+       the model's switching function and Z(0) the transimpedance of the output network
+       into the baseband load.
+   * - gm3
+     - A/V\ :sup:`3`
+     - Third-order coefficient of the RF pair. From the DC sweep of the RF pair in
+       mixer_static with the quad held one way, fitted as an odd polynomial to the fifth
+       power, and referred to the mixer pins by the coupling of mixer_conversion's .ac.
+   * - in_if
+     - A/sqrt(Hz)
+     - Output noise current of the mixer, from the .noise of mixer_noise at 1.575 GHz with
+       the quad held one way and the Nyquist noise of the output network at 1 MHz.
+   * - r_load, r_lp, c_lp
+     - ohm, ohm, F
+     - Output network. From the .ac of mixer_noise with a test current into the baseband
+       pins at 1 kHz and 1 MHz and the baseband load removed from the result.
+
+Figures
+-------
+
+The model bench runs lna_block, mixer_conversion, mixer_noise and mixer_static (in
+benches/model) at its corner, fits the parameters (tokl1fe/model_fit.py) and simulates the
+model. It prints three figures.
+
+- ``iip3_dbm`` comes from a two-tone transient of the model with -35 dBm a tone from the
+  100 ohm differential source at LO + 1.0 MHz and LO + 1.2 MHz. Each third-order product is
+  referred back through the low-pass to its tone's frequency, and the lower of the two
+  sides is printed. The fitted cubics give the same figure within 0.2 dB, and the log
+  also gives the LNA and the mixer alone.
+- ``cg_db`` comes from a transient of the model with the conversion bench's source, LO,
+  baseband load and definition.
+- ``dsb_nf_db`` is a Friis estimate from each block's .noise:
+  F = F\ :sub:`lna` + (e\ :sub:`mix`\ :sup:`2` + N\ :sub:`load` / (2 G\ :sup:`2`)) /
+  (a1\ :sup:`2` x 4 k 290 K x 100 ohm x h\ :sup:`2`), where e\ :sub:`mix` is the mixer's
+  input noise with the quad held one way, N\ :sub:`load` the output network's noise and G
+  the mixer's conversion at 1 MHz. ngspice has no periodic noise analysis, so the noise of
+  the switching transitions is left out.
+
+The LNA's third-order term comes from 16 RF periods after 19 periods of settling, before
+the 320 ns networks on the LNA bases move, so it is the fast cubic of the device and not
+the slow bias shift under a strong tone.
