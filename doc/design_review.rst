@@ -69,13 +69,18 @@ First review
        allowance.
      - medium
      - 0.5 V load drop and a low-pass series resistor of at most 500 ohm.
-     - mixer_alone block bench and conversion.
+     - conversion at every corner; the mixer-alone conversion of the model bench
+       (mixer_conversion), which sets the model's transconductance; mixer_alone at the
+       crossings.
    * - 8
      - The IIP3 budget counted the mixer alone, while the LNA's own cubic term brings the
        cascade below the limit at the corners.
      - medium
      - IIP3 is budgeted as a cascade, and the LNA's cubic term gets its own block bench.
-     - Not built yet: the model and its LNA two-tone bench are listed in signoff/pending.
+     - The model bench fits the LNA's cubic term from single tones of lna_block and the
+       mixer's from the DC sweep of mixer_static, and prints the LNA's and the mixer's
+       intercepts apart beside the cascade (``fit:`` line of its log), with the row iip3 at
+       every corner.
    * - 9
      - The delta-Vbe loop has positive feedback below unity and no crossing, so a phase
        margin is undefined.

@@ -562,6 +562,43 @@ LO input bias headroom
    1.9 V. A diode-connected unit above it takes one Vbe off. Found in the hand analysis
    before simulation.
 
+Model
+-----
+
+Runs named ``signoff sim model`` were made with ``signoff sim signoff/tokl1fe.toml model``
+on the extracted LNA core and bias cell, with the other blocks on their schematics.
+
+Operating point of the held mixer block
+   The mixer_static and mixer_noise decks hold the quad, and mixer_static also the RF
+   pair's bases, with sources of the bench. Their fresh operating points failed at tt in
+   the transient fallback ("timestep too small", at an HBT of the extracted PTAT core),
+   while the free mixer block of mixer_conversion converged (``signoff sim model`` at tt,
+   build/mb2 and build/mb3). A gmin factor of 2 mended mixer_noise alone. A B source on
+   the quad that followed a swept source failed where constant ones converged, and
+   ``rshunt`` of 100 Gohm, the sweeps started at their ends and the sweeps started at the
+   operating point all failed in scratch copies of the mb3 deck. Both decks now start from
+   the free block's operating point, which mixer_conversion writes, as a nodeset on every
+   node. The quad is held by a DC source and two linear controlled sources, and each sweep
+   starts with the bases 20 mV apart. The decks converged at all three corners and under
+   the mixer_degeneration fault (build/mb4, build/mb5, and a patched copy at tt).
+
+Switching voltage fit
+   The quad's swept transfer is steeper near full switching than a tanh. The best tanh
+   (0.10 V at tt) leaves 0.1 % of the variance, against the first acceptance bound of the
+   same 0.1 %, so the fit refused it (build/mb4). The bound is now 1 % of the variance.
+   The model's conversion at tt came out at 26.42 dB against 26.40 dB of the conversion
+   bench with that fit.
+
+Model bench run time
+   The first whole model bench took 3.5 minutes at tt alone. Under the
+   mixer_degeneration fault its DC sweeps of the quad and RF pair took 40 s each, and the
+   bench 6.5 minutes with three other runs on the machine (patched copy at tt). The sweeps
+   now step by 10 mV, the LNA's single tones by 20 ps (31 points a period, as the
+   conversion bench), and the zero-IF conversion stops at 200 ns with its two 63-period
+   windows at 120 and 160 ns. The bench then took 3.2 minutes at tt with four other runs
+   on the machine, the IIP3 moved from -14.40 to -14.51 dBm and the model's conversion from
+   26.42 to 26.40 dB (build/mb6).
+
 PTAT bias layout
 ----------------
 

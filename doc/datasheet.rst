@@ -1,0 +1,190 @@
+tokl1fe GPS L1 receive front end
+================================
+
+tokl1fe is a hard macro on IHP SG13G2 that takes the 1.575 GHz GPS L1 signal from a
+100 ohm differential antenna port to a zero-IF I-channel baseband. It is meant for a
+fitness-watch SoC, which supplies the LO, drives the trim pins from its core logic and
+trims the part on the tester.
+
+A differential npn13G2 cascode LNA with inductive emitter degeneration drives one Gilbert
+mixer through cap_cmim coupling. A resistively loaded LO buffer switches the mixer, and a
+first-order RC low-pass filter drives the baseband pins. A PTAT bias cell sets the LNA
+current through a reference branch that copies one LNA device at a quarter of its size
+under a replica of its cascode, and a 4-bit trim of its reference resistor removes what
+is common.
+
+Block diagram
+-------------
+
+::
+
+    RFP/RFN ── Lb ── bond ── pad ──┐                        ┌── Ld ── LOADTAP
+                                   v                        |
+                             +-----------+  cmim   +--------------+    +----------+
+                             |    lna    |-------->|    mixer     |--->| lowpass  |--> BBP/BBN
+                             +-----+-----+         +------^-------+    +----------+
+                               Le  |  VB, 20 kOhm a side  | quad bases
+                             +-----+-----+         +------+-------+
+           TRIM3..TRIM0 ---->| ptat_bias |-------->|  lo_buffer   |<-- LOP/LON
+                             +-----------+ IMIX,ILO+--------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Type
+     - Function
+   * - RFP, RFN
+     - input
+     - RF input, AC coupled inside. The conversion gain is referred to these pins.
+   * - LEP, LEN
+     - inout
+     - LNA emitters, each to a 3.0 nH emitter inductor to ground.
+   * - LOUTP, LOUTN
+     - inout
+     - LNA collectors, to the centre-tapped 8 nH load inductor.
+   * - LOADTAP
+     - inout
+     - Centre tap of the load inductor, fed from VCCLNA through 32 ohm inside the core.
+   * - VCCLNA
+     - supply
+     - LNA collector supply. It carries only the LNA collector current, which the trim
+       reads.
+   * - LOP, LON
+     - input
+     - LO at 1.575 GHz, 500 mVpp differential from 50 ohm a side.
+   * - BBP, BBN
+     - output
+     - I baseband, into 2 pF on each pin and 20 kOhm differential.
+   * - TRIM3 to TRIM0
+     - input
+     - Trim code in 1.2 V CMOS levels, TRIM3 the MSB. A higher code gives a higher LNA
+       current.
+   * - VDD, GND
+     - supply
+     - Supply of the bias cell, mixer, LO buffer and low-pass.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - VDD and VCCLNA
+     - 2.25 V
+     - 2.5 V
+     - 2.75 V
+   * - Junction temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - Trim pin high level (from 1 kohm)
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - LO frequency
+     -
+     - 1.575 GHz
+     -
+   * - LO amplitude at LOP/LON, differential
+     -
+     - 500 mVpp
+     -
+   * - RF source, differential
+     -
+     - 100 ohm
+     -
+   * - Baseband load, each pin to ground / differential
+     -
+     - 2 pF / 20 kOhm
+     -
+
+The board carries Lb (5 nH at a Q of 40) between each 50 ohm side of the source and its
+bond wire. Le (3.0 nH a side) and the centre-tapped Ld (8 nH) are taken as lumped parts at
+a Q of 15, and every pin as a 1 nH bond wire and a 0.3 pF pad. All benches include these
+parts.
+
+Trim procedure
+--------------
+
+The tester holds the part at 27 C and 2.5 V and reads the VCCLNA current for each code that
+the procedure asks for. The procedure (``tokl1fe.trim.trim``) runs a successive
+approximation from the MSB towards 2.2 mA, then keeps the nearer of the code it found and
+the next one up, and returns the code, the current read at it and whether an end code left
+more than half a step of error. A missing, non-finite, non-positive or implausible reading
+raises ``tokl1fe.trim.ReadingError``. The code is then programmed on TRIM3 to TRIM0. After
+trim the LNA current follows 2.2 mA x T / 300.15 K within the limit of the table below over
+supply and temperature.
+
+Model
+-----
+
+model/tokl1fe.va describes the front end from the RF and LO pins to the baseband pins with
+an LNA gain that has a cubic term and an input noise voltage, an RF transconductance with
+its own cubic term that is switched by tanh(v_quad / v_sw), a limiting LO buffer, the load
+and the low-pass. The equations, the parameters and the block benches that fit them are in
+the model document (doc/model.rst). ``make model`` compiles it with OpenVAF into
+build/tokl1fe.osdi. In ngspice it is loaded with ``osdi build/tokl1fe.osdi`` in the
+start-up file, or ``pre_osdi`` in a control block ahead of the netlist, and is used as::
+
+    NFE RFP RFN LOP LON BBP BBN GND front_end
+    .model front_end tokl1fe_model r_in=358 a1=7.15 a3=10.8 en=0.75n
+    + r_lo=8.97k g_lo=2.90 v_q=0.230 v_sw=0.101 gm1=9.33m gm3=-13.6m in_if=15.8p
+    + r_load=559 r_lp=482 c_lp=20.9p
+
+These values are the fit at tt by the model bench (``signoff sim signoff/tokl1fe.toml model
+--corner tt``, extracted LNA core and bias cell, other blocks on the schematic). Each
+corner has its own fit, which the model bench prints in its log. The model is meant for
+gain, in-band linearity and noise at baseband. It has no memory in the LNA bias, no
+harmonics of the LO beyond those of its tanh, and no DC offset.
+
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.inc
+
+Curves
+------
+
+.. figure:: plot_rf.png
+
+   S11 and LNA noise figure against frequency.
+
+.. figure:: plot_conversion_if.png
+
+   Conversion gain against IF, from the model.
+
+.. figure:: plot_trim_code.png
+
+   LNA current against trim code at 27 C and 2.5 V.
+
+.. figure:: plot_trim_temperature.png
+
+   LNA current error after trim against temperature.
+
+.. figure:: plot_pretrim.png
+
+   Pre-trim spread of the LNA current, 20 samples a corner.
+
+Each picture names its run and commit and whether it comes from the extracted LNA core
+and bias cell, the schematic or the model.
+
+Layout
+------
+
+.. figure:: layout_lna.png
+
+   LNA core, 115806 um2.
+
+.. figure:: layout_ptat_bias.png
+
+   Bias cell, 108204 um2.
