@@ -19,8 +19,8 @@ SETTLED = 0.01
 TONE_DBM = -35.0
 FLO, FIRST, SECOND = 1.575e9, 1.0e6, 1.2e6
 
-MODEL_CONVERSION = """model conversion: RF at LO + 1 MHz, -50 dBm, as the conversion bench
-.param flo={flo} fif=1e6 frf={{flo+fif}}
+MODEL_CONVERSION = """model conversion: RF at LO + {fif:g} Hz, -50 dBm, as the conversion bench
+.param flo={flo} fif={fif} frf={{flo+fif}}
 VRFP srcp 0 dc 0 sin(0 1.4142m {{frf}})
 VRFN srcn 0 dc 0 sin(0 -1.4142m {{frf}})
 RSP srcp rfp 50
@@ -32,11 +32,11 @@ BBBC bbc 0 v={{(v(bbp)-v(bbn))*cos(2*pi*fif*time)}}
 BBBS bbs 0 v={{(v(bbp)-v(bbn))*sin(2*pi*fif*time)}}
 .options method=trap reltol=1e-4
 .control
-tran 20p 1.3u 0 20p
-meas tran rf_cos integ v(rfc) from=0.3u to=1.3u
-meas tran rf_sin integ v(rfs) from=0.3u to=1.3u
-meas tran bb_cos integ v(bbc) from=0.3u to=1.3u
-meas tran bb_sin integ v(bbs) from=0.3u to=1.3u
+tran 20p {stop} 0 20p
+meas tran rf_cos integ v(rfc) from=0.3u to={stop}
+meas tran rf_sin integ v(rfs) from=0.3u to={stop}
+meas tran bb_cos integ v(bbc) from=0.3u to={stop}
+meas tran bb_sin integ v(bbs) from=0.3u to={stop}
 let gain = 20*log10(sqrt(bb_cos^2 + bb_sin^2)/sqrt(rf_cos^2 + rf_sin^2))
 echo "model_gain_db = $&gain"
 .endc
@@ -162,10 +162,19 @@ def blocks(folder):
     return lna_results, mixer_results
 
 
+def _common(parameters):
+    return MODEL_COMMON.format(parameters=" ".join(f"{key}={value:.9g}" for key, value in parameters.items()))
+
+
+def conversion_deck(parameters, fif=1e6, stop="1.3u"):
+    """The model's conversion deck, its window whole IF periods from 0.3 us to stop."""
+    return MODEL_CONVERSION.format(flo=FLO, fif=fif, stop=stop, common=_common(parameters))
+
+
 def model_figures(parameters, folder):
     """Conversion gain and IIP3 of the model, from its own transient runs."""
-    common = MODEL_COMMON.format(parameters=" ".join(f"{key}={value:.9g}" for key, value in parameters.items()))
-    text = MODEL_CONVERSION.format(flo=FLO, common=common)
+    common = _common(parameters)
+    text = conversion_deck(parameters)
     gain = spice_run.figures(spice_run.run(text, folder, "model_conversion"), ["model_gain_db"])["model_gain_db"][0]
 
     network = model_fit.Network(parameters["r_load"], parameters["r_lp"], parameters["c_lp"])

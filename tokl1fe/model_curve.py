@@ -8,49 +8,14 @@ import sys
 import tempfile
 from pathlib import Path
 
-from tokl1fe import spice_run
+from tokl1fe import model_bench, spice_run
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 PARAMETERS = ("r_in", "a1", "a3", "en", "r_lo", "g_lo", "v_q", "v_sw", "gm1", "gm3", "in_if", "r_load", "r_lp",
               "c_lp")
+# whole periods of each in the 4 us window
 FREQUENCIES_MHZ = (0.25, 0.5, 1, 2, 3, 4, 5, 6, 8, 10, 15, 20)
 LINE = re.compile(r"^model parameters: (.*)$", re.MULTILINE)
-
-DECK = """model conversion against IF
-.control
-pre_osdi {osdi}
-.endc
-.param flo=1.575e9 fif={fif} frf={{flo+fif}}
-VRFP srcp 0 dc 0 sin(0 1.4142m {{frf}})
-VRFN srcn 0 dc 0 sin(0 -1.4142m {{frf}})
-RSP srcp rfp 50
-RSN srcn rfn 50
-VLOP lop_emf 0 dc 0 sin(0 125m {{flo}})
-VLON lon_emf 0 dc 0 sin(0 -125m {{flo}})
-RLOP lop_emf lop 50
-RLON lon_emf lon 50
-NFE rfp rfn lop lon bbp bbn 0 front_end
-.model front_end tokl1fe_model {parameters}
-CBBP bbp 0 2p
-CBBN bbn 0 2p
-RBB bbp bbn 20k
-BRFC rfc 0 v={{(v(rfp)-v(rfn))*cos(2*pi*frf*time)}}
-BRFS rfs 0 v={{(v(rfp)-v(rfn))*sin(2*pi*frf*time)}}
-BBBC bbc 0 v={{(v(bbp)-v(bbn))*cos(2*pi*fif*time)}}
-BBBS bbs 0 v={{(v(bbp)-v(bbn))*sin(2*pi*fif*time)}}
-.options method=trap reltol=1e-4
-.control
-tran 20p 4.3u 0 20p
-meas tran rf_cos integ v(rfc) from=0.3u to=4.3u
-meas tran rf_sin integ v(rfs) from=0.3u to=4.3u
-meas tran bb_cos integ v(bbc) from=0.3u to=4.3u
-meas tran bb_sin integ v(bbs) from=0.3u to=4.3u
-let gain = 20*log10(sqrt(bb_cos^2 + bb_sin^2)/sqrt(rf_cos^2 + rf_sin^2))
-echo "model_gain_db = $&gain"
-.endc
-.end
-"""
-
 
 class CurveError(ValueError):
     """A model bench log that can't be read."""
@@ -80,10 +45,10 @@ def parameters(log):
 
 
 def curve(values, osdi, folder):
-    text = " ".join(f"{name}={values[name]:.9g}" for name in PARAMETERS)
     gains = []
     for frequency in FREQUENCIES_MHZ:
-        deck = DECK.format(osdi=osdi, fif=f"{frequency}e6", parameters=text)
+        title, body = model_bench.conversion_deck(values, fif=frequency * 1e6, stop="4.3u").split("\n", 1)
+        deck = f"{title}\n.control\npre_osdi {osdi}\n.endc\n{body}"
         log = spice_run.run(deck, folder, f"if_{frequency:g}")
         gains.append(spice_run.figures(log, ["model_gain_db"])["model_gain_db"][0])
     return gains

@@ -28,12 +28,17 @@ def _array(values, name, least):
     return array
 
 
+def _pair(x, y, what, least):
+    x = _array(x, f"{what} input", least)
+    y = _array(y, f"{what} output", least)
+    if len(x) != len(y):
+        raise FitError(f"{what} input and output differ in number")
+    return x, y
+
+
 def compression(pin, out):
     """a1 and a3 of out = a1 v + a3 v^3 (+ a5 v^5) from single-tone fundamental amplitudes."""
-    pin = _array(pin, "input amplitudes", 3)
-    out = _array(out, "output amplitudes", 3)
-    if len(pin) != len(out):
-        raise FitError("input and output amplitudes differ in number")
+    pin, out = _pair(pin, out, "single-tone", 3)
     if np.any(pin <= 0) or np.any(out <= 0):
         raise FitError("an amplitude is not positive")
     if len(set(np.round(pin / pin.max(), 9))) != len(pin):
@@ -47,10 +52,7 @@ def compression(pin, out):
 
 def odd_polynomial(x, y):
     """k1 and k3 of y = k1 x + k3 x^3 + k5 x^5, least squares over a swept transfer."""
-    x = _array(x, "swept input", 7)
-    y = _array(y, "swept output", 7)
-    if len(x) != len(y):
-        raise FitError("swept input and output differ in number")
+    x, y = _pair(x, y, "swept", 7)
     if x.min() >= 0 or x.max() <= 0:
         raise FitError("the sweep does not cross zero")
     basis = np.column_stack([np.ones_like(x), x, x**3, x**5])
@@ -60,10 +62,7 @@ def odd_polynomial(x, y):
 
 def switching_voltage(x, y):
     """V_sw of y = Y tanh(x / V_sw) + offset, least squares over a swept switching quad."""
-    x = _array(x, "swept LO", 7)
-    y = _array(y, "swept output", 7)
-    if len(x) != len(y):
-        raise FitError("swept LO and output differ in number")
+    x, y = _pair(x, y, "swept quad", 7)
     span = np.abs(x).max()
 
     def residual(voltage):
