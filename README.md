@@ -218,15 +218,16 @@ implausible reading raises `tokl1fe.trim.ReadingError`.
 
 ## Set-up and use
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command,
-which are part of the machine image, and Python 3.11 or newer. Each of these commands but
-`make gds`, `make extracted` and `make characteristics` installs the Python package and its
+The project needs ngspice 45, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT` and the
+`signoff` command, which are part of the machine image, and Python 3.11 or newer. Each of these commands but
+`make model`, `make gds`, `make extracted` and `make characteristics` installs the Python package and its
 test dependency first.
 
 | Command | What it does |
 |---|---|
 | `make conversion` | runs the whole front end at tt and prints `gain_db` (10 to 25 CPU minutes) |
 | `make test` | runs the tests of the trim procedure and of the measurement scripts |
+| `make model` | compiles model/tokl1fe.va with OpenVAF into build/tokl1fe.osdi, which every run of signoff/tokl1fe.toml loads |
 | `make gds` | draws the LNA core and the bias cell into build/gds, which every configuration reads |
 | `make extracted` | extracts both drawn cells and writes the reduced netlists that signoff/tokl1fe.toml simulates |
 | `make signoff` | runs `signoff run signoff/tokl1fe.toml`, every bench at every corner |
@@ -243,8 +244,9 @@ signed off. While items stand in signoff/pending a clean run ends in `SIGNOFF OP
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block (lna, ptat_bias, mixer, lo_buffer, lowpass), the top level tokl1fe.spice and the board parts board.spice used by the benches |
-| benches/ | ngspice decks, one a bench, the production-trim step that the RF decks include, and in benches/plots the sweeps behind the curves |
-| tokl1fe/ | the trim procedure, the trim bench, the measurement scripts that benches call, the reduction of extracted netlists and the drawing of the curves |
+| model/ | tokl1fe.va, the Verilog-A model of the front end |
+| benches/ | ngspice decks, one a bench, the production-trim step that the RF decks include, in benches/model the block benches of the model bench, and in benches/plots the sweeps behind the curves |
+| tokl1fe/ | the trim procedure, the trim bench, the model and agreement benches with the model's fit, the measurement scripts that benches call, the reduction of extracted netlists and the drawing of the curves |
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configuration, the specification's limits and the list of open items |
 | plots/ | the configuration of the sweeps behind the curves, which includes signoff/tokl1fe.toml |
