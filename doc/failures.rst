@@ -593,11 +593,17 @@ Model bench run time
    The first whole model bench took 3.5 minutes at tt alone. Under the
    mixer_degeneration fault its DC sweeps of the quad and RF pair took 40 s each, and the
    bench 6.5 minutes with three other runs on the machine (patched copy at tt). The sweeps
-   now step by 10 mV, the LNA's single tones by 20 ps (31 points a period, as the
-   conversion bench), and the zero-IF conversion stops at 200 ns with its two 63-period
-   windows at 120 and 160 ns. The bench then took 3.2 minutes at tt with four other runs
-   on the machine, the IIP3 moved from -14.40 to -14.51 dBm and the model's conversion from
-   26.42 to 26.40 dB (build/mb6).
+   now step by 10 mV and the zero-IF conversion stops at 200 ns with its two 63-period
+   windows at 120 and 160 ns. The model's conversion moved from 26.42 to 26.40 dB
+   (build/mb6).
+
+LNA single tones at 20 ps
+   With the LNA's single tones at 20 ps steps rather than 10 ps, the gain over the five
+   amplitudes read 7.021, 7.078, 7.034, 7.049 and 7.112 at tt, a scatter of the timestep
+   control that is larger than the compression itself, and the fitted a3 went from +10.8
+   to -4.5 per square volt (build/mb4 against build/mb6). At 10 ps the gain rises
+   smoothly from 7.137 to 7.176, so the deck keeps 10 ps. The model's IIP3 moved by only
+   0.1 dB, because the mixer's term sets it.
 
 PTAT bias layout
 ----------------

@@ -79,7 +79,7 @@ set amplitudes = ( 3.2m 10m 17.8m 31.6m 50m )
 let index = 0
 foreach amplitude $amplitudes
   alter @vrf[sin] = [ 0 $amplitude 1.576e9 ]
-  tran 20p 22.212n 0 20p
+  tran 10p 22.212n 0 10p
   meas tran pin_cos integ v(pinc) from=12.06n to=22.212n
   meas tran pin_sin integ v(pins) from=12.06n to=22.212n
   meas tran out_cos integ v(loutc) from=12.06n to=22.212n
