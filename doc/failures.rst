@@ -593,9 +593,10 @@ Model bench run time
    The first whole model bench took 3.5 minutes at tt alone. Under the
    mixer_degeneration fault its DC sweeps of the quad and RF pair took 40 s each, and the
    bench 6.5 minutes with three other runs on the machine (patched copy at tt). The sweeps
-   now step by 10 mV and the zero-IF conversion stops at 200 ns with its two 63-period
-   windows at 120 and 160 ns. The model's conversion moved from 26.42 to 26.40 dB
-   (build/mb6).
+   now step by 10 mV. A zero-IF conversion cut from 250 to 200 ns, with its two 63-period
+   windows at 120 and 160 ns, moved the baseband by 1.5 % between the windows at
+   slow_cold, where the low-pass is slowest, and the bench refused it (``signoff sim
+   agreement`` at slow_cold, build/ag2), so it stays at 250 ns.
 
 LNA single tones at 20 ps
    With the LNA's single tones at 20 ps steps rather than 10 ps, the gain over the five

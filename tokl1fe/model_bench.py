@@ -129,12 +129,15 @@ def blocks(folder):
     rf_transfer = np.concatenate([falling[:, ::-1], rising[:, 1:]], axis=1)
     rf_transfer[0] += BASE_OFFSET
 
-    phases = []
-    for phase in ("conversion_0", "conversion_90"):
-        pin, early, late, quad, lo = conversion[phase]
-        if abs(late - early) > SETTLED * max(abs(late), 1e-6 * pin):
-            raise spice_run.SimulationError(f"{phase}: the baseband moved from {early} to {late} V")
-        phases.append((pin, late, quad, lo))
+    # each phase's last change is judged against the magnitude of both, since one phase
+    # can be near zero
+    phases = [conversion[phase] for phase in ("conversion_0", "conversion_90")]
+    magnitude = math.hypot(*(late for _, _, late, _, _ in phases))
+    for (pin, early, late, _, _), phase in zip(phases, (0, 90)):
+        if abs(late - early) > SETTLED * magnitude:
+            raise spice_run.SimulationError(f"the baseband at {phase} deg moved from {early} to {late} V, "
+                                            f"more than {SETTLED:.0%} of {magnitude:.4g} V")
+    phases = [(pin, late, quad, lo) for pin, _, late, quad, lo in phases]
     injection = {}
     for key, frequency in (("inject_1e3", 1e3), ("inject_1e6", 1e6)):
         bb_re, bb_im, if_re, if_im = noise[key]

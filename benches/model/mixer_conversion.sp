@@ -62,15 +62,15 @@ alter vrfn ac = 0
 foreach phase 0 90
   alter @vrfp[sin] = [ 0 10m 1.575e9 0 0 $phase ]
   alter @vrfn[sin] = [ 0 -10m 1.575e9 0 0 $phase ]
-  tran 20p 200n 0 20p
-  meas tran bb_early avg v(bbd) from=120n to=160n
-  meas tran bb_late avg v(bbd) from=160n to=200n
-  meas tran pin_cos integ v(pinc) from=160n to=200n
-  meas tran pin_sin integ v(pins) from=160n to=200n
-  meas tran quad_cos integ v(quadc) from=160n to=200n
-  meas tran quad_sin integ v(quads) from=160n to=200n
-  meas tran lo_cos integ v(loc) from=160n to=200n
-  meas tran lo_sin integ v(los) from=160n to=200n
+  tran 20p 250n 0 20p
+  meas tran bb_early avg v(bbd) from=170n to=210n
+  meas tran bb_late avg v(bbd) from=210n to=250n
+  meas tran pin_cos integ v(pinc) from=210n to=250n
+  meas tran pin_sin integ v(pins) from=210n to=250n
+  meas tran quad_cos integ v(quadc) from=210n to=250n
+  meas tran quad_sin integ v(quads) from=210n to=250n
+  meas tran lo_cos integ v(loc) from=210n to=250n
+  meas tran lo_sin integ v(los) from=210n to=250n
   let pin_amplitude = 2*sqrt(pin_cos^2 + pin_sin^2)/40e-9
   let quad_amplitude = 2*sqrt(quad_cos^2 + quad_sin^2)/40e-9
   let lo_amplitude = 2*sqrt(lo_cos^2 + lo_sin^2)/40e-9
