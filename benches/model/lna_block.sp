@@ -53,6 +53,10 @@ BPS pins GND v={(v(RFP)-v(RFN))*sin(2*pi*frf*time)}
 BOC loutc GND v={(v(LOUTP)-v(LOUTN))*cos(2*pi*frf*time)}
 BOS louts GND v={(v(LOUTP)-v(LOUTN))*sin(2*pi*frf*time)}
 
+* the conversion bench's pivot setting, against the slow pivot order of the whole chain
+* at fast_hot
+.options pivrel=1e-5
+
 .control
 .include ../production_trim.inc
 let code = $trim_code
