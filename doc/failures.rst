@@ -596,7 +596,10 @@ Model bench run time
    now step by 10 mV. A zero-IF conversion cut from 250 to 200 ns, with its two 63-period
    windows at 120 and 160 ns, moved the baseband by 1.5 % between the windows at
    slow_cold, where the low-pass is slowest, and the bench refused it (``signoff sim
-   agreement`` at slow_cold, build/ag2), so it stays at 250 ns.
+   agreement`` at slow_cold, build/ag2), so it stays at 250 ns. The LNA block deck, a
+   whole-chain deck as well, took 3 minutes at fast_hot (build/mb5) and 1 minute with the
+   conversion bench's pivrel of 1e-5, with the same five tones to five digits
+   (build/mb8). The whole bench then took 3.6 minutes at fast_hot.
 
 LNA single tones at 20 ps
    With the LNA's single tones at 20 ps steps rather than 10 ps, the gain over the five
