@@ -141,9 +141,11 @@ start-up file, or ``pre_osdi`` in a control block ahead of the netlist, and is u
     + r_lo=8.97k g_lo=2.90 v_q=0.230 v_sw=0.101 gm1=9.33m gm3=-13.6m in_if=15.8p
     + r_load=559 r_lp=482 c_lp=20.9p
 
-These values are the fit at tt by the model bench (``signoff sim signoff/tokl1fe.toml model
---corner tt``, extracted LNA core and bias cell, other blocks on the schematic). Each
-corner has its own fit, which the model bench prints in its log. The model is meant for
+These values are the fit at tt by the model bench in the CI run of commit 32b7b11, with
+the LNA core and bias cell extracted and the other blocks on their schematics. Each corner
+has its own fit, which the model bench prints in its log. In that run the model's
+conversion gain was 26.42, 25.46 and 24.35 dB at tt, slow_cold and fast_hot, against
+26.40, 25.22 and 24.46 dB from the transistors. The model is meant for
 gain, in-band linearity and noise at baseband. It has no memory in the LNA bias, no
 harmonics of the LO beyond those of its tanh, and no DC offset.
 

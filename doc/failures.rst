@@ -601,6 +601,13 @@ Model bench run time
    conversion bench's pivrel of 1e-5, with the same five tones to five digits
    (build/mb8). The whole bench then took 3.6 minutes at fast_hot.
 
+   In the CI run of commit 32b7b11 the mixer_degeneration fault ran the bench at two
+   corners at a time, and its phase of the run took 12 minutes after the 20 minutes of the
+   rows. The bench now starts the two phases of the mixer's conversion as separate decks
+   as soon as the LNA block has printed its trim code, and the noise and DC decks of the
+   mixer side by side, so that up to three decks run at once. It then took 1.4 minutes at
+   tt with the same figures to five digits (build/mb9).
+
 LNA single tones at 20 ps
    With the LNA's single tones at 20 ps steps rather than 10 ps, the gain over the five
    amplitudes read 7.021, 7.078, 7.034, 7.049 and 7.112 at tt, a scatter of the timestep

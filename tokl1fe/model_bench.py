@@ -3,7 +3,9 @@ them, and the model's IIP3, conversion gain and a Friis estimate of the DSB nois
 
 import math
 import os
+import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,7 @@ ROOT = Path.cwd()
 CELLS = ("lna", "ptat_bias", "mixer", "lo_buffer", "lowpass")
 BLOCKS = ROOT / "benches" / "model"
 TONES = 5
+PHASES = (0, 90)
 BASE_OFFSET = 0.02
 SETTLED = 0.01
 TONE_DBM = -35.0
@@ -72,7 +75,8 @@ CBBN bbn 0 2p
 RBB bbp bbn 20k"""
 
 
-def block(name, folder, names, values=None, nodeset=""):
+def deck(name, values=None, nodeset=""):
+    """A block deck with its parameters set and, if given, nodesets ahead of its control block."""
     text = spice_run.inline(BLOCKS / f"{name}.sp", ROOT, CELLS, os.environ["SIGNOFF_HEADER"],
                             os.environ["SIGNOFF_NETLIST"])
     for key, value in (values or {}).items():
@@ -81,8 +85,22 @@ def block(name, folder, names, values=None, nodeset=""):
         if "\n.control\n" not in text:
             raise spice_run.SimulationError(f"{name} has no .control block")
         text = text.replace("\n.control\n", "\n" + nodeset + ".control\n", 1)
-    log = spice_run.run(text, folder, name)
-    return spice_run.figures(log, names)
+    return text
+
+
+def trim_code(started):
+    """The code that the LNA block's production trim printed, read while the deck runs on."""
+    process, folder, name = started
+    while True:
+        ended = process.poll() is not None
+        match = re.search(r"^trim_code = (\S+)\s*$", (folder / f"{name}.log").read_text(errors="replace"),
+                          re.MULTILINE)
+        if match:
+            return int(round(float(match.group(1))))
+        if ended:
+            spice_run.finish(started)
+            raise spice_run.SimulationError(f"{name} printed no trim code")
+        time.sleep(0.5)
 
 
 def _set_parameter(text, key, value):
@@ -111,29 +129,52 @@ def transfer(path):
 
 
 def blocks(folder):
-    lna = block("lna_block", folder, ["trim_code", "lna_gain", "pin_division", "lna_nf_db"]
-                + [f"tone_{index}" for index in range(TONES)])
-    code = int(round(lna["trim_code"][0]))
-    conversion = block("mixer_conversion", folder, ["bias_point", "lo_gain", "lo_resistance", "coupling",
-                                                     "conversion_0", "conversion_90"], {"code": code})
+    """The block results, from up to three decks at a time: the mixer's start as soon as
+    the LNA block has printed its trim code. A failure stops the decks still running."""
+    running = []
+    try:
+        return _blocks(folder, running)
+    finally:
+        for process, _, _ in running:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+
+def _blocks(folder, running):
+    def start(text, where, name):
+        running.append(spice_run.start(text, where, name))
+        return running[-1]
+
+    lna_run = start(deck("lna_block"), folder, "lna_block")
+    code = trim_code(lna_run)
+    phase_runs = [start(deck("mixer_conversion", {"code": code, "phase": phase}), folder / f"phase_{phase}",
+                        "mixer_conversion") for phase in PHASES]
+    names = ["bias_point", "lo_gain", "lo_resistance", "coupling", "conversion"]
+    conversions = [spice_run.figures(spice_run.finish(run), names) for run in phase_runs]
+    conversion = conversions[0]
     base_p, base_n, quad_cm = conversion["bias_point"]
 
     # A fresh operating point with the quad or the bases held lost the bias cell, so those
     # decks start from the free mixer block's operating point.
-    start = spice_run.nodeset(folder / "mixer_op.raw")
-    noise = block("mixer_noise", folder, ["static_gain", "static_noise", "inject_1e3", "inject_1e6"],
-                  {"code": code, "quad_cm": quad_cm}, start)
-    block("mixer_static", folder, [], {"code": code, "quad_cm": quad_cm, "base_p": base_p, "base_n": base_n},
-          start)
+    nodes = spice_run.nodeset(folder / f"phase_{PHASES[0]}" / "mixer_op.raw")
+    noise_run = start(deck("mixer_noise", {"code": code, "quad_cm": quad_cm}, nodes), folder, "mixer_noise")
+    static_run = start(deck("mixer_static", {"code": code, "quad_cm": quad_cm, "base_p": base_p,
+                                             "base_n": base_n}, nodes), folder, "mixer_static")
+    noise = spice_run.figures(spice_run.finish(noise_run), ["static_gain", "static_noise", "inject_1e3",
+                                                            "inject_1e6"])
+    spice_run.finish(static_run)
+    lna = spice_run.figures(spice_run.finish(lna_run), ["trim_code", "lna_gain", "pin_division", "lna_nf_db"]
+                            + [f"tone_{index}" for index in range(TONES)])
     rising, falling = transfer(folder / "rf_rising.txt"), transfer(folder / "rf_falling.txt")
     rf_transfer = np.concatenate([falling[:, ::-1], rising[:, 1:]], axis=1)
     rf_transfer[0] += BASE_OFFSET
 
     # each phase's last change is judged against the magnitude of both, since one phase
     # can be near zero
-    phases = [conversion[phase] for phase in ("conversion_0", "conversion_90")]
+    phases = [result["conversion"] for result in conversions]
     magnitude = math.hypot(*(late for _, _, late, _, _ in phases))
-    for (pin, early, late, _, _), phase in zip(phases, (0, 90)):
+    for (pin, early, late, _, _), phase in zip(phases, PHASES):
         if abs(late - early) > SETTLED * magnitude:
             raise spice_run.SimulationError(f"the baseband at {phase} deg moved from {early} to {late} V, "
                                             f"more than {SETTLED:.0%} of {magnitude:.4g} V")

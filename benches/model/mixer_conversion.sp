@@ -1,4 +1,4 @@
-mixer block: bias, LO buffer gain and the conversion at zero IF, RF at the LO in two phases
+mixer block: bias, LO buffer gain and the conversion at zero IF, RF at the LO in one phase
 .include mixer_common.inc
 
 .param code=8 flo=1.575e9 alo=125m arf=20m phase=0
@@ -58,24 +58,19 @@ alter vrfp ac = 0
 alter vrfn ac = 0
 
 * zero-IF conversion, the baseband averaged over 63 LO periods in two windows to
-* show that it has settled
-foreach phase 0 90
-  alter @vrfp[sin] = [ 0 10m 1.575e9 0 0 $phase ]
-  alter @vrfn[sin] = [ 0 -10m 1.575e9 0 0 $phase ]
-  tran 20p 250n 0 20p
-  meas tran bb_early avg v(bbd) from=170n to=210n
-  meas tran bb_late avg v(bbd) from=210n to=250n
-  meas tran pin_cos integ v(pinc) from=210n to=250n
-  meas tran pin_sin integ v(pins) from=210n to=250n
-  meas tran quad_cos integ v(quadc) from=210n to=250n
-  meas tran quad_sin integ v(quads) from=210n to=250n
-  meas tran lo_cos integ v(loc) from=210n to=250n
-  meas tran lo_sin integ v(los) from=210n to=250n
-  let pin_amplitude = 2*sqrt(pin_cos^2 + pin_sin^2)/40e-9
-  let quad_amplitude = 2*sqrt(quad_cos^2 + quad_sin^2)/40e-9
-  let lo_amplitude = 2*sqrt(lo_cos^2 + lo_sin^2)/40e-9
-  echo "conversion_$phase = $&pin_amplitude $&bb_early $&bb_late $&quad_amplitude $&lo_amplitude"
-  destroy all
-end
+* show that it has settled; the bench runs a second copy 90 degrees apart
+tran 20p 250n 0 20p
+meas tran bb_early avg v(bbd) from=170n to=210n
+meas tran bb_late avg v(bbd) from=210n to=250n
+meas tran pin_cos integ v(pinc) from=210n to=250n
+meas tran pin_sin integ v(pins) from=210n to=250n
+meas tran quad_cos integ v(quadc) from=210n to=250n
+meas tran quad_sin integ v(quads) from=210n to=250n
+meas tran lo_cos integ v(loc) from=210n to=250n
+meas tran lo_sin integ v(los) from=210n to=250n
+let pin_amplitude = 2*sqrt(pin_cos^2 + pin_sin^2)/40e-9
+let quad_amplitude = 2*sqrt(quad_cos^2 + quad_sin^2)/40e-9
+let lo_amplitude = 2*sqrt(lo_cos^2 + lo_sin^2)/40e-9
+echo "conversion = $&pin_amplitude $&bb_early $&bb_late $&quad_amplitude $&lo_amplitude"
 .endc
 .end

@@ -32,14 +32,15 @@ and what is common is trimmed at 27 C.
 
 ## Results
 
-The figures below are from the CI run of commit aa1b1ab (`.ci/run` on a clean clone with an
+The figures below are from the CI run of commit 32b7b11 (`.ci/run` on a clean clone with an
 empty HOME). The LNA core and the bias cell are simulated from their extracted layouts,
 with Magic's wiring capacitance and no wire resistance, as `make extracted` reduces them.
 The mixer, LO buffer and low-pass are simulated from their schematics. Each figure is the
 worst of its corner, over the temperatures and supplies that the row names. Each RF bench
 first runs the production trim procedure at 27 C and 2.5 V on its own corner and sample,
-reaches its corner by a DC continuation and measures at the code it returns. The model rows
-have no model yet.
+reaches its corner by a DC continuation and measures at the code it returns. The rows
+iip3, iip3_stretch and dsb_noise_figure come from the Verilog-A model, fitted at each
+corner to the block benches on the same netlists.
 
 | Row | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|
@@ -63,8 +64,10 @@ have no model yet.
 | reference_loop_gain_margin | 32.8 dB | 32.4 dB | 31.4 dB | at least 10 dB | met |
 | reference_pmos_saturation | 0.132 V | 0.108 V | 0.133 V | at least 0 V | met |
 | reference_loop_release | 2.51 us | 2.58 us | 2.36 us | at most 5 us | met |
-| iip3 | not built | | | at least -18 dBm | open |
-| model_agreement | not built | | | at most 1.0 dB | open |
+| iip3 (model) | -14.40 dBm | -14.37 dBm | -11.27 dBm | at least -18 dBm | met |
+| model_agreement | 0.02 dB | 0.24 dB | 0.11 dB | at most 1.0 dB | met |
+| iip3_stretch (model) | -14.40 dBm | -14.37 dBm | -11.27 dBm | at least -14 dBm | stretch, missed at tt and slow_cold |
+| dsb_noise_figure (model, Friis estimate) | 2.18 dB | 2.23 dB | 2.31 dB | at most 3.5 dB | stretch, met |
 
 The conversion ran at trim codes 9, 13 and 5 at tt, slow_cold and fast_hot, with
 4.16, 3.62 and 4.60 dB between RFP/RFN and the source side of Lb and 495 mVpp of LO
@@ -72,11 +75,10 @@ differential at LOP/LON. Before trim the LNA current at the middle code was -1.7
 -10.5 % and +8.5 % off its target at the three corners, with a sigma of 2.5, 1.9 and 3.4 %
 over 20 samples, and the trim codes ran from 6 to 10, 10 to 14 and 1 to 7.
 
-The specification's crossings of temperature, supply and process were run once on the
-schematic by `make crossings`, and doc/crossings.rst gives the table with its commit.
-Every row was met there except the two common-mode stability rows, which were fixed
-afterwards (doc/failures.rst, "Common-mode stability"). Every open item, with its reason,
-is in signoff/pending.
+The specification's crossings of temperature, supply and process were run once by
+`make crossings` on commit 32b7b11, with the extracted LNA core and bias cell, and
+doc/crossings.rst gives the table. Every row was met there. The mixer alone converts with
+8.8 to 9.6 dB at the crossings. Every open item, with its reason, is in signoff/pending.
 
 A fresh operating point of the whole chain is fragile. The headroom deck therefore reads
 its trim table on a path from 0 V, reaches its supply by a DC ramp from 0 V and gives no
@@ -85,6 +87,41 @@ converges only by ngspice's transient fallback, which signoff notes. The other R
 their trim table at 27 C and 2.5 V, reach their corner by a DC continuation, and fail when
 the fresh operating point of their analysis differs from the continuation's end
 (doc/failures.rst, "Operating point after the continuation").
+
+## Model
+
+model/tokl1fe.va is a continuous-time Verilog-A model of the front end from the RF and LO
+pins to the baseband pins, compiled by OpenVAF (`make model`). It carries the LNA's gain,
+third-order term and input noise, a limiting LO buffer, the RF transconductance with its
+own third-order term switched by tanh(v_quad / v_sw), the load and the low-pass. Its
+equations and parameters are in doc/model.rst.
+
+The model bench (`tokl1fe.model_bench`) runs four block benches at its corner, fits the
+parameters to them and simulates the model. lna_block gives the LNA's gain, pin voltage,
+noise figure and single-tone compression with the mixer as its load. mixer_conversion gives
+the mixer-alone conversion at zero IF, the LO buffer's gain and swing and the coupling to
+the RF pair. mixer_noise gives the noise with the quad held one way and the output network.
+mixer_static gives the DC transfers of the RF pair and of the quad. No parameter comes
+from the chain transient. The agreement bench (`tokl1fe.agreement_bench`) fits the model
+in the same way and runs the conversion bench's own deck beside it. The DSB noise figure is
+a Friis estimate from each block's .noise, because ngspice has no periodic noise analysis.
+
+The model's figures and the transistors' conversion at each corner, from the same CI run:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| conversion gain, model | 26.42 dB | 25.46 dB | 24.35 dB |
+| conversion gain, transistors (agreement bench) | 26.40 dB | 25.22 dB | 24.46 dB |
+| IIP3, model two-tone | -14.40 dBm | -14.37 dBm | -11.27 dBm |
+| IIP3 from the fitted cubics | -14.27 dBm | -14.33 dBm | -11.18 dBm |
+| IIP3 of the LNA alone / the mixer alone, referred to the input | +2.6 / -14.4 dBm | -5.8 / -13.7 dBm | -0.5 / -11.5 dBm |
+| DSB noise figure, Friis estimate | 2.18 dB | 2.23 dB | 2.31 dB |
+| LNA noise figure (lna_block) | 1.98 dB | 1.97 dB | 2.00 dB |
+| mixer-alone conversion at zero IF | 9.50 dB | 9.62 dB | 9.44 dB |
+
+The mixer's third-order term sets the IIP3 at every corner. The LNA's own term is small and
+changes sign between corners, so its intercept moves widely without moving the cascade
+much.
 
 ## Curves
 
@@ -105,6 +142,12 @@ were made by `make plots PRETRIM_RUN=build/trimrun`, after
 ![Trimmed LNA current over temperature](doc/plot_trim_temperature.png)
 
 ![Pre-trim spread](doc/plot_pretrim.png)
+
+`make plots` also draws the model's conversion gain against IF with the parameters that the
+model bench fitted at each corner of a signoff run (`MODEL_RUN`). The picture here is from
+the CI run of commit 32b7b11.
+
+![Conversion gain against IF, model](doc/plot_conversion_if.png)
 
 ## LNA core layout
 
