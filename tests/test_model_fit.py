@@ -64,15 +64,28 @@ def test_odd_polynomial_needs_a_sweep_through_zero():
 
 
 def test_switching_voltage_of_a_known_tanh():
-    x = np.linspace(-0.3, 0.4, 141)
-    assert model_fit.switching_voltage(x, -0.1 * np.tanh(x / 0.08) + 0.001) == pytest.approx(0.08, rel=1e-3)
-    assert model_fit.switching_voltage(x, 0.1 * np.tanh(x / 0.04)) == pytest.approx(0.04, rel=1e-3)
+    x = np.linspace(0.4, -0.4, 81)
+    assert model_fit.switching_voltage(x, -0.1 * np.tanh(x / 0.08) + 0.001) == pytest.approx(0.08, rel=1e-2)
+    assert model_fit.switching_voltage(x, 0.1 * np.tanh(x / 0.04)) == pytest.approx(0.04, rel=1e-2)
+    # the full value is read at the ends of the sweep, where tanh(2.5) is 1.3 % short of 1
+    assert model_fit.switching_voltage(x, 0.1 * np.tanh(x / 0.16)) == pytest.approx(0.16, rel=3e-2)
 
 
-def test_switching_voltage_refuses_a_straight_line():
-    x = np.linspace(-0.3, 0.3, 61)
+def test_switching_voltage_of_a_quad_that_switches_late():
+    x = np.linspace(0.4, -0.4, 81)
+    late = -0.19 * np.tanh((x / 0.2) ** 3)
+    assert model_fit.switching_voltage(x, late) == pytest.approx(0.2, rel=1e-2)
+
+
+@pytest.mark.parametrize("y", [
+    lambda x: 0.2 * x,
+    lambda x: 0.1 * np.tanh(x / 0.04) ** 2,
+    lambda x: 0.0 * x,
+])
+def test_switching_voltage_refuses_a_quad_that_does_not_switch(y):
+    x = np.linspace(0.4, -0.4, 81)
     with pytest.raises(FitError):
-        model_fit.switching_voltage(x, 0.2 * x)
+        model_fit.switching_voltage(x, y(x))
 
 
 def test_limiter_swing_round_trip():
@@ -143,7 +156,7 @@ def synthetic_blocks(a1=7.0, a3=10.0, b1=0.0093, b3=-0.0136, division=0.78):
     x = np.linspace(-0.15, 0.15, 61)
     coupling = 0.93
     k1 = -5.1
-    lo_x = np.linspace(0.4, -0.3, 141)
+    lo_x = np.linspace(0.4, -0.4, 81)
     lna = {"gain": a1, "division": division, "nf_db": 2.0, "tones": list(zip(pin, out))}
     mixer = {
         "lo_gain": gain, "lo_resistance": 9e3, "coupling": coupling,
@@ -165,7 +178,7 @@ def test_fit_gives_back_the_model_that_made_the_blocks():
     assert parameters["gm1"] == pytest.approx(0.0093, rel=1e-3)
     assert parameters["gm3"] == pytest.approx(-0.0136, rel=1e-3)
     assert parameters["v_q"] == pytest.approx(0.23, rel=1e-4)
-    assert parameters["v_sw"] == pytest.approx(0.1, rel=1e-3)
+    assert parameters["v_sw"] == pytest.approx(0.1, rel=1e-2)
     assert parameters["r_in"] == pytest.approx(100 * 0.78 / 0.22)
     c3 = 0.0093 * 10.0 + -0.0136 * 7.0**3
     known = model_fit.available_dbm(model_fit.intercept_amplitude(7.0 * 0.0093, c3) / 0.78)

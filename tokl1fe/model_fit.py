@@ -61,31 +61,34 @@ def odd_polynomial(x, y):
 
 
 def switching_voltage(x, y):
-    """V_sw of y = Y tanh(x / V_sw) + offset, least squares over a swept switching quad."""
+    """V_sw of a swept switching quad: the LO difference at which its output, measured from
+    the balance point, reaches tanh(1) of its full value on each side (x = V_sw for
+    y = Y tanh(x / V_sw) + offset), averaged over both sides."""
     x, y = _pair(x, y, "swept quad", 7)
-    span = np.abs(x).max()
+    order = np.argsort(x)
+    x, y = x[order], y[order] - np.interp(0.0, x[order], y[order])
+    span = min(-x[0], x[-1])
+    if span <= 0:
+        raise FitError("the sweep does not cross zero")
+    if y[0] * y[-1] >= 0:
+        raise FitError("the quad's output does not change sign across the sweep")
 
-    def residual(voltage):
-        basis = np.column_stack([np.tanh(x / voltage), np.ones_like(x)])
-        coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
-        return float(np.sum((basis @ coefficients - y) ** 2)), coefficients
+    # fully switched: a quarter of the sweep in from each end the output is within 20 %
+    for end, inner in ((y[0], np.interp(x[0] + span / 4, x, y)), (y[-1], np.interp(x[-1] - span / 4, x, y))):
+        if abs(inner) < 0.8 * abs(end):
+            raise FitError("the quad does not switch fully within the sweep")
 
-    # golden-section search on log V_sw between span/1000 and 10 span
-    low, high = math.log(span / 1000), math.log(10 * span)
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(120):
-        first, second = high - ratio * (high - low), low + ratio * (high - low)
-        if residual(math.exp(first))[0] < residual(math.exp(second))[0]:
-            high = second
-        else:
-            low = first
-    voltage = math.exp((low + high) / 2)
-    error = residual(voltage)[0]
-    if voltage > 5 * span or voltage < span / 500:
-        raise FitError(f"the switching voltage {voltage:.3g} V lies outside the sweep")
-    if error > 1e-2 * float(np.sum((y - y.mean()) ** 2)):
-        raise FitError("the swept quad does not follow a tanh")
-    return voltage
+    level = math.tanh(1) * (abs(y[0]) + abs(y[-1])) / 2
+    crossings = []
+    for side in (x >= 0, x <= 0):
+        distance, output = np.abs(x[side]), np.abs(y[side])
+        order = np.argsort(distance)
+        distance, output = distance[order], output[order]
+        beyond = np.nonzero(output >= level)[0][0]
+        if beyond == 0:
+            raise FitError("the quad's output is past its level at the balance point")
+        crossings.append(np.interp(level, output[beyond - 1:beyond + 1], distance[beyond - 1:beyond + 1]))
+    return float(sum(crossings) / 2)
 
 
 def fundamental(waveform):

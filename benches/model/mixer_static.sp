@@ -35,7 +35,7 @@ wrdata rf_falling.txt out
 destroy all
 
 * quad with the rf pair 20 mV apart, from fully one way to fully the other
-dc vlod 0.4 -0.3 -0.01
+dc vlod 0.4 -0.4 -0.01
 let out = v(bbp)-v(bbn)
 wrdata lo_transfer.txt out
 .endc
