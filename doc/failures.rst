@@ -585,9 +585,20 @@ Operating point of the held mixer block
 Switching voltage fit
    The quad's swept transfer is steeper near full switching than a tanh. The best tanh
    (0.10 V at tt) leaves 0.1 % of the variance, against the first acceptance bound of the
-   same 0.1 %, so the fit refused it (build/mb4). The bound is now 1 % of the variance.
-   The model's conversion at tt came out at 26.42 dB against 26.40 dB of the conversion
-   bench with that fit.
+   same 0.1 %, so the fit refused it (build/mb4). The bound was raised to 1 % of the
+   variance, and the model's conversion at tt came out at 26.42 dB against 26.40 dB of
+   the conversion bench.
+
+   In the CI run of commit 32b7b11 the mixer_degeneration fault then gave no figure at
+   fast_hot. With a tenth of Re the RF pair draws far more current, the quad saturates,
+   and its transfer stays flat around the balance point and turns late, which no tanh
+   fits (7 % of the variance left, with v_sw running to 4 V), so the fault was no catch.
+   v_sw is now the LO difference at which the output reaches tanh(1) of its value at the
+   ends of a sweep of +-0.4 V, and the bench refuses a quad whose output does not change
+   sign or is still moving by more than 20 % a quarter of the sweep in from either end.
+   The fault then gave -31.2, -27.5 and -28.3 dBm at tt, slow_cold and fast_hot
+   (build/f3, patched copy), and the clean part -14.40, -14.37 and -11.26 dBm with the
+   same conversion to 0.001 dB (build/mb10).
 
 Model bench run time
    The first whole model bench took 3.5 minutes at tt alone. Under the
@@ -618,6 +629,14 @@ LNA single tones at 20 ps
 
 PTAT bias layout
 ----------------
+
+Drawings built side by side
+   In the CI run of commit 32b7b11 the fault startup_disabled failed in its build. Its
+   ``make extracted`` drew the bias cell while the cascode_divider fault drew both cells,
+   and the kit's PCell library, which writes each PCell module to one fixed file name in
+   the temp folder and deletes it after loading, found its file gone
+   (``FileNotFoundError: /tmp/ptap1_code_pre.py``). layout/draw.py now gives each drawing
+   a temp folder of its own. Three drawings started at once then wrote both cells.
 
 Neighbouring HBTs joined on Metal1
    Two kit npn13G2 cells at 7.0 um pitch, with their collector strips (or their base

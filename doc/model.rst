@@ -70,8 +70,11 @@ Parameters
        mixer_conversion, at the LO amplitude measured on its pins.
    * - v_sw
      - V
-     - Switching voltage of the quad. Least-squares tanh fit to the DC sweep of the quad in
-       mixer_static, with the RF pair's bases held 20 mV apart.
+     - Switching voltage of the quad. From the DC sweep of the quad in mixer_static, with
+       the RF pair's bases held 20 mV apart, as the LO difference at which the output,
+       measured from the balance point, reaches tanh(1) of its value at the ends of the
+       sweep, averaged over both sides. This is v_sw for a tanh, and it also reads a quad
+       that switches late.
    * - gm1
      - S
      - Transconductance of the RF pair at 1.575 GHz, referred to the mixer pins. From the

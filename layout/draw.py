@@ -4,6 +4,7 @@
 import importlib
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -24,10 +25,19 @@ def main(argv):
         sys.exit("usage: draw.py OUTPUT_DIR [CELL ...]")
     output = Path(argv[0])
     output.mkdir(parents=True, exist_ok=True)
-    load_kit()
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-    for name in argv[1:] or CELLS:
+    # The kit's library writes each PCell module to one fixed name in the temp folder and
+    # deletes it, so two drawings at once (fault builds run side by side) broke each
+    # other. Each drawing gets a temp folder of its own.
+    with tempfile.TemporaryDirectory(prefix="draw-") as folder:
+        tempfile.tempdir = folder
+        load_kit()
+        draw(output, argv[1:] or CELLS)
+
+
+def draw(output, names):
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    for name in names:
         layout = db.Layout()
         layout.dbu = 0.001
         importlib.import_module(name).draw(layout)
