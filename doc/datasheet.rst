@@ -138,10 +138,10 @@ start-up file, or ``pre_osdi`` in a control block ahead of the netlist, and is u
 
     NFE RFP RFN LOP LON BBP BBN GND front_end
     .model front_end tokl1fe_model r_in=358 a1=7.15 a3=10.8 en=0.75n
-    + r_lo=8.97k g_lo=2.90 v_q=0.230 v_sw=0.101 gm1=9.33m gm3=-13.6m in_if=15.8p
+    + r_lo=8.97k g_lo=2.90 v_q=0.230 v_sw=0.0938 gm1=9.26m gm3=-13.5m in_if=15.8p
     + r_load=559 r_lp=482 c_lp=20.9p
 
-These values are the fit at tt by the model bench in the CI run of commit 32b7b11, with
+These values are the fit at tt by the model bench in the CI run of commit 606dffe, with
 the LNA core and bias cell extracted and the other blocks on their schematics. Each corner
 has its own fit, which the model bench prints in its log. In that run the model's
 conversion gain was 26.42, 25.46 and 24.35 dB at tt, slow_cold and fast_hot, against

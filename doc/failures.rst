@@ -619,6 +619,13 @@ Model bench run time
    mixer side by side, so that up to three decks run at once. It then took 1.4 minutes at
    tt with the same figures to five digits (build/mb9).
 
+   In the CI run of commit 606dffe the agreement bench fitted its model in the same way
+   beside its transistor conversion, so the three agreement runs and three model runs
+   that signoff starts last held up to 21 decks on the 8 cores. The rows took 26 minutes
+   against 20 in the run of commit 32b7b11, the longest agreement run 14.4 minutes against
+   9.8, and the whole CI run 36 minutes. The agreement bench now fits its model one block
+   deck at a time beside the conversion, which takes longer than the whole fit.
+
 LNA single tones at 20 ps
    With the LNA's single tones at 20 ps steps rather than 10 ps, the gain over the five
    amplitudes read 7.021, 7.078, 7.034, 7.049 and 7.112 at tt, a scatter of the timestep

@@ -128,12 +128,13 @@ def transfer(path):
     return np.array(rows).T
 
 
-def blocks(folder):
-    """The block results, from up to three decks at a time: the mixer's start as soon as
-    the LNA block has printed its trim code. A failure stops the decks still running."""
+def blocks(folder, side_by_side=True):
+    """The block results. Side by side, up to three decks run at a time and the mixer's
+    start as soon as the LNA block has printed its trim code; otherwise one at a time. A
+    failure stops the decks still running."""
     running = []
     try:
-        return _blocks(folder, running)
+        return _blocks(folder, running, side_by_side)
     finally:
         for process, _, _ in running:
             if process.poll() is None:
@@ -141,8 +142,11 @@ def blocks(folder):
                 process.wait()
 
 
-def _blocks(folder, running):
+def _blocks(folder, running, side_by_side):
     def start(text, where, name):
+        if not side_by_side:
+            for process, _, _ in running:
+                process.wait()
         running.append(spice_run.start(text, where, name))
         return running[-1]
 
@@ -247,8 +251,8 @@ def model_figures(parameters, folder):
     return gain, lower, upper
 
 
-def run(folder):
-    lna, mixer = blocks(folder)
+def run(folder, side_by_side=True):
+    lna, mixer = blocks(folder, side_by_side)
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     parameters, derived = model_fit.fit(lna, mixer, temperature)
     print("model parameters: " + ", ".join(f"{key} {value:.5g}" for key, value in parameters.items()))

@@ -32,7 +32,7 @@ and what is common is trimmed at 27 C.
 
 ## Results
 
-The figures below are from the CI run of commit 32b7b11 (`.ci/run` on a clean clone with an
+The figures below are from the CI run of commit 606dffe (`.ci/run` on a clean clone with an
 empty HOME). The LNA core and the bias cell are simulated from their extracted layouts,
 with Magic's wiring capacitance and no wire resistance, as `make extracted` reduces them.
 The mixer, LO buffer and low-pass are simulated from their schematics. Each figure is the
@@ -40,7 +40,10 @@ worst of its corner, over the temperatures and supplies that the row names. Each
 first runs the production trim procedure at 27 C and 2.5 V on its own corner and sample,
 reaches its corner by a DC continuation and measures at the code it returns. The rows
 iip3, iip3_stretch and dsb_noise_figure come from the Verilog-A model, fitted at each
-corner to the block benches on the same netlists.
+corner to the block benches on the same netlists. The run ended in SIGNOFF PASS for
+signoff/lna.toml, signoff/ptat_bias.toml and signoff/tokl1fe.toml, with all four planted
+faults of tokl1fe.toml caught. The stretch row iip3_stretch is printed as missed and gates
+nothing, and signoff/pending lists it with the items that no row judges.
 
 | Row | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|
@@ -64,9 +67,9 @@ corner to the block benches on the same netlists.
 | reference_loop_gain_margin | 32.8 dB | 32.4 dB | 31.4 dB | at least 10 dB | met |
 | reference_pmos_saturation | 0.132 V | 0.108 V | 0.133 V | at least 0 V | met |
 | reference_loop_release | 2.51 us | 2.58 us | 2.36 us | at most 5 us | met |
-| iip3 (model) | -14.40 dBm | -14.37 dBm | -11.27 dBm | at least -18 dBm | met |
+| iip3 (model) | -14.40 dBm | -14.37 dBm | -11.26 dBm | at least -18 dBm | met |
 | model_agreement | 0.02 dB | 0.24 dB | 0.11 dB | at most 1.0 dB | met |
-| iip3_stretch (model) | -14.40 dBm | -14.37 dBm | -11.27 dBm | at least -14 dBm | stretch, missed at tt and slow_cold |
+| iip3_stretch (model) | -14.40 dBm | -14.37 dBm | -11.26 dBm | at least -14 dBm | stretch, missed at tt and slow_cold |
 | dsb_noise_figure (model, Friis estimate) | 2.18 dB | 2.23 dB | 2.31 dB | at most 3.5 dB | stretch, met |
 
 The conversion ran at trim codes 9, 13 and 5 at tt, slow_cold and fast_hot, with
@@ -112,7 +115,7 @@ The model's figures and the transistors' conversion at each corner, from the sam
 |---|---|---|---|
 | conversion gain, model | 26.42 dB | 25.46 dB | 24.35 dB |
 | conversion gain, transistors (agreement bench) | 26.40 dB | 25.22 dB | 24.46 dB |
-| IIP3, model two-tone | -14.40 dBm | -14.37 dBm | -11.27 dBm |
+| IIP3, model two-tone | -14.40 dBm | -14.37 dBm | -11.26 dBm |
 | IIP3 from the fitted cubics | -14.27 dBm | -14.33 dBm | -11.18 dBm |
 | IIP3 of the LNA alone / the mixer alone, referred to the input | +2.6 / -14.4 dBm | -5.8 / -13.7 dBm | -0.5 / -11.5 dBm |
 | DSB noise figure, Friis estimate | 2.18 dB | 2.23 dB | 2.31 dB |
@@ -145,7 +148,7 @@ were made by `make plots PRETRIM_RUN=build/trimrun`, after
 
 `make plots` also draws the model's conversion gain against IF with the parameters that the
 model bench fitted at each corner of a signoff run (`MODEL_RUN`). The picture here is from
-the CI run of commit 32b7b11.
+the CI run of commit 606dffe.
 
 ![Conversion gain against IF, model](doc/plot_conversion_if.png)
 
