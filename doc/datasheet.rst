@@ -185,8 +185,8 @@ Layout
 
 .. figure:: layout_lna.png
 
-   LNA core, 115806 um2.
+   LNA core, 115806 um2 (signoff/lna.toml in the CI run of commit 606dffe).
 
 .. figure:: layout_ptat_bias.png
 
-   Bias cell, 108204 um2.
+   Bias cell, 108204 um2 (signoff/ptat_bias.toml in the CI run of commit 606dffe).

@@ -22,8 +22,8 @@ BBD bbd 0 v={v(bbp)-v(bbn)}
 .options method=trap reltol=1e-3
 
 .control
-* the operating point with the quad held failed with the default gmin factor of 10,
-* and a factor of 2 steps more gently
+* gmin stepped by a factor of 2, as in the decks that hold the quad, where the default
+* factor of 10 lost the operating point
 option gminfactor=2
 op
 set filetype=ascii

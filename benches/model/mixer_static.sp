@@ -13,8 +13,8 @@ VQCM qcm 0 {quad_cm}
 VLOD lod 0 0.4
 ELOP loqp qcm lod 0 0.5
 ELON loqn qcm lod 0 -0.5
-* the bases sit 20 mV apart at the start of every sweep, the one state whose fresh
-* operating point never failed; VRFD adds to that
+* the bases sit 20 mV apart at the start of every sweep, so that every sweep starts
+* from one state near the nodesets; VRFD adds to that
 VRFD rfd 0 0
 BFP xmix.bp 0 v={base_p}+0.01+v(rfd)/2
 BFN xmix.bn 0 v={base_n}-0.01-v(rfd)/2
