@@ -7,7 +7,10 @@ mixer alone conversion gain, RF at LO + 1 MHz
 
 * supply and bias
 VDD vdd 0 {vdd}
-XBIAS vb casc imix ilo trim3 trim2 trim1 trim0 core core shift shift vdd 0 ptat_bias
+XBIAS vb casc imix imixq ilo iloq idiv trim3 trim2 trim1 trim0 core core shift shift vdd 0 ptat_bias
+VPARKQ imixq vdd 0
+VPARKL iloq vdd 0
+VPARKD idiv vdd 0
 VTRIMHIGH logic1 0 {vlogic}
 RTRIM3 logic1 trim3 1k
 RTRIM2 0 trim2 1k

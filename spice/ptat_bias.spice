@@ -1,5 +1,5 @@
 * PTAT bias cell: delta-Vbe core, trimmed rppd, LNA reference branch
-.subckt ptat_bias VB CASC IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 A AM EF ES VDD GND
+.subckt ptat_bias VB CASC IMIXI IMIXQ ILOI ILOQ IDIV TRIM3 TRIM2 TRIM1 TRIM0 A AM EF ES VDD GND
 
 * Q1, 16 units
 * 16:128 rather than 8:64 halves the core's share of the pre-trim spread
@@ -156,27 +156,28 @@ XQC2 PG A C2 GND npn13G2 Nx=6 $ same size as XQC1, holds Q2's Vce near Q1's
 
 * trimmed PTAT resistor
 * a set TRIM bit shorts its segment, so the current rises with the code
-* The fixed part is one unit above the nominal, because the extracted cell's pre-trim
-* spread reaches +21.5 % at fast_hot and only -14.0 % at slow_cold at three sigma.
-XRFIX E2 T3 GND rppd w=2e-6 l=28.6e-6 b=0 $ 3.70 kohm, 4.39 kohm in all at code 9 gives 12.5 uA
-XRT3_1 T3 T3_1 GND rppd w=4e-6 l=1.425e-6 b=0 $ 8 units
-XRT3_2 T3_1 T3_2 GND rppd w=4e-6 l=1.425e-6 b=0
-XRT3_3 T3_2 T3_3 GND rppd w=4e-6 l=1.425e-6 b=0
-XRT3_4 T3_3 T3_4 GND rppd w=4e-6 l=1.425e-6 b=0
-XRT3_5 T3_4 T3_5 GND rppd w=4e-6 l=1.425e-6 b=0
-XRT3_6 T3_5 T3_6 GND rppd w=4e-6 l=1.425e-6 b=0
-XRT3_7 T3_6 T3_7 GND rppd w=4e-6 l=1.425e-6 b=0
-XRT3_8 T3_7 T2 GND rppd w=4e-6 l=1.425e-6 b=0
+* The units are 2.7 % of the resistor and the fixed part keeps code 9 where it was, because
+* the extracted cell's pre-trim spread reaches +18.7 % at fast_hot at three sigma, which
+* 2.5 % units covered with less than half a step to spare.
+XRFIX E2 T3 GND rppd w=2e-6 l=28.2e-6 b=0 $ 3.68 kohm, 4.39 kohm in all at code 9 gives 12.5 uA
+XRT3_1 T3 T3_1 GND rppd w=4e-6 l=1.56e-6 b=0 $ 8 units
+XRT3_2 T3_1 T3_2 GND rppd w=4e-6 l=1.56e-6 b=0
+XRT3_3 T3_2 T3_3 GND rppd w=4e-6 l=1.56e-6 b=0
+XRT3_4 T3_3 T3_4 GND rppd w=4e-6 l=1.56e-6 b=0
+XRT3_5 T3_4 T3_5 GND rppd w=4e-6 l=1.56e-6 b=0
+XRT3_6 T3_5 T3_6 GND rppd w=4e-6 l=1.56e-6 b=0
+XRT3_7 T3_6 T3_7 GND rppd w=4e-6 l=1.56e-6 b=0
+XRT3_8 T3_7 T2 GND rppd w=4e-6 l=1.56e-6 b=0
 XMT3 T3 TRIM3 T2 GND sg13_lv_nmos w=160u l=0.13u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u $ 3.7 ohm at 1.2 V, small against the unit so the MSB step stays near one LSB
-XRT2_1 T2 T2_1 GND rppd w=4e-6 l=1.425e-6 b=0 $ 4 units
-XRT2_2 T2_1 T2_2 GND rppd w=4e-6 l=1.425e-6 b=0
-XRT2_3 T2_2 T2_3 GND rppd w=4e-6 l=1.425e-6 b=0
-XRT2_4 T2_3 T1 GND rppd w=4e-6 l=1.425e-6 b=0
+XRT2_1 T2 T2_1 GND rppd w=4e-6 l=1.56e-6 b=0 $ 4 units
+XRT2_2 T2_1 T2_2 GND rppd w=4e-6 l=1.56e-6 b=0
+XRT2_3 T2_2 T2_3 GND rppd w=4e-6 l=1.56e-6 b=0
+XRT2_4 T2_3 T1 GND rppd w=4e-6 l=1.56e-6 b=0
 XMT2 T2 TRIM2 T1 GND sg13_lv_nmos w=160u l=0.13u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u
-XRT1_1 T1 T1_1 GND rppd w=4e-6 l=1.425e-6 b=0 $ 2 units
-XRT1_2 T1_1 T0 GND rppd w=4e-6 l=1.425e-6 b=0
+XRT1_1 T1 T1_1 GND rppd w=4e-6 l=1.56e-6 b=0 $ 2 units
+XRT1_2 T1_1 T0 GND rppd w=4e-6 l=1.56e-6 b=0
 XMT1 T1 TRIM1 T0 GND sg13_lv_nmos w=160u l=0.13u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u
-XRT0_1 T0 GND GND rppd w=4e-6 l=1.425e-6 b=0 $ 109 ohm unit, 2.5 % of the resistor: 2.1 to 2.9 % steps, -16.6 to +20.9 % about code 8 at tt
+XRT0_1 T0 GND GND rppd w=4e-6 l=1.56e-6 b=0 $ 119 ohm unit, 2.7 % of the resistor
 XMT0 T0 TRIM0 GND GND sg13_lv_nmos w=160u l=0.13u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u
 
 * PMOS mirror, 12.5 uA a unit
@@ -186,10 +187,18 @@ XMP2 S2 PG VDD VDD sg13_hv_pmos w=40u l=2u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41
 XMC2 PG PC S2 VDD sg13_hv_pmos w=40u l=1u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u $ as XMC1
 XMPR SR PG VDD VDD sg13_hv_pmos w=880u l=2u ng=88 as=171p ad=167.2p ps=934.2u pd=913.44u $ 22 units, 275 uA into the LNA reference
 XMCR X PC SR VDD sg13_hv_pmos w=880u l=1u ng=88 as=171p ad=167.2p ps=934.2u pd=913.44u $ as XMC1
-XMPM SM PG VDD VDD sg13_hv_pmos w=320u l=2u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ 8 units, 100 uA
-XMCM IMIX PC SM VDD sg13_hv_pmos w=320u l=1u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ as XMC1
-XMPL SL PG VDD VDD sg13_hv_pmos w=320u l=2u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ 8 units, 100 uA
-XMCL ILO PC SL VDD sg13_hv_pmos w=320u l=1u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ as XMC1
+
+* outputs, 8 units and 100 uA each
+XMPMI SMI PG VDD VDD sg13_hv_pmos w=320u l=2u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ I mixer reference
+XMCMI IMIXI PC SMI VDD sg13_hv_pmos w=320u l=1u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ as XMC1
+XMPMQ SMQ PG VDD VDD sg13_hv_pmos w=320u l=2u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ Q mixer reference
+XMCMQ IMIXQ PC SMQ VDD sg13_hv_pmos w=320u l=1u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ as XMC1
+XMPLI SLI PG VDD VDD sg13_hv_pmos w=320u l=2u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ I LO buffer
+XMCLI ILOI PC SLI VDD sg13_hv_pmos w=320u l=1u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ as XMC1
+XMPLQ SLQ PG VDD VDD sg13_hv_pmos w=320u l=2u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ Q LO buffer
+XMCLQ ILOQ PC SLQ VDD sg13_hv_pmos w=320u l=1u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ as XMC1
+XMPD SD PG VDD VDD sg13_hv_pmos w=320u l=2u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ divider
+XMCD IDIV PC SD VDD sg13_hv_pmos w=320u l=1u ng=32 as=64.6p ad=60.8p ps=352.92u pd=332.16u $ as XMC1
 
 * cascode gate
 XQPC DPC BASE GND GND npn13G2 Nx=4 $ a quarter of Q1, 3.1 uA

@@ -1,6 +1,9 @@
 * supply, bias cell at the code of the LNA's trim, and the LNA's loads on the bias lines
 VDD vdd 0 {vdd}
-XBIAS vb casc imix ilo trim3 trim2 trim1 trim0 core core shift shift vdd 0 ptat_bias
+XBIAS vb casc imix imixq ilo iloq idiv trim3 trim2 trim1 trim0 core core shift shift vdd 0 ptat_bias
+VPARKQ imixq vdd 0
+VPARKL iloq vdd 0
+VPARKD idiv vdd 0
 BT3 drive3 0 v={vlogic}*floor(code/8+0.01)
 BT2 drive2 0 v={vlogic}*(floor(code/4+0.01)-2*floor(code/8+0.01))
 BT1 drive1 0 v={vlogic}*(floor(code/2+0.01)-2*floor(code/4+0.01))
