@@ -82,7 +82,7 @@ MODEL_RUN ?= build/signoff/tokl1fe
 MODEL_LABEL ?= signoff run of commit $(REVISION)
 
 plots: setup model extracted
-	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m pip install --no-cache-dir --quiet --editable ".[test,plots]"
 	signoff sim plots/plots.toml $(PLOT_BENCHES) --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots
 	$(PYTHON) -m tokl1fe.plots build/plots $(PRETRIM_RUN) --commit "$$(git describe --always --dirty)" --output doc
 	$(PYTHON) -m tokl1fe.model_curve $(MODEL_RUN) --label "$(MODEL_LABEL)" --output doc/plot_conversion_if.png
