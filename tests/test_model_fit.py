@@ -186,6 +186,16 @@ def test_fit_gives_back_the_model_that_made_the_blocks():
     assert derived["dsb_nf_db"] > 2.0
 
 
+def test_dsb_noise_counts_both_mixers():
+    lna, mixer = synthetic_blocks()
+    base = 10 ** (model_fit.fit(lna, mixer, 300.15)[1]["dsb_nf_db"] / 10)
+    mixer["static_noise"] += 1e-17
+    noisier = 10 ** (model_fit.fit(lna, mixer, 300.15)[1]["dsb_nf_db"] / 10)
+    source = 4 * model_fit.BOLTZMANN * 290 * 100 * 0.78**2
+    one_mixer = 1e-17 / 3.2**2 / (7.0**2 * source)
+    assert noisier - base == pytest.approx(2 * one_mixer, rel=1e-6)
+
+
 @pytest.mark.parametrize("a3", [60.0, -60.0])
 def test_fit_keeps_the_sign_of_the_lna_cubic(a3):
     lna, mixer = synthetic_blocks(a3=a3)

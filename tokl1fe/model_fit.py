@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+MIXERS = 2
 BOLTZMANN = 1.380649e-23
 NOISE_TEMPERATURE = 290.0
 SOURCE_RESISTANCE = 100.0
@@ -219,12 +220,14 @@ def fit(lna, mixer, temperature):
     k1, k3 = odd_polynomial(*mixer["rf_transfer"])
     gm3 = gm1 * k3 / k1 * mixer["coupling"] ** 2
 
-    # Friis, with the mixer's white noise referred to its pins from the quad held one way
+    # Friis, with the mixer's white noise referred to its pins from the quad held one way.
+    # Both mixers add their own uncorrelated noise, as in "A SiGe RF Front-End with On-Chip
+    # VCO for a GPS Receiver", section 3, equation 7.
     if_conversion = gm1 * c1 / 2 * abs(network.transimpedance(IF_FREQUENCY))
     mixer_noise = mixer["static_noise"] / mixer["static_gain"] ** 2
     load_noise = network.noise(IF_FREQUENCY, temperature)
     added = (mixer_noise + load_noise / (2 * if_conversion**2)) / (a1**2 * source_noise)
-    dsb_factor = lna_factor + added
+    dsb_factor = lna_factor + MIXERS * added
 
     parameters = {
         "r_in": SOURCE_RESISTANCE * division / (1 - division),
