@@ -21,13 +21,19 @@ XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
 
 XLNA RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA VB CASC VDD GND lna
-XBIAS VB CASC IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 CORE MIRROR FOLLOWER SHIFT VDD GND ptat_bias
+XBIAS VB CASC IMIXI IMIXQ ILOI ILOQ IDIV TRIM3 TRIM2 TRIM1 TRIM0 CORE MIRROR FOLLOWER SHIFT VDD GND ptat_bias
 
-* mixer and lo buffer references
-XQMIX IMIX IMIX GND GND npn13G2 Nx=1
-XQLO ILO ILO GND GND npn13G2 Nx=1
-XWMIX IMIX GND cparasitic c=40f
-XWLO ILO GND cparasitic c=40f
+* mixer, lo buffer and divider references
+XQMIXI IMIXI IMIXI GND GND npn13G2 Nx=1
+XQMIXQ IMIXQ IMIXQ GND GND npn13G2 Nx=1
+XQLOI ILOI ILOI GND GND npn13G2 Nx=1
+XQLOQ ILOQ ILOQ GND GND npn13G2 Nx=1
+XQDIV IDIV IDIV GND GND npn13G2 Nx=1
+XWMIXI IMIXI GND cparasitic c=40f
+XWMIXQ IMIXQ GND cparasitic c=40f
+XWLOI ILOI GND cparasitic c=40f
+XWLOQ ILOQ GND cparasitic c=40f
+XWDIV IDIV GND cparasitic c=40f
 XWVB VB GND cparasitic c=15f
 XWCASC CASC GND cparasitic c=30f
 

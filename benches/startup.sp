@@ -22,13 +22,19 @@ XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
 
 XLNA RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA VB CASC VDD GND lna
-XBIAS VB CASC IMIX ILO TRIM3 TRIM2 TRIM1 TRIM0 CORE CORE SHIFT SHIFT VDD GND ptat_bias
+XBIAS VB CASC IMIXI IMIXQ ILOI ILOQ IDIV TRIM3 TRIM2 TRIM1 TRIM0 CORE CORE SHIFT SHIFT VDD GND ptat_bias
 
-* mixer and lo buffer references
-XQMIX IMIX IMIX GND GND npn13G2 Nx=1
-XQLO ILO ILO GND GND npn13G2 Nx=1
-XWMIX IMIX GND cparasitic c=40f
-XWLO ILO GND cparasitic c=40f
+* mixer, lo buffer and divider references
+XQMIXI IMIXI IMIXI GND GND npn13G2 Nx=1
+XQMIXQ IMIXQ IMIXQ GND GND npn13G2 Nx=1
+XQLOI ILOI ILOI GND GND npn13G2 Nx=1
+XQLOQ ILOQ ILOQ GND GND npn13G2 Nx=1
+XQDIV IDIV IDIV GND GND npn13G2 Nx=1
+XWMIXI IMIXI GND cparasitic c=40f
+XWMIXQ IMIXQ GND cparasitic c=40f
+XWLOI ILOI GND cparasitic c=40f
+XWLOQ ILOQ GND cparasitic c=40f
+XWDIV IDIV GND cparasitic c=40f
 XWVB VB GND cparasitic c=15f
 XWCASC CASC GND cparasitic c=30f
 
@@ -41,10 +47,13 @@ BTEMP temperature GND v=temper
 * replica, the reference and VB are held at ground, a state the start-up can't see.
 .ic v(vb)=0 v(shift)=0 v(xbias.x)=0 v(xbias.cr)=0 v(xbias.bref)=0 v(xbias.eref)=0
 
+* klu for the transients, since the deck has no .noise
+.options klu
+
 .control
-save v(temperature) v(core) v(vb) @q.xqmix.qnpn13g2[ic] @q.xlna.xq2a1.qnpn13g2[ic] @q.xlna.xq2a2.qnpn13g2[ic] @q.xlna.xq2a3.qnpn13g2[ic] @q.xlna.xq2a4.qnpn13g2[ic]
+save v(temperature) v(core) v(vb) @q.xqmixi.qnpn13g2[ic] @q.xlna.xq2a1.qnpn13g2[ic] @q.xlna.xq2a2.qnpn13g2[ic] @q.xlna.xq2a3.qnpn13g2[ic] @q.xlna.xq2a4.qnpn13g2[ic]
 op
-let ptat_op = @q.xqmix.qnpn13g2[ic]
+let ptat_op = @q.xqmixi.qnpn13g2[ic]
 let lna_op = (@q.xlna.xq2a1.qnpn13g2[ic] + @q.xlna.xq2a2.qnpn13g2[ic] + @q.xlna.xq2a3.qnpn13g2[ic] + @q.xlna.xq2a4.qnpn13g2[ic])
 let core_op = v(core)
 let ideal_op = 1.1e-3 * (v(temperature) + 273.15) / 300
@@ -55,7 +64,7 @@ set core_op = $&core_op
 set ideal_op = $&ideal_op
 
 tran 5n 16u
-let ptat_error = abs(@q.xqmix.qnpn13g2[ic] / $ptat_op - 1)
+let ptat_error = abs(@q.xqmixi.qnpn13g2[ic] / $ptat_op - 1)
 let lna_ic = (@q.xlna.xq2a1.qnpn13g2[ic] + @q.xlna.xq2a2.qnpn13g2[ic] + @q.xlna.xq2a3.qnpn13g2[ic] + @q.xlna.xq2a4.qnpn13g2[ic])
 let lna_error = abs(lna_ic / $lna_op - 1)
 * last time outside the band; a current that never settles leaves at the end of the run
@@ -79,7 +88,7 @@ let logic_value = @vt3[dc]
 alter @vsup[pwl] = [ 0 $&supply_value 1 $&supply_value ]
 alter @vt3[pwl] = [ 0 $&logic_value 1 $&logic_value ]
 tran 5n 10u
-let ptat_error = abs(@q.xqmix.qnpn13g2[ic] / $ptat_op - 1)
+let ptat_error = abs(@q.xqmixi.qnpn13g2[ic] / $ptat_op - 1)
 let lna_ic = (@q.xlna.xq2a1.qnpn13g2[ic] + @q.xlna.xq2a2.qnpn13g2[ic] + @q.xlna.xq2a3.qnpn13g2[ic] + @q.xlna.xq2a4.qnpn13g2[ic])
 let lna_error = abs(lna_ic / $lna_op - 1)
 let lna_start = lna_ic[0]
