@@ -303,19 +303,34 @@ def core_units():
     return grid
 
 
-MIRROR_HALF = ["R M R L R R L R M R", "L R R M P R R M R L"]
+# 4 x 16 a stage: R the LNA reference (22), M and N the I and Q mixer outputs, L and K the
+# I and Q LO outputs, V the divider output (8 each), P and Q the core's XMP1 and XMP2
+MIRROR_HALF = ["V R M N R L K R R K L R N M R V", "L K R M V N R P R N V M K L R R"]
 
 
 def mirror_rows():
-    """4 x 10 branches of the PMOS mirror, point-symmetric; XMP1 and XMP2 share the centre."""
+    """4 x 16 branches of the PMOS mirror, point-symmetric; XMP1 and XMP2 share the centre."""
     first = [line.split() for line in MIRROR_HALF]
     second = [["Q" if name == "P" else name for name in reversed(line)] for line in reversed(first)]
     return first + second
 
 
 BRANCHES = {  # mirror drain, cascode drain
-    "P": ("S1", "AM"), "Q": ("S2", "PG"), "R": ("SR", "X"), "M": ("SM", "IMIX"), "L": ("SL", "ILO"),
+    "P": ("S1", "AM"), "Q": ("S2", "PG"), "R": ("SR", "X"),
+    "M": ("SMI", "IMIXI"), "N": ("SMQ", "IMIXQ"), "L": ("SLI", "ILOI"), "K": ("SLQ", "ILOQ"), "V": ("SD", "IDIV"),
 }
+MIDS = ["S1", "S2", "SR", "SMI", "SMQ", "SLI", "SLQ", "SD"]
+OUTS = ["AM", "PG", "X", "IMIXI", "IMIXQ", "ILOI", "ILOQ", "IDIV"]
+
+# room kept clear for the power-down switches that follow: NMOS on PG and PC left of the
+# mirror and start-up rows, out of the well, and a stretch of the start-up row for the
+# series switch in XMSW's pull-up and the switches of the VDD-fed XRFC/XQFL and XQTF
+SWITCH_ROOM_LEFT = 24.0
+SWITCH_ROOM_STARTUP = 30.0
+
+# trim units and the fixed part of the PTAT resistor, um
+UNIT_L = 1.56
+FIX_L = 28.2
 
 TRIM_ORDER = "D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D"
 TRIM_CHAIN = {
@@ -370,7 +385,7 @@ def draw(layout):
         if net not in order:
             order.append(net)
     lanes = {net: 2.6 + 0.75 * n for n, net in enumerate(order)}
-    below.resistor("rppd", 0.0, y, dict(w="2u", l="28.6u", b=0), ("E2", "T3"), lanes)
+    below.resistor("rppd", 0.0, y, dict(w="2u", l=f"{FIX_L}u", b=0), ("E2", "T3"), lanes)
     x = 5.0
     used = {bit: 0 for bit in TRIM_CHAIN}
     for unit in TRIM_ORDER.split():
@@ -380,7 +395,7 @@ def draw(layout):
             chain = TRIM_CHAIN[unit]
             nets = (chain[used[unit]], chain[used[unit] + 1])
             used[unit] += 1
-        below.resistor("rppd", x, y, dict(w="4u", l="1.425u", b=0), nets, lanes, offsets=(0.2, 0.8))
+        below.resistor("rppd", x, y, dict(w="4u", l=f"{UNIT_L}u", b=0), nets, lanes, offsets=(0.2, 0.8))
         x += 5.0
     below.reach(x)
 
@@ -449,12 +464,13 @@ def draw(layout):
     above.reach(6 * HBT_PITCH_X)
     capacitor(sheet, band, 6 * HBT_PITCH_X + 4.0, y - 30.0, 20.0, 20.0, ("X", "BREF"), "above")
 
-    # PMOS: start-up and cascode-gate devices
+    # PMOS: start-up and cascode-gate devices, right of the room kept for the NMOS switches
+    left = SWITCH_ROOM_LEFT
     y += 10.0
     well_bottom = y - 5.0
     lanes = {("PC", "sd"): -0.8, ("VDD", "sd"): -1.55, ("SU", "sd"): -2.3, ("SS", "sd"): -3.05,
              ("SN", "sd"): -3.8, ("PC", "g"): 11.2, ("GND", "g"): 11.95, ("PG", "g"): 12.7}
-    x = 0.0
+    x = left
     for drain, gate, source, size in (("PC", "PC", "VDD", dict(w="2u", l="3u", ng=1)),
                                       ("SU", "GND", "VDD", dict(w="0.5u", l="20u", ng=1)),
                                       ("SS", "PG", "VDD", dict(w="10u", l="2u", ng=1)),
@@ -463,22 +479,27 @@ def draw(layout):
         x += 3.0
         box = above.mos("pmosHV", x, y, size, (drain, gate, source), lanes)
         x += box.width() + 2.0
+    startup_end = x
     above.reach(x)
 
     # PMOS mirror and cascode arrays, 12.5 uA units, dummies at the row ends
     unit_pitch = 10.6
     y += 18.0
     for stage, gate, length in (("mirror", "PG", "2u"), ("cascode", "PC", "1u")):
+        # the cascode rows carry sixteen nets over a 10 um finger, on a closer lane pitch
+        if stage == "mirror":
+            supply, nets_here, first, pitch = 0.8, MIDS, 1.55, 0.75
+        else:
+            supply, nets_here, first, pitch = 0.6, MIDS + OUTS, 1.16, 0.56
+        lanes = {(gate, "g"): 10.42, ("VDD", "sd"): supply}
+        for n, net in enumerate(nets_here):
+            lanes[net, "sd"] = first + pitch * n
         for line in mirror_rows():
-            lanes = {(gate, "g"): 10.42, ("VDD", "sd"): 0.8}
-            nets_here = ["S1", "S2", "SR", "SM", "SL"] + (["AM", "PG", "X", "IMIX", "ILO"] if stage == "cascode" else [])
-            for n, net in enumerate(nets_here):
-                lanes[net, "sd"] = 1.55 + 0.75 * n
-            x = 0.0
+            x = left
             for n, name in enumerate(["D"] + line + ["D"]):
                 # a well tie every second unit keeps every PMOS within the latch-up distance
                 if n % 2 == 0:
-                    above.tap("ntap1", x, y, 9, "VDD", 0.8)
+                    above.tap("ntap1", x, y, 9, "VDD", supply)
                     x += 2.5
                 size = dict(w="40u", l=length, ng=4)
                 if name == "D":
@@ -488,17 +509,18 @@ def draw(layout):
                     nets = (mid, gate, "VDD") if stage == "mirror" else (out, gate, mid)
                     above.mos("pmosHV", x, y, size, nets, lanes)
                 x += unit_pitch
-            above.tap("ntap1", x, y, 9, "VDD", 0.8)
+            above.tap("ntap1", x, y, 9, "VDD", supply)
             x += 2.5
             y += 11.4
+    assert x - startup_end >= SWITCH_ROOM_STARTUP, "no room left in the start-up row for the switches"
     above.reach(x)
-    sheet.box(NWELL, -1.0, well_bottom, x + 1.0, y)
-    sheet.box(THICKOX, -1.0, well_bottom, x + 1.0, y)
+    sheet.box(NWELL, left - 1.0, well_bottom, x + 1.0, y)
+    sheet.box(THICKOX, left - 1.0, well_bottom, x + 1.0, y)
 
     # spines
     below_spines = ["GND", "BASE", "C2", "E2", "A", "PG", "DPC", "PC", "SU", "SN", "DT", "T3", "T2", "T1", "T0"]
     above_spines = ["GND", "VDD", "PG", "PC", "SU", "SN", "DT", "DPC", "VB", "X", "BREF", "CASC", "FC", "ES",
-                    "EF", "ET", "CR", "EREF", "S1", "S2", "SR", "SM", "SL", "AM", "IMIX", "ILO", "SS"]
+                    "EF", "ET", "CR", "EREF"] + MIDS + OUTS[:1] + OUTS[3:] + ["SS"]
     below_end = below.finish(below_spines, band, "below")
     above_end = above.finish(above_spines, band, "above")
 
@@ -520,7 +542,8 @@ def draw(layout):
     band.draw(-4.0, max(x, above_end))
 
     # ports on their lanes
-    ports = ["VB", "CASC", "IMIX", "ILO", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "A", "AM", "EF", "ES", "VDD", "GND"]
+    ports = ["VB", "CASC", "IMIXI", "IMIXQ", "ILOI", "ILOQ", "IDIV", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
+             "A", "AM", "EF", "ES", "VDD", "GND"]
     for port in ports:
         for rows, metal in ((above, 3), (below, 3)):
             spans = [(y, span) for (net, y), span in rows.lanes.items() if net == port]
