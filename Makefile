@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tokl1fe.toml
 
-.PHONY: setup test model gds extracted conversion signoff crossings characteristics plots clean
+.PHONY: setup test model gds extracted conversion iip3 signoff crossings characteristics plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --editable ".[test]"
@@ -39,6 +39,11 @@ doc/layout_%.png: build/gds/%.gds layout/picture.py
 
 conversion: setup model extracted
 	signoff sim $(CONFIG) conversion --corner tt
+
+# two-tone intercept of the whole front end on transistors at tt, at two tone levels so
+# that the 3:1 slope shows; outside CI (about 15 minutes on 2 cores)
+iip3: setup model extracted
+	signoff sim linearity/iip3.toml iip3 --corner tt --at tone_dbm=-40,-34 -j 2 --out build/iip3
 
 signoff: setup model extracted
 	signoff run $(CONFIG)
