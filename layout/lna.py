@@ -36,6 +36,10 @@ EMITTER_TRUNK = 42.0
 RING_BOTTOM = -4.8
 RING_TOP = 106.6
 
+# tank, as XCTANK and XRTANKP/XRTANKN of spice/lna.spice
+TANK_CAP_SIDE = 28.0
+TANK_RESISTOR_L = 8.82
+
 
 class Drawing:
     def __init__(self, layout, cell):
@@ -280,27 +284,29 @@ def draw_inputs(draw):
 
 
 def draw_tank(draw, lout_y):
-    half = draw.pcell("rppd", w="4u", l="7.9u", b=0)
-    tank_cap = draw.pcell("cmim", w="28.2u", l="28.2u")
+    half = draw.pcell("rppd", w="4u", l=f"{TANK_RESISTOR_L}u", b=0)
+    tank_cap = draw.pcell("cmim", w=f"{TANK_CAP_SIDE}u", l=f"{TANK_CAP_SIDE}u")
 
-    # XRTANKP and XRTANKN end to end across the centre line, TANKMID between them
+    # XRTANKP and XRTANKN end to end across the centre line, TANKMID between them; the
+    # LOUTP and LOUTN columns move out with the resistor length
+    column = TANK_RESISTOR_L + 2.6
     draw.place(half, -1.6, 109.0, rotation=1)
-    draw.place(half, 9.5, 109.0, rotation=1)
+    draw.place(half, TANK_RESISTOR_L + 1.6, 109.0, rotation=1)
     left = draw.pads(half, -1.6, 109.0, rotation=1)
-    right = draw.pads(half, 9.5, 109.0, rotation=1)
-    draw.place(tank_cap, -14.1, 117.0)
+    right = draw.pads(half, TANK_RESISTOR_L + 1.6, 109.0, rotation=1)
+    draw.place(tank_cap, -TANK_CAP_SIDE / 2, 117.0)
     for s, pad, net in ((-1, left[0], "LOUTP"), (1, right[1], "LOUTN")):
-        draw.hline("Metal1", pad.center().x, s * 10.85, 111.0, 1.0)
-        draw.via("Metal1", "Metal3", s * 10.5, 111.0)
-        draw.vline("Metal3", s * 10.5, lout_y, 114.8, 1.0)
-        draw.via("Metal2", "Metal3", s * 10.5, lout_y, 2, 1)
-        draw.pin("Metal3", net, s * 11.0, 107.5, s * 10.0, 108.5)
+        draw.hline("Metal1", pad.center().x, s * (column + 0.35), 111.0, 1.0)
+        draw.via("Metal1", "Metal3", s * column, 111.0)
+        draw.vline("Metal3", s * column, lout_y, 114.8, 1.0)
+        draw.via("Metal2", "Metal3", s * column, lout_y, 2, 1)
+        draw.pin("Metal3", net, s * (column + 0.5), 107.5, s * (column - 0.5), 108.5)
 
     # LOUTP on the top plate, LOUTN on the bottom plate
-    draw.via("Metal3", "TopMetal1", -10.5, 114.5)
-    draw.vline("TopMetal1", -10.5, 113.7, 118.0, 2.0)
-    draw.via("Metal3", "Metal5", 10.5, 114.5)
-    draw.vline("Metal5", 10.5, 114.2, 117.0, 1.0)
+    draw.via("Metal3", "TopMetal1", -column, 114.5)
+    draw.vline("TopMetal1", -column, 113.7, 118.0, 2.0)
+    draw.via("Metal3", "Metal5", column, 114.5)
+    draw.vline("Metal5", column, 114.2, 117.0, 1.0)
 
     # TANKMID rises on the centre line to XCMID above the decoupling
     draw.hline("Metal1", left[1].left, right[0].right, 111.0, 1.0)

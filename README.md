@@ -212,8 +212,14 @@ core side and by the mirror side cross on Metal4 buses in a band between them.
 | XQR1 to XQR8 | 2 x 4 in a ring of 16 shorted dummies, with the replica, follower, tracking mirror, level-shift resistors and Miller capacitor beside it |
 | XRB1 to XRB4 | 2 um by 154 um rppd units (the LNA's 20 kOhm unit) in the order 1, 3, 2, 4 between shorted dummies |
 | trim units | 15 units interleaved by bit (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3) between shorted dummies |
-| PMOS mirror and cascodes | two 4 x 10 point-symmetric arrays of 12.5 uA units (XMPR 22, XMPM 8, XMPL 8, XMP1 and XMP2 at the centre), a dummy at each row end |
+| PMOS mirror and cascodes | two 4 x 16 point-symmetric arrays of 12.5 uA units (XMPR 22, each of the five outputs 8, XMP1 and XMP2 at the centre), a dummy at each row end |
 | XCVB | two 40 um by 80 um halves, because the MIM area rule limits one device to 5625 um2 |
+
+The cascode rows carry all sixteen drain and source nets over the 10 um finger, so their
+lanes sit at a 0.56 um pitch against 0.75 um in the other rows. A 24 um strip left of the
+start-up and mirror rows is kept clear and outside the well for the NMOS power-down
+switches on PG and PC, and the start-up row leaves room on its right for the series switch
+in the XMSW pull-up and the switches of the VDD-fed branches (XRFC with XQFL, and XQTF).
 
 Every port is labelled on its Metal3 lane. `signoff run signoff/ptat_bias.toml` ended in
 SIGNOFF PASS on the extracted layout in the CI run of commit aa1b1ab:
