@@ -99,7 +99,7 @@ set stop = "$&tstop"
 set lo = "$&flo"
 let window_length = tstop - tsettle
 set window = "$&window_length"
-set least = none
+set least = 0
 foreach emf 125m 88.4m 62.5m 44.2m 31.25m 22.1m 15.6m 11m 7.8m 5.5m 0
   alter vamplitude dc = $emf
   tran 3p $stop 0 3p
@@ -139,11 +139,11 @@ foreach emf 125m 88.4m 62.5m 44.2m 31.25m 22.1m 15.6m 11m 7.8m 5.5m 0
   end
   set least = "$&pins_mvpp"
 end
-if $least eq none
-  echo no amplitude divides
-else
-  let min_amplitude_mvpp = $least
+let min_amplitude_mvpp = $least
+if min_amplitude_mvpp > 0
   print min_amplitude_mvpp
+else
+  echo no amplitude divides
 end
 .endc
 
