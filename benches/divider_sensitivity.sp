@@ -84,7 +84,7 @@ BQS qs 0 v={(v(loqp)-v(loqn))*sin(2*pi*flo*time)}
 .csparam flo={flo}
 .csparam tsettle={tsettle}
 .csparam tstop={tstop}
-.options klu
+* Sparse, because KLU lost the operating point of tt sample 3.
 .save v(ic) v(is) v(qc) v(qs) v(lop) v(lon) v(loip) v(loin)
 
 * Each step is a fresh transient at 3 dB less amplitude than the one before, from

@@ -82,7 +82,7 @@ BIS is 0 v={(v(loip)-v(loin))*sin(2*pi*flo*time)}
 BQC qc 0 v={(v(loqp)-v(loqn))*cos(2*pi*flo*time)}
 BQS qs 0 v={(v(loqp)-v(loqn))*sin(2*pi*flo*time)}
 
-.options klu
+* Sparse, because KLU lost the operating point of tt sample 3.
 .save v(ic) v(is) v(qc) v(qs) v(loip) v(loin) v(loqp) v(loqn) v(lop) v(lon) i(vdiv) i(vbufi) i(vbufq)
 .tran 2p {tstop} 0 2p
 
