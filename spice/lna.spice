@@ -109,10 +109,12 @@ XQD1 DTOP DTOP DMID GND npn13G2 Nx=1 $ unit diode, same Vbe law as Q2
 XQD2 DMID DMID GND GND npn13G2 Nx=1 $ as XQD1
 XCCASC CASC GND cap_cmim w=58e-6 l=58e-6 $ 5 pF, 20 ohm at 1.575 GHz against the 2.4 kohm divider
 
-* tank, tuned with Ld = 8 nH and the mixer input
-XCTANK LOUTP LOUTN cap_cmim w=28.2e-6 l=28.2e-6 $ 1.19 pF differential
-XRTANKP LOUTP TANKMID GND rppd w=4e-6 l=7.9e-6 b=0 $ 530 ohm, half of the 1.06 kohm differential load, about 17.8 dB with the Ld loss and the mixer input
-XRTANKN TANKMID LOUTN GND rppd w=4e-6 l=7.9e-6 b=0 $ 530 ohm, as XRTANKP
+* tank, tuned with Ld = 8 nH and both mixer inputs
+* The extracted cell resonates about 5 MHz below the schematic, so the schematic is set
+* 5 MHz high to put the drawn tank on 1.575 GHz.
+XCTANK LOUTP LOUTN cap_cmim w=28.0e-6 l=28.0e-6 $ 1.17 pF differential
+XRTANKP LOUTP TANKMID GND rppd w=4e-6 l=8.82e-6 b=0 $ 590 ohm, half of 1.18 kohm differential, about 17 dB beside the Ld loss and the 10 kohm of each mixer's bias
+XRTANKN TANKMID LOUTN GND rppd w=4e-6 l=8.82e-6 b=0 $ 590 ohm, as XRTANKP
 
 * common-mode damping
 * The centre tap and the tank midpoint carry no differential signal, so these parts load
