@@ -1,4 +1,4 @@
-conversion: whole front end, RF at LO + 1 MHz, gain referred to RFP/RFN
+conversion: whole front end, both channels, RF at LO + 1 MHz, gain referred to RFP/RFN
 .include ../spice/tokl1fe.spice
 .include ../spice/board.spice
 
@@ -33,45 +33,56 @@ VRFN srcn_emf board dc 0 sin(0 -1.4142m {frf})
 RSP srcp_emf SP 50
 RSN srcn_emf SN 50
 
-* lo generator, 50 ohm a side, 500 mVpp differential sine, returned to the board ground
-VLOP lop_emf board dc 0 sin(0 {alo} {flo})
-VLON lon_emf board dc 0 sin(0 {-alo} {flo})
+* lo generator at 2 x LO, 50 ohm a side, 500 mVpp differential sine, returned to the board ground
+VLOP lop_emf board dc 0 sin(0 {alo} {2*flo})
+VLON lon_emf board dc 0 sin(0 {-alo} {2*flo})
 RLOP lop_emf LOP 50
 RLON lon_emf LON 50
 
 * front end on its board parts
 XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
-XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
+XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
 
-* baseband load
-CBBP BBP GND 2p
-CBBN BBN GND 2p
-RBB BBP BBN 20k
+* baseband loads
+CBBIP BBIP GND 2p
+CBBIN BBIN GND 2p
+RBBI BBIP BBIN 20k
+CBBQP BBQP GND 2p
+CBBQN BBQN GND 2p
+RBBQ BBQP BBQN 20k
 
 * quadrature products
 BRFC rfc GND v={(v(RFP)-v(RFN))*cos(2*pi*frf*time)}
 BRFS rfs GND v={(v(RFP)-v(RFN))*sin(2*pi*frf*time)}
 BSRC src_c GND v={(v(SP)-v(SN))*cos(2*pi*frf*time)}
 BSRS src_s GND v={(v(SP)-v(SN))*sin(2*pi*frf*time)}
-BBBC bbc GND v={(v(BBP)-v(BBN))*cos(2*pi*fif*time)}
-BBBS bbs GND v={(v(BBP)-v(BBN))*sin(2*pi*fif*time)}
+BBIC bbic GND v={(v(BBIP)-v(BBIN))*cos(2*pi*fif*time)}
+BBIS bbis GND v={(v(BBIP)-v(BBIN))*sin(2*pi*fif*time)}
+BBQC bbqc GND v={(v(BBQP)-v(BBQN))*cos(2*pi*fif*time)}
+BBQS bbqs GND v={(v(BBQP)-v(BBQN))*sin(2*pi*fif*time)}
 
-.save v(rfc) v(rfs) v(src_c) v(src_s) v(bbc) v(bbs) i(vsup) i(vccl) v(supply) v(board) v(lop) v(lon)
+.save v(rfc) v(rfs) v(src_c) v(src_s) v(bbic) v(bbis) v(bbqc) v(bbqs) i(vsup) i(vccl) v(supply) v(board)
+.save v(lop) v(lon) v(xfe.loip) v(xfe.loin) v(xfe.loqp) v(xfe.loqn)
 
-* 20 ps steps hold 31 points an RF period; gear at reltol 1e-4 took 3.5 times as long
-* as the default tolerance on a 100 ns copy of this deck
-* pivrel 1e-5, since at the default 1e-3 sparse chose a pivot order at fast_hot with 5 times
-* the fill-in of tt and 3 times the factor time; the order follows the matrix values (1e-6
-* was as bad as 1e-3), so a slow fast_hot run calls for rusage's fill-in count first
-.options method=trap reltol=1e-3 pivrel=1e-5
+* 20 ps steps hold 31 points an RF period and 16 of the 2 x LO clock; gear at reltol
+* 1e-4 took 3.5 times as long as the default tolerance on a 100 ns copy of this deck
+* KLU factors the chain 1.36 times faster than Sparse, whose pivot order at fast_hot
+* also needed pivrel 1e-5; the deck has no .noise, which KLU breaks
+.options method=trap reltol=1e-3 klu
 
 .control
 .include production_trim.inc
 let code = $trim_code
 let code_out_of_range = $trim_range
 print code code_out_of_range
-tran 20p 1.3u 0 20p
+
+* two IF periods after the settling
+set tsettle = 0.3e-6
+set tstop = 2.3e-6
+tran 20p $tstop 0 20p
+let tsettle = $tsettle
+let tstop = $tstop
 
 * the transient's own operating point must be the continuation's
 let tran_op_ma = -1e3*i(vccl)[0]
@@ -80,25 +91,56 @@ if abs(tran_op_ma/trim_path_ma - 1) > 1e-3
   echo "Error: the transient starts with $&tran_op_ma mA in VCCLNA, the continuation ended at $&trim_path_ma mA"
 end
 
-* the window holds one IF period and 1576 RF periods after 0.3 us, about 9 low-pass
-* time constants
-meas tran rf_cos integ v(rfc) from=0.3u to=1.3u
-meas tran rf_sin integ v(rfs) from=0.3u to=1.3u
-meas tran src_cos integ v(src_c) from=0.3u to=1.3u
-meas tran src_sin integ v(src_s) from=0.3u to=1.3u
-meas tran bb_cos integ v(bbc) from=0.3u to=1.3u
-meas tran bb_sin integ v(bbs) from=0.3u to=1.3u
-meas tran isup avg i(vsup) from=0.3u to=1.3u
-meas tran ilna avg i(vccl) from=0.3u to=1.3u
+* The window holds two IF periods and 3152 RF periods after 0.3 us. The low-pass (34 ns)
+* has settled by then to 1e-4, the bias starts at the continuation's operating point, and
+* the divider divides within its first few clock periods.
+let window_start_us = 1e6*tsettle
+let window_stop_us = 1e6*tstop
+meas tran rf_cos integ v(rfc) from=$tsettle to=$tstop
+meas tran rf_sin integ v(rfs) from=$tsettle to=$tstop
+meas tran src_cos integ v(src_c) from=$tsettle to=$tstop
+meas tran src_sin integ v(src_s) from=$tsettle to=$tstop
+meas tran bbi_cos integ v(bbic) from=$tsettle to=$tstop
+meas tran bbi_sin integ v(bbis) from=$tsettle to=$tstop
+meas tran bbq_cos integ v(bbqc) from=$tsettle to=$tstop
+meas tran bbq_sin integ v(bbqs) from=$tsettle to=$tstop
+meas tran isup avg i(vsup) from=$tsettle to=$tstop
+meas tran ilna avg i(vccl) from=$tsettle to=$tstop
 let lo_pins = v(lop) - v(lon)
-meas tran lo_pins_vpp pp lo_pins from=0.3u to=1.3u
-let rf_mv = 1e3*sqrt(rf_cos^2 + rf_sin^2)/0.5e-6
-let bb_mv = 1e3*sqrt(bb_cos^2 + bb_sin^2)/0.5e-6
+let lo_quad_i = v(xfe.loip) - v(xfe.loin)
+let lo_quad_q = v(xfe.loqp) - v(xfe.loqn)
+meas tran lo_pins_vpp pp lo_pins from=$tsettle to=$tstop
+meas tran lo_quad_i_vpp pp lo_quad_i from=$tsettle to=$tstop
+meas tran lo_quad_q_vpp pp lo_quad_q from=$tsettle to=$tstop
+
+* settling check, the I channel over each IF period alone
+let tmiddle = (tsettle + tstop)/2
+meas tran first_cos integ v(bbic) from=$&tsettle to=$&tmiddle
+meas tran first_sin integ v(bbis) from=$&tsettle to=$&tmiddle
+meas tran second_cos integ v(bbic) from=$&tmiddle to=$&tstop
+meas tran second_sin integ v(bbis) from=$&tmiddle to=$&tstop
+let settling_db = 20*log10(sqrt(second_cos^2 + second_sin^2)/sqrt(first_cos^2 + first_sin^2))
+
+* amplitudes, and the baseband phasors as cos and -sin products
+let window = tstop - tsettle
+let rf_mv = 2e3*sqrt(rf_cos^2 + rf_sin^2)/window
+let bb_mv = 2e3*sqrt(bbi_cos^2 + bbi_sin^2)/window
+let bb_q_mv = 2e3*sqrt(bbq_cos^2 + bbq_sin^2)/window
 let gain_db = 20*log10(bb_mv/rf_mv)
+let gain_q_db = 20*log10(bb_q_mv/rf_mv)
+let iq_gain_error_db = abs(gain_q_db - gain_db)
+let phasor_i = bbi_cos - j(bbi_sin)
+let phasor_q = bbq_cos - j(bbq_sin)
+let iq_phase_error_signed_deg = 180/pi*ph(phasor_q/phasor_i) - 90
+let iq_phase_error_deg = abs(iq_phase_error_signed_deg)
 let rf_ratio_db = 20*log10(sqrt(rf_cos^2 + rf_sin^2)/sqrt(src_cos^2 + src_sin^2))
 let supply_ma = -1e3*isup
 let vccl_ma = -1e3*ilna
 let lo_pins_mvpp = 1e3*lo_pins_vpp
-print gain_db rf_ratio_db supply_ma vccl_ma lo_pins_mvpp rf_mv bb_mv
+let lo_quad_i_mvpp = 1e3*lo_quad_i_vpp
+let lo_quad_q_mvpp = 1e3*lo_quad_q_vpp
+print window_start_us window_stop_us
+print gain_db gain_q_db iq_gain_error_db iq_phase_error_deg iq_phase_error_signed_deg
+print rf_ratio_db supply_ma vccl_ma lo_pins_mvpp lo_quad_i_mvpp lo_quad_q_mvpp rf_mv bb_mv bb_q_mv settling_db
 .endc
 .end

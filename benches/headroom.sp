@@ -34,16 +34,16 @@ VRFN srcn_emf board dc 0 sin(0 -1.4142m {frf})
 RSP srcp_emf SP 50
 RSN srcn_emf SN 50
 
-* lo generator, 50 ohm a side, 500 mVpp differential sine, returned to the board ground
-VLOP lop_emf board dc 0 sin(0 {alo} {flo})
-VLON lon_emf board dc 0 sin(0 {-alo} {flo})
+* lo generator at 2 x LO, 50 ohm a side, 500 mVpp differential sine, returned to the board ground
+VLOP lop_emf board dc 0 sin(0 {alo} {2*flo})
+VLON lon_emf board dc 0 sin(0 {-alo} {2*flo})
 RLOP lop_emf LOP 50
 RLON lon_emf LON 50
 
 * front end on its board parts
 XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
-XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
+XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
 
 * sense copy of one XMCR finger on the bias cell's own node voltages, because the
 * extracted cell keeps no instance of that name; the copies load nothing
@@ -53,10 +53,13 @@ ESENSED sense_d GND xfe.xbias.x GND 1
 ESENSEB sense_b GND VDD GND 1
 XMSENSE sense_d sense_g sense_s sense_b sg13_hv_pmos w=10u l=1u ng=1 as=1.9p ad=1.9p ps=10.38u pd=10.38u
 
-* baseband load
-CBBP BBP GND 2p
-CBBN BBN GND 2p
-RBB BBP BBN 20k
+* baseband loads
+CBBIP BBIP GND 2p
+CBBIN BBIN GND 2p
+RBBI BBIP BBIN 20k
+CBBQP BBQP GND 2p
+CBBQN BBQN GND 2p
+RBBQ BBQP BBQN 20k
 
 .options method=trap reltol=1e-3
 

@@ -19,8 +19,8 @@ XQREF ILO ILO EREF GND npn13G2 Nx=1 $ unit device
 XREREF EREF GND GND rppd w=1u l=3.62u b=0 $ 1 kohm, 0.1 V at ILO
 XCREF ILO GND cap_cmim w=26u l=26u $ 1 pF, keeps LO kickback off the mirror
 
-* tail, 12 units
-XQT1 TAIL ILO ET GND npn13G2 Nx=1 $ 12 x 100 uA
+* tail, 10 units
+XQT1 TAIL ILO ET GND npn13G2 Nx=1 $ 10 x 100 uA
 XQT2 TAIL ILO ET GND npn13G2 Nx=1
 XQT3 TAIL ILO ET GND npn13G2 Nx=1
 XQT4 TAIL ILO ET GND npn13G2 Nx=1
@@ -30,20 +30,18 @@ XQT7 TAIL ILO ET GND npn13G2 Nx=1
 XQT8 TAIL ILO ET GND npn13G2 Nx=1
 XQT9 TAIL ILO ET GND npn13G2 Nx=1
 XQT10 TAIL ILO ET GND npn13G2 Nx=1
-XQT11 TAIL ILO ET GND npn13G2 Nx=1
-XQT12 TAIL ILO ET GND npn13G2 Nx=1
-XRET ET GND GND rppd w=12u l=3.62u b=0 $ 83 ohm, 12 x the XREREF width
+XRET ET GND GND rppd w=10u l=3.62u b=0 $ 100 ohm, 10 x the XREREF width
 
 * pair
-XQ1A OUTN BP TAIL GND npn13G2 Nx=1 $ two units a side, 0.6 mA each when switched
+XQ1A OUTN BP TAIL GND npn13G2 Nx=1 $ two units a side, 0.5 mA each when switched
 XQ1B OUTN BP TAIL GND npn13G2 Nx=1
 XQ2A OUTP BN TAIL GND npn13G2 Nx=1
 XQ2B OUTP BN TAIL GND npn13G2 Nx=1
 
 * loads
-XRC VDD CM GND rppd w=4u l=5.51u b=0 $ 373 ohm, output common mode at VDD - 0.55 V
-XRLP CM OUTP GND rppd w=4u l=2.75u b=0 $ 195 ohm, 500 mVpp differential into the quad
-XRLN CM OUTN GND rppd w=4u l=2.75u b=0 $ as XRLP
+XRC VDD CM GND rppd w=4u l=6.31u b=0 $ 425 ohm, output common mode at VDD - 0.55 V
+XRLP CM OUTP GND rppd w=4u l=3.60u b=0 $ 250 ohm, 500 mVpp differential into the quad
+XRLN CM OUTN GND rppd w=4u l=3.60u b=0 $ as XRLP
 
 * est. wire
 XWTAIL TAIL GND cparasitic c=10f $ est. tail array to the pair

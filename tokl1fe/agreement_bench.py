@@ -11,12 +11,12 @@ from tokl1fe import model_bench, spice_run
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    # The transistor run is the long one, so it starts first and the model is fitted
-    # meanwhile, one block deck at a time, which leaves the transistor run a core of its own.
+    # The transistor run is the long one, so it starts first and the model's block decks
+    # run beside it; the bench then takes about the time of the conversion deck alone.
     deck = spice_run.inline(model_bench.ROOT / "benches" / "conversion.sp", model_bench.ROOT, model_bench.CELLS,
                             os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     transistors = spice_run.start(deck, folder / "conversion", "conversion")
-    model = model_bench.run(folder / "model", side_by_side=False)["cg_db"]
+    model = model_bench.run(folder / "model")["cg_db"]
     gain = spice_run.figures(spice_run.finish(transistors), ["gain_db"])["gain_db"][0]
 
     print(f"conversion gain: model {model:.4f} dB, transistors {gain:.4f} dB")

@@ -13,7 +13,7 @@ import numpy as np
 from tokl1fe import model_fit, spice_run
 
 ROOT = Path.cwd()
-CELLS = ("lna", "ptat_bias", "mixer", "lo_buffer", "lowpass")
+CELLS = ("lna", "ptat_bias", "divider", "mixer", "lo_buffer", "lowpass")
 BLOCKS = ROOT / "benches" / "model"
 TONES = 5
 PHASES = (0, 90)
@@ -214,7 +214,7 @@ def _common(parameters):
     return MODEL_COMMON.format(parameters=" ".join(f"{key}={value:.9g}" for key, value in parameters.items()))
 
 
-def conversion_deck(parameters, fif=1e6, stop="1.3u"):
+def conversion_deck(parameters, fif=1e6, stop="2.3u"):
     """The model's conversion deck, its window whole IF periods from 0.3 us to stop."""
     return MODEL_CONVERSION.format(flo=FLO, fif=fif, stop=stop, common=_common(parameters))
 

@@ -33,16 +33,19 @@ RSN srcn SN 50
 * front end on its board parts
 XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
-XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBP BBN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
+XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
 
 * quiet LO from 50 ohm, returned to the board ground
 RLOP LOP board 50
 RLON LON board 50
 
-* baseband load
-CBBP BBP GND 2p
-CBBN BBN GND 2p
-RBB BBP BBN 20k
+* baseband loads
+CBBIP BBIP GND 2p
+CBBIN BBIN GND 2p
+RBBI BBIP BBIN 20k
+CBBQP BBQP GND 2p
+CBBQN BBQN GND 2p
+RBBQ BBQP BBQN 20k
 
 .control
 .include ../production_trim.inc
