@@ -25,11 +25,16 @@ XQCT3 CTAIL IDIV ECT GND npn13G2 Nx=1
 XRECT ECT GND GND rppd w=3u l=3.62u b=0 $ 3 x the XREREF width
 
 * clock buffer pair
-* Two units a side, because 8.7 mV of offset here is 2 deg of quadrature error.
-XQCKA CKN_BUF BP CTAIL GND npn13G2 Nx=1
-XQCKB CKN_BUF BP CTAIL GND npn13G2 Nx=1
-XQCKC CKP_BUF BN CTAIL GND npn13G2 Nx=1
-XQCKD CKP_BUF BN CTAIL GND npn13G2 Nx=1
+* Four units a side, because 8.7 mV of offset here is 2 deg of quadrature error; two a
+* side left 1.7 deg in twelve mismatch samples at slow_cold.
+XQCKA1 CKN_BUF BP CTAIL GND npn13G2 Nx=1
+XQCKA2 CKN_BUF BP CTAIL GND npn13G2 Nx=1
+XQCKA3 CKN_BUF BP CTAIL GND npn13G2 Nx=1
+XQCKA4 CKN_BUF BP CTAIL GND npn13G2 Nx=1
+XQCKB1 CKP_BUF BN CTAIL GND npn13G2 Nx=1
+XQCKB2 CKP_BUF BN CTAIL GND npn13G2 Nx=1
+XQCKB3 CKP_BUF BN CTAIL GND npn13G2 Nx=1
+XQCKB4 CKP_BUF BN CTAIL GND npn13G2 Nx=1
 
 * clock buffer loads
 * The high clock level sits XRCC x 0.3 mA below VDD, and that drop is the Vce of the
