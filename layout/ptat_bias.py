@@ -329,8 +329,8 @@ SWITCH_ROOM_LEFT = 24.0
 SWITCH_ROOM_STARTUP = 30.0
 
 # trim units and the fixed part of the PTAT resistor, um
-UNIT_L = 1.56
-FIX_L = 28.2
+UNIT_L = 1.425
+FIX_L = 28.0
 
 TRIM_ORDER = "D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D"
 TRIM_CHAIN = {

@@ -156,28 +156,28 @@ XQC2 PG A C2 GND npn13G2 Nx=6 $ same size as XQC1, holds Q2's Vce near Q1's
 
 * trimmed PTAT resistor
 * a set TRIM bit shorts its segment, so the current rises with the code
-* The units are 2.7 % of the resistor and the fixed part keeps code 9 where it was, because
-* the extracted cell's pre-trim spread reaches +18.7 % at fast_hot at three sigma, which
-* 2.5 % units covered with less than half a step to spare.
-XRFIX E2 T3 GND rppd w=2e-6 l=28.2e-6 b=0 $ 3.68 kohm, 4.39 kohm in all at code 9 gives 12.5 uA
-XRT3_1 T3 T3_1 GND rppd w=4e-6 l=1.56e-6 b=0 $ 8 units
-XRT3_2 T3_1 T3_2 GND rppd w=4e-6 l=1.56e-6 b=0
-XRT3_3 T3_2 T3_3 GND rppd w=4e-6 l=1.56e-6 b=0
-XRT3_4 T3_3 T3_4 GND rppd w=4e-6 l=1.56e-6 b=0
-XRT3_5 T3_4 T3_5 GND rppd w=4e-6 l=1.56e-6 b=0
-XRT3_6 T3_5 T3_6 GND rppd w=4e-6 l=1.56e-6 b=0
-XRT3_7 T3_6 T3_7 GND rppd w=4e-6 l=1.56e-6 b=0
-XRT3_8 T3_7 T2 GND rppd w=4e-6 l=1.56e-6 b=0
+* The fixed part puts the middle of the range between the three-sigma spreads of the
+* extracted cell at slow_cold and fast_hot. Wider units covered both with room to spare,
+* but their larger half step left one fast_hot sample at 5.2 % after trim.
+XRFIX E2 T3 GND rppd w=2e-6 l=28.0e-6 b=0 $ 3.65 kohm
+XRT3_1 T3 T3_1 GND rppd w=4e-6 l=1.425e-6 b=0 $ 8 units
+XRT3_2 T3_1 T3_2 GND rppd w=4e-6 l=1.425e-6 b=0
+XRT3_3 T3_2 T3_3 GND rppd w=4e-6 l=1.425e-6 b=0
+XRT3_4 T3_3 T3_4 GND rppd w=4e-6 l=1.425e-6 b=0
+XRT3_5 T3_4 T3_5 GND rppd w=4e-6 l=1.425e-6 b=0
+XRT3_6 T3_5 T3_6 GND rppd w=4e-6 l=1.425e-6 b=0
+XRT3_7 T3_6 T3_7 GND rppd w=4e-6 l=1.425e-6 b=0
+XRT3_8 T3_7 T2 GND rppd w=4e-6 l=1.425e-6 b=0
 XMT3 T3 TRIM3 T2 GND sg13_lv_nmos w=160u l=0.13u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u $ 3.7 ohm at 1.2 V, small against the unit so the MSB step stays near one LSB
-XRT2_1 T2 T2_1 GND rppd w=4e-6 l=1.56e-6 b=0 $ 4 units
-XRT2_2 T2_1 T2_2 GND rppd w=4e-6 l=1.56e-6 b=0
-XRT2_3 T2_2 T2_3 GND rppd w=4e-6 l=1.56e-6 b=0
-XRT2_4 T2_3 T1 GND rppd w=4e-6 l=1.56e-6 b=0
+XRT2_1 T2 T2_1 GND rppd w=4e-6 l=1.425e-6 b=0 $ 4 units
+XRT2_2 T2_1 T2_2 GND rppd w=4e-6 l=1.425e-6 b=0
+XRT2_3 T2_2 T2_3 GND rppd w=4e-6 l=1.425e-6 b=0
+XRT2_4 T2_3 T1 GND rppd w=4e-6 l=1.425e-6 b=0
 XMT2 T2 TRIM2 T1 GND sg13_lv_nmos w=160u l=0.13u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u
-XRT1_1 T1 T1_1 GND rppd w=4e-6 l=1.56e-6 b=0 $ 2 units
-XRT1_2 T1_1 T0 GND rppd w=4e-6 l=1.56e-6 b=0
+XRT1_1 T1 T1_1 GND rppd w=4e-6 l=1.425e-6 b=0 $ 2 units
+XRT1_2 T1_1 T0 GND rppd w=4e-6 l=1.425e-6 b=0
 XMT1 T1 TRIM1 T0 GND sg13_lv_nmos w=160u l=0.13u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u
-XRT0_1 T0 GND GND rppd w=4e-6 l=1.56e-6 b=0 $ 119 ohm unit, 2.7 % of the resistor
+XRT0_1 T0 GND GND rppd w=4e-6 l=1.425e-6 b=0 $ 110 ohm unit, 2.5 % of the resistor
 XMT0 T0 TRIM0 GND GND sg13_lv_nmos w=160u l=0.13u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u
 
 * PMOS mirror, 12.5 uA a unit
