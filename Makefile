@@ -51,7 +51,7 @@ signoff: setup model extracted
 # each block's short benches at the crossings of the ranges, outside CI; a missed row is
 # written into the table rather than stopping the target
 CROSSING_CORNERS := slow_cold,slow_hot_low,fast_hot_low,fast_cold_high,slow_cold_fast_passives,fast_hot_slow_passives
-CROSSING_BENCHES := lna_noise input_match stability bias_loop startup headroom mixer_alone
+CROSSING_BENCHES := lna_noise input_match stability bias_loop startup headroom mixer_alone quadrature divider_sensitivity
 JOBS ?= 8
 
 crossings: setup model extracted

@@ -8,9 +8,10 @@ mixer alone conversion gain, RF at LO + 1 MHz
 * supply and bias
 VDD vdd 0 {vdd}
 XBIAS vb casc imix imixq ilo iloq idiv trim3 trim2 trim1 trim0 core core shift shift vdd 0 ptat_bias
-VPARKQ imixq vdd 0
-VPARKL iloq vdd 0
-VPARKD idiv vdd 0
+* Q-channel and divider references as unit diodes
+XQMIXQ imixq imixq 0 0 npn13G2 Nx=1
+XQLOQ iloq iloq 0 0 npn13G2 Nx=1
+XQDIV idiv idiv 0 0 npn13G2 Nx=1
 VTRIMHIGH logic1 0 {vlogic}
 RTRIM3 logic1 trim3 1k
 RTRIM2 0 trim2 1k
@@ -30,9 +31,9 @@ CCASC casc 0 5p
 * lna output, its tank resistance and capacitance with the collectors at vdd
 VRFP srcp 0 dc {vdd} sin({vdd} {arf/2} {frf} 0 0 0)
 VRFN srcn 0 dc {vdd} sin({vdd} {-arf/2} {frf} 0 0 0)
-RSRCP srcp rfp 530
-RSRCN srcn rfn 530
-CTANK rfp rfn 1.19p
+RSRCP srcp rfp 590
+RSRCN srcn rfn 590
+CTANK rfp rfn 1.17p
 
 * lo generator, 50 ohm a side, 500 mVpp differential
 VLOP lop_src 0 pulse({-alo} {alo} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
@@ -65,6 +66,7 @@ BBBC bbc 0 v={(v(bbp)-v(bbn))*cos(2*pi*fif*time)}
 BBBS bbs 0 v={(v(bbp)-v(bbn))*sin(2*pi*fif*time)}
 
 .save v(rfc) v(rfs) v(bbc) v(bbs) v(loqp) v(loqn) i(vdd)
+.options klu
 .tran 15p {tstop} 0 15p
 
 * the window holds 2 IF periods and 3152 RF periods

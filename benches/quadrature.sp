@@ -82,9 +82,10 @@ BIS is 0 v={(v(loip)-v(loin))*sin(2*pi*flo*time)}
 BQC qc 0 v={(v(loqp)-v(loqn))*cos(2*pi*flo*time)}
 BQS qs 0 v={(v(loqp)-v(loqn))*sin(2*pi*flo*time)}
 
-* Sparse, because KLU lost the operating point of tt sample 3.
+* Sparse, because KLU lost the operating point of tt sample 3. 5 ps steps read 0.1 deg
+* below 2 ps at tt sample 1 in 30 s rather than 55 s.
 .save v(ic) v(is) v(qc) v(qs) v(loip) v(loin) v(loqp) v(loqn) v(lop) v(lon) i(vdiv) i(vbufi) i(vbufq)
-.tran 2p {tstop} 0 2p
+.tran 5p {tstop} 0 5p
 
 .meas tran i_cos integ v(ic) from={tsettle} to={tstop}
 .meas tran i_sin integ v(is) from={tsettle} to={tstop}

@@ -2,13 +2,15 @@ tokl1fe GPS L1 receive front end
 ================================
 
 tokl1fe is a hard macro on IHP SG13G2 that takes the 1.575 GHz GPS L1 signal from a
-100 ohm differential antenna port to a zero-IF I-channel baseband. It is meant for a
+100 ohm differential antenna port to zero-IF I and Q baseband. It is meant for a
 fitness-watch SoC, which supplies the LO, drives the trim pins from its core logic and
 trims the part on the tester.
 
-A differential npn13G2 cascode LNA with inductive emitter degeneration drives one Gilbert
-mixer through cap_cmim coupling. A resistively loaded LO buffer switches the mixer, and a
-first-order RC low-pass filter drives the baseband pins. A PTAT bias cell sets the LNA
+A differential npn13G2 cascode LNA with inductive emitter degeneration drives two Gilbert
+mixers through cap_cmim coupling. A static CML divide-by-two takes the LO at twice its
+frequency and gives I from its master latch and Q from its slave latch. An LO buffer
+for each channel switches its mixer, and a first-order RC low-pass filter drives each
+pair of baseband pins. A PTAT bias cell sets the LNA
 current through a reference branch that copies one LNA device at a quarter of its size
 under a replica of its cascode, and a 4-bit trim of its reference resistor removes what
 is common.
@@ -18,15 +20,19 @@ Block diagram
 
 ::
 
-    RFP/RFN ── Lb ── bond ── pad ──┐                        ┌── Ld ── LOADTAP
-                                   v                        |
-                             +-----------+  cmim   +--------------+    +----------+
-                             |    lna    |-------->|    mixer     |--->| lowpass  |--> BBP/BBN
-                             +-----+-----+         +------^-------+    +----------+
-                               Le  |  VB, 20 kOhm a side  | quad bases
-                             +-----+-----+         +------+-------+
-           TRIM3..TRIM0 ---->| ptat_bias |-------->|  lo_buffer   |<-- LOP/LON
-                             +-----------+ IMIX,ILO+--------------+
+                                             +----------+   +---------+
+                                        +--->| mixer I  |-->| lowpass |--> BBIP/BBIN
+    RFP/RFN -- Lb -- bond -- pad --+    |    +----^-----+   +---------+
+                             +-----+----+-+       |  +-------------+
+                             |    lna     |       +--| lo_buffer I |<--+ I
+                             +--+----+----+          +-------------+   |   +---------+
+                Le, Ld, LOADTAP |    |       +----------+   +---------+ +---| divider |<-- LOP/LON
+                                |    +------>| mixer Q  |-->| lowpass |--> BBQP/BBQN
+                       VB, CASC |            +----^-----+   +---------+ |   +---------+
+                             +--+--------+        |  +-------------+   | Q
+                             | ptat_bias |        +--| lo_buffer Q |<--+
+           TRIM3..TRIM0 ---->|           |--> IMIXI, IMIXQ, ILOI, ILOQ, IDIV
+                             +-----------+
 
 Pins
 ----
@@ -56,17 +62,20 @@ Pins
        reads.
    * - LOP, LON
      - input
-     - LO at 1.575 GHz, 500 mVpp differential from 50 ohm a side.
-   * - BBP, BBN
+     - LO at twice its frequency, 3.15 GHz, 500 mVpp differential from 50 ohm a side.
+   * - BBIP, BBIN
      - output
      - I baseband, into 2 pF on each pin and 20 kOhm differential.
+   * - BBQP, BBQN
+     - output
+     - Q baseband, lagging I by 90 deg for RF above the LO, same load as I.
    * - TRIM3 to TRIM0
      - input
      - Trim code in 1.2 V CMOS levels, TRIM3 the MSB. A higher code gives a higher LNA
        current.
    * - VDD, GND
      - supply
-     - Supply of the bias cell, mixer, LO buffer and low-pass.
+     - Supply of the bias cell, divider, LO buffers, mixers and low-pass filters.
 
 Operating conditions
 --------------------
@@ -91,19 +100,19 @@ Operating conditions
      - 1.08 V
      - 1.2 V
      - 1.32 V
-   * - LO frequency
+   * - Frequency at LOP/LON (2 x LO)
      -
-     - 1.575 GHz
+     - 3.15 GHz
      -
-   * - LO amplitude at LOP/LON, differential
-     -
+   * - Amplitude at LOP/LON, differential
+     - 250 mVpp
      - 500 mVpp
      -
    * - RF source, differential
      -
      - 100 ohm
      -
-   * - Baseband load, each pin to ground / differential
+   * - Baseband load of each channel, each pin to ground / differential
      -
      - 2 pF / 20 kOhm
      -
@@ -145,8 +154,9 @@ These values are the fit at tt by the model bench in the CI run of commit 606dff
 the LNA core and bias cell extracted and the other blocks on their schematics. Each corner
 has its own fit, which the model bench prints in its log. In that run the model's
 conversion gain was 26.42, 25.46 and 24.35 dB at tt, slow_cold and fast_hot, against
-26.40, 25.22 and 24.46 dB from the transistors. The model is meant for
-gain, in-band linearity and noise at baseband. It has no memory in the LNA bias, no
+26.40, 25.22 and 24.46 dB from the transistors. The model describes the I
+channel alone, with its LO input at the LO frequency in place of the divider, and has no Q
+channel yet. It is meant for gain, in-band linearity and noise at baseband. It has no memory in the LNA bias, no
 harmonics of the LO beyond those of its tanh, and no DC offset.
 
 Electrical characteristics

@@ -301,3 +301,108 @@ calculation.
        at fast_hot), with lna_noise, input_match, headroom, startup and bias_loop at the
        three corners, trim at tt and conversion at fast_hot on the new netlist (Design
        failures, "Common-mode stability").
+
+Review of the signed-off I channel
+----------------------------------
+
+The signed-off part was read as a design review (netlists, benches, layouts and the logs
+of a CI run), and points inside the ranges that no configuration runs were tried with
+the short benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - The conversion bench integrated over one 1 MHz period after 0.3 us, while the
+       specification measures conversion gain over two baseband periods after settling.
+     - medium
+     - Two full periods from 0.3 to 2.3 us, in the one conversion deck that the agreement
+       bench also runs.
+     - conversion prints ``window_start_us`` and ``window_stop_us`` and the gain of each
+       period alone.
+   * - 24
+     - The whole-chain transient spent about 60 % of its time loading devices and 27 %
+       factoring with Sparse.
+     - low
+     - KLU in the transient decks (conversion, iip3, startup, mixer_alone and the mixer
+       conversion block bench). Decks with .noise stay on Sparse, and so do the divider
+       decks (Design failures, "KLU in the divider decks").
+     - The run time of each bench in the CI log.
+   * - 25
+     - The headroom deck trimmed at its own temperature, so hbt_vce judged a part whose
+       code could differ from the tester's by two codes at fast_hot.
+     - low
+     - The deck trims at 27 C and 2.5 V with the production trim of the RF decks and
+       continues to each point.
+     - headroom prints ``code``, which matches the trim and RF benches at each corner.
+   * - 26
+     - The fast_hot end of the trim range left 0.9 % to code 0 at three sigma of 20
+       samples, against a half step of about 1.0 %.
+     - low
+     - Re-stepped, then re-centred (Design failures, "Trim range, third attempt").
+     - trim at the three corners with 20 samples, codes printed.
+   * - 32
+     - The iip3 row judges the model, and nothing compared the model's IIP3 with the
+       transistors. A transistor two-tone of the whole chain came out 1.1 to 1.4 dB below
+       the model at every corner.
+     - medium
+     - A transistor two-tone deck of the whole front end at tt, ``make iip3``, outside CI.
+     - ``make iip3``, its figure beside the model's in the model document.
+
+Review of the quadrature plan
+-----------------------------
+
+The plan for the quadrature path and power-down was read by hand from the netlists, the
+operating points of a CI run and the kit's npn13G2 card, before any of it was designed.
+Power-down is not built yet, so findings 27 and 30 are open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 27
+     - A 2 us wake-up can't be met: the reference loop's release alone takes up to 2.6 us
+       at -20 C, and the LNA base must recharge through 20 kOhm into 22.8 pF.
+     - high
+     - The wake_up row is at most 5 us, measured from the power-down operating point.
+     - Not built: power-down is listed in signoff/pending.
+   * - 28
+     - A clock-pair bias that tracks VDD/2 + Vbe leaves the latch clock pairs about
+       0.1 V at 2.25 V and -20 C.
+     - high
+     - The clock buffer is DC coupled to the clock pairs with its output common mode at
+       VDD - 0.55 V, so the clock pairs sit a fixed drop below VDD and the tails take the
+       supply change.
+     - headroom lists every divider HBT at 2.25 and 2.75 V by -20 and 85 C;
+       divider_sensitivity at every corner.
+   * - 29
+     - Two mixers at 2.8 mA with the old loads lose 2.2 dB of gain and the second mixer's
+       bias resistors load the tank, so fast_hot conversion falls to about 21.8 dB.
+     - high
+     - RF pair at 1.44 mA a side with Re of 44 ohm, loads of 357 ohm, and the tank
+       resistor raised to 1.18 kOhm differential with the tank retuned.
+     - conversion_gain and conversion_gain_q at every corner.
+   * - 30
+     - Power-down left branches on: a clock bias divider from VDD, the start-up pull-up
+       and a level shifter's pull-up.
+     - medium
+     - The divider's clock bias is a mirrored current through a resistor, with no
+       divider from VDD; the switches follow with power-down.
+     - Not built: power-down is listed in signoff/pending.
+   * - 31
+     - The LO buffer at a 1.0 mA tail with its old loads gives at most 390 mVpp and lifts
+       its output common mode, which raises the mixer RF pair towards 1.5 V.
+     - medium
+     - Loads of 250 ohm and XRC of 425 ohm.
+     - conversion prints the LO at each quad in mVpp; headroom lists the mixer RF pair.

@@ -537,6 +537,29 @@ Trim range on the extracted cells
    tail is 0.1 % short of half a step at three sigma of 20 samples, which is within the
    estimate's own scatter, and steps wider than 2.5 % would be the next change.
 
+Trim range, third attempt
+   With the bias cell redrawn for its five outputs (a 4 x 16 mirror), the pre-trim
+   current moved about 1 % lower at every corner. The three-sigma spread of 20 samples,
+   each end code extrapolated from the steps that the samples read, then set how much
+   room each end of the range leaves beyond the target, which must be at least half a
+   step. Each row below is ``signoff sim trim --samples 20`` at the three corners with
+   the extracted cells of that netlist.
+
+   =====================  =========================  =========================  =======================
+   trim resistor          slow_cold, code 15 room    fast_hot, code 0 room      worst after trim
+   =====================  =========================  =========================  =======================
+   units 1.56 um, 28.2    +0.7 % (half step 1.4 %)   -4.5 % (half step 1.3 %)   3.97 %
+   units 1.56 um, 27.7    +2.5 % (half step 1.4 %)   -3.4 % (half step 1.3 %)   5.20 %, fast_hot
+   units 1.425 um, 28.2   +0.8 % (half step 1.3 %)   -2.0 % (half step 1.2 %)   4.37 %
+   units 1.425 um, 28.0   +1.5 % (half step 1.3 %)   -1.6 % (half step 1.2 %)   3.85 %
+   =====================  =========================  =========================  =======================
+
+   The wider units (2.7 % of the resistor) covered both ends, but their larger half step
+   left fast_hot sample 20 at 5.20 % after trim: code 6 read +1.15 %, its two devices
+   were 1.8 % apart, and 85 C at 2.75 V added 1.1 %. The units went back to 2.5 % and
+   XRFIX was shortened from 28.6 to 28.0 um, which puts the middle of the range between
+   the two tails. Both ends then leave more than half a step (build/trimrun4).
+
 Mixer, LO buffer and low-pass
 -----------------------------
 
@@ -738,3 +761,50 @@ Run time of the extracted bias cell
    against the schematic and against Magic's capacitance (a halved XMCR planted in a
    scratch copy was refused). The startup deck at tt then took 25 s with the same
    figures (``signoff sim startup`` at tt, build/tred2).
+
+Quadrature path
+---------------
+
+Runs named ``signoff sim`` here were made with ``signoff sim signoff/tokl1fe.toml BENCH``
+with the extracted LNA core and bias cell and the other blocks on their schematics,
+unless the entry says that the drawn cells were simulated from their schematics.
+
+Coupling-capacitor charge at the start of the quadrature bench
+   The first quadrature deck read 2.26 deg of phase error at tt without mismatch. Its
+   2 x LO source was a trapezoid that started at its low level, so the operating point
+   charged the 1 pF clock coupling capacitors to the LO amplitude, 125 mV a side. That
+   offset decays through 5 kOhm and 1 pF and was still a duty-cycle error at the clock
+   buffer after 10 ns. The source is now a repeated trapezoid that starts at its middle
+   level, and the error fell to 0.04 deg (scratch quadrature runs at tt, schematic cells).
+
+Clock buffer offset
+   With two units a side in the clock buffer pair, the worst of twelve mismatch samples
+   at slow_cold read 1.68 deg against the 2 deg row, and the worst of nine at tt 1.56 deg
+   (``signoff sim quadrature --samples 20``, stopped early, schematic cells). A 2 deg
+   error is 8.7 mV of the buffer's offset. The pair now has four units a side, which
+   halves its area mismatch, and tt sample 1 fell from 1.56 to 0.61 deg.
+
+KLU in the divider decks
+   With ``.options klu`` the quadrature deck lost the operating point of tt sample 3,
+   which converges on Sparse (-0.68 deg). The quadrature and divider_sensitivity decks
+   stay on Sparse, at 46 to 51 s a quadrature run (``signoff sim quadrature`` at tt,
+   samples 1 to 3, schematic cells).
+
+Latch start in the LNA decks at fast_hot
+   With the divider in the top level, the first operating point of the trim code table
+   failed at fast_hot in lna_noise and input_match ("timestep too small" in the transient
+   fallback), which voided both runs, while a stand-in without the divider had passed.
+   With no LO the two latches form a loop with one inversion, so their only DC solution
+   is the balanced one. After the clock buffer pair went to four units a side the same
+   benches converged at every corner and every crossing row of signoff/tokl1fe.toml
+   (``signoff sim lna_noise input_match stability`` at the three corners). The cause was
+   not isolated, so the start of these decks remains a fragile point.
+
+Tank retune for the second mixer
+   The second mixer's 5 kOhm bias resistors add 10 kOhm across the tank and its input
+   capacitance pulls the resonance down. XCTANK went from 28.2 to 28.0 um square and the
+   tank resistor from 1.06 to 1.18 kOhm differential. The extracted cell resonates about
+   5 MHz below the schematic because of its wiring capacitance, so the schematic is tuned
+   5 MHz high. With these values in the previous extraction the tank impedance peaked at
+   1.5765 GHz and the LNA gain reached 17.0 dB at 1.575 GHz, against 16.6 dB with the old
+   tank and both mixers (scratch AC deck with a current injected across LOUTP/LOUTN, tt).

@@ -1,9 +1,10 @@
 * supply, bias cell at the code of the LNA's trim, and the LNA's loads on the bias lines
 VDD vdd 0 {vdd}
 XBIAS vb casc imix imixq ilo iloq idiv trim3 trim2 trim1 trim0 core core shift shift vdd 0 ptat_bias
-VPARKQ imixq vdd 0
-VPARKL iloq vdd 0
-VPARKD idiv vdd 0
+* Q-channel and divider references as unit diodes
+XQMIXQ imixq imixq 0 0 npn13G2 Nx=1
+XQLOQ iloq iloq 0 0 npn13G2 Nx=1
+XQDIV idiv idiv 0 0 npn13G2 Nx=1
 BT3 drive3 0 v={vlogic}*floor(code/8+0.01)
 BT2 drive2 0 v={vlogic}*(floor(code/4+0.01)-2*floor(code/8+0.01))
 BT1 drive1 0 v={vlogic}*(floor(code/2+0.01)-2*floor(code/4+0.01))
@@ -28,9 +29,9 @@ CCASC casc 0 5p
 VRFCM rfcm 0 {vdd}
 VRFP srcp rfcm dc 0 ac 0 sin(0 {arf/2} {flo} 0 0 {phase})
 VRFN srcn rfcm dc 0 ac 0 sin(0 {-arf/2} {flo} 0 0 {phase})
-RSRCP srcp rfp 530 noisy=0
-RSRCN srcn rfn 530 noisy=0
-CTANK rfp rfn 1.19p
+RSRCP srcp rfp 590 noisy=0
+RSRCN srcn rfn 590 noisy=0
+CTANK rfp rfn 1.17p
 
 * blocks
 XMIX rfp rfn loqp loqn ifp ifn imix vdd 0 mixer

@@ -1,23 +1,30 @@
 # tokl1fe
 
 tokl1fe is a GPS L1 receive front end, delivered as a hard macro for a fitness-watch SoC on
-IHP SG13G2. It takes the 1.575 GHz antenna signal from a 100 ohm differential source to a
-zero-IF I-channel baseband. A differential npn13G2 cascode LNA with inductive emitter
-degeneration drives one Gilbert mixer through cap_cmim coupling. A resistively loaded LO
-buffer switches the mixer, and a first-order RC low-pass filter drives the baseband pins. A
-PTAT bias cell with a 4-bit trim of its reference resistor sets the LNA current, and a Python
-procedure picks the trim code on the tester from the VCCLNA supply current.
+IHP SG13G2. It takes the 1.575 GHz antenna signal from a 100 ohm differential source to
+zero-IF I and Q baseband. A differential npn13G2 cascode LNA with inductive emitter
+degeneration drives two Gilbert mixers through cap_cmim coupling. A static CML
+divide-by-two takes the LO at twice its frequency from LOP/LON and gives the I phase from
+its master latch and the Q phase from its slave latch. A resistively loaded LO buffer for
+each channel switches its mixer, and a first-order RC low-pass filter drives each pair of
+baseband pins. A PTAT bias cell with a 4-bit trim of its reference resistor sets the LNA
+current and feeds every other block, and a Python procedure picks the trim code on the
+tester from the VCCLNA supply current.
 
 ```
- RFP/RFN ── Lb ── bond ── pad ──┐                        ┌── Ld ── LOADTAP
-                                ▼                        │
-                          ┌───────────┐  cmim   ┌──────────────┐    ┌──────────┐
-                          │    lna    ├────────►│    mixer     ├───►│ lowpass  ├──► BBP/BBN
-                          └─────┬─────┘         └──────▲───────┘    └──────────┘
-                            Le  │  VB, 20 kOhm a side  │ quad bases
-                          ┌─────┴─────┐         ┌──────┴───────┐
-        TRIM3..TRIM0 ────►│ ptat_bias ├────────►│  lo_buffer   │◄── LOP/LON
-                          └───────────┘ IMIX,ILO└──────────────┘
+                                          ┌──────────┐   ┌─────────┐
+                                    ┌────►│ mixer I  ├──►│ lowpass ├──► BBIP/BBIN
+ RFP/RFN ── Lb ── bond ── pad ──┐   │     └────▲─────┘   └─────────┘
+                          ┌─────┴───┴─┐        │  ┌─────────────┐
+                          │    lna    │        └──┤ lo_buffer I │◄─┐ I
+                          └─┬───┬───┬─┘           └─────────────┘  │   ┌─────────┐
+          Le, Ld, LOADTAP ──┘   │   │     ┌──────────┐   ┌─────────┐├───┤ divider │◄── LOP/LON, 2 x LO
+                                │   └────►│ mixer Q  ├──►│ lowpass ├──► BBQP/BBQN
+                            VB, │         └────▲─────┘   └─────────┘│   └─────────┘
+                           CASC │              │  ┌─────────────┐  │ Q
+                          ┌─────┴─────┐        └──┤ lo_buffer Q │◄─┘
+        TRIM3..TRIM0 ────►│ ptat_bias ├──► IMIXI, IMIXQ, ILOI, ILOQ, IDIV
+                          └───────────┘
 ```
 
 The LNA bias current comes from a reference branch inside ptat_bias that copies one LNA
@@ -29,6 +36,12 @@ and its collector returns to VB through a follower and a level shift that tracks
 cascode base. A 0.6 pF Miller capacitor compensates that loop. The base-current drop, the
 beta spread, the Le loss and the weak avalanche at high supply then cancel to first order,
 and what is common is trimmed at 27 C.
+
+The divider's clock buffer is DC coupled to the clock pairs of both latches with its output
+common mode at VDD - 0.55 V, so the clock pairs sit a fixed drop below VDD at every supply
+and the latch tails take the supply change. Each latch output drives the other latch and
+one LO buffer, so I and Q see the same load. The slave's inverted output feeds the master,
+so Q lags I by a quarter LO period from every start.
 
 ## Results
 
@@ -246,8 +259,9 @@ SIGNOFF PASS on the extracted layout in the CI run of commit aa1b1ab:
 | LOUTP, LOUTN | inout | LNA collectors, to the centre-tapped load inductor (8 nH) |
 | LOADTAP | inout | LNA load-inductor centre tap, fed from VCCLNA through 32 ohm inside the core |
 | VCCLNA | supply | LNA collector supply, decoupled in the core; carries only the LNA collector current, which the trim reads |
-| LOP, LON | input | LO, 1.575 GHz, 500 mVpp differential from 50 ohm a side |
-| BBP, BBN | output | I baseband, into 2 pF on each pin and 20 kOhm differential |
+| LOP, LON | input | 2 x LO, 3.15 GHz, 500 mVpp differential from 50 ohm a side |
+| BBIP, BBIN | output | I baseband, into 2 pF on each pin and 20 kOhm differential |
+| BBQP, BBQN | output | Q baseband, lagging I by 90 deg for RF above the LO, same load |
 | TRIM3..TRIM0 | input | trim code, 1.2 V CMOS levels, TRIM3 the MSB; a higher code gives a higher current |
 | VDD, GND | supply | 2.25 to 2.75 V |
 
