@@ -72,13 +72,14 @@ BHS high_s GND v={(v(BBIP)-v(BBIN))*sin(2*pi*(2*f2-f1)*time)}
 
 .save v(tone_level) v(low_c) v(low_s) v(one_c) v(one_s) v(two_c) v(two_s) v(high_c) v(high_s) i(vsup) i(vccl) v(supply) v(board)
 
-.options method=trap reltol=1e-3 pivrel=1e-5 klu
+* 10 ps steps, as the conversion bench
+.options method=trap reltol=1e-3 klu
 
 .control
 .include production_trim.inc
 let code = $trim_code
 print code
-tran 20p 2.3u 0 20p
+tran 10p 2.3u 0 10p
 
 * the window holds 1, 2, 3 and 4 periods of the 0.5, 1.0, 1.5 and 2.0 MHz lines
 meas tran low_cos integ v(low_c) from=0.3u to=2.3u
