@@ -111,12 +111,46 @@ model. It prints three figures.
 - ``cg_db`` comes from a transient of the model with the conversion bench's source, LO,
   baseband load and definition.
 - ``dsb_nf_db`` is a Friis estimate from each block's .noise:
-  F = F\ :sub:`lna` + (e\ :sub:`mix`\ :sup:`2` + N\ :sub:`load` / (2 G\ :sup:`2`)) /
+  F = F\ :sub:`lna` + 2 (e\ :sub:`mix`\ :sup:`2` + N\ :sub:`load` / (2 G\ :sup:`2`)) /
   (a1\ :sup:`2` x 4 k 290 K x 100 ohm x h\ :sup:`2`), where e\ :sub:`mix` is the mixer's
   input noise with the quad held one way, N\ :sub:`load` the output network's noise and G
-  the mixer's conversion at 1 MHz. ngspice has no periodic noise analysis, so the noise of
-  the switching transitions is left out.
+  the mixer's conversion at 1 MHz. The factor of two counts the uncorrelated noise of the
+  I and Q mixers, as in "A SiGe RF Front-End with On-Chip VCO for a GPS Receiver",
+  section 3, equation 7. ngspice has no periodic noise analysis, so the noise of the
+  switching transitions is left out.
+
+The model describes the I channel alone. Its LO pins take the LO at its own frequency, in
+place of the divider and the I-channel LO buffer that the transistor circuit has, and the
+mixer block benches drive the LO buffer at the LO from 50 ohm a side. It has no Q channel.
 
 The LNA's third-order term comes from 16 RF periods after 19 periods of settling, before
 the 320 ns networks on the LNA bases move, so it is the fast cubic of the device and not
 the slow bias shift under a strong tone.
+
+IIP3 of the transistors
+-----------------------
+
+``make iip3`` runs benches/iip3.sp, a two-tone transient of the whole front end on
+transistors at tt, with the LNA core and bias cell extracted and the other blocks on their
+schematics. The tones are at LO + 1.0 and LO + 1.5 MHz from the 100 ohm differential
+source, at -40 and -34 dBm a tone, and the I baseband is integrated over 2 us after 0.3 us.
+Each third-order product (0.5 and 2.0 MHz) is referred back to its tone through a
+single pole whose corner comes from the fall between the two tones, and the lower of the
+two intercepts is printed.
+
+=============================================  ==============  ==============
+figure, tt                                     before re-bias  after re-bias
+=============================================  ==============  ==============
+transistors, -40 dBm a tone (lower, upper)     -15.53, -16.01  AFTER40
+transistors, -34 dBm a tone (lower, upper)     -15.89, -15.95  AFTER34
+slope of the products between the two levels   3.07            SLOPE
+model (model bench)                            -14.40          MODELTT
+=============================================  ==============  ==============
+
+The column before the re-bias is the I-channel part of commit 54d932a (one mixer at 1.8 mA
+a side, LO at 1.575 GHz), run by ``signoff sim`` on that commit with this deck and 20 ps
+steps. The model's figure there is from the CI run of commit 606dffe. The model is
+optimistic by 1.6 dB against the 1 dB that it should meet. Its cubic terms come from the
+DC sweep of the RF pair and from single tones of the LNA, so the dynamic third-order
+terms of the degenerated RF pair at 1.575 GHz are left out, and the model has not been
+refitted to a two-tone block bench. signoff/pending lists it.
