@@ -286,13 +286,15 @@ implausible reading raises `tokl1fe.trim.ReadingError`.
 
 The project needs ngspice 45, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT` and the
 `signoff` command, which are part of the machine image, and Python 3.11 or newer. Each of these commands but
-`make model`, `make gds`, `make extracted` and `make characteristics` installs the Python package and its
-test dependency first.
+`make model`, `make gds`, `make extracted` and `make characteristics` installs the Python package with its
+dependencies (NumPy for the model fit, KLayout's Python module for the drawings) and pytest first, and
+`make plots` adds Matplotlib through the package's `plots` extra.
 
 | Command | What it does |
 |---|---|
-| `make conversion` | runs the whole front end at tt and prints `gain_db` (10 to 25 CPU minutes) |
+| `make conversion` | runs the whole front end at tt and prints `gain_db`, `gain_q_db` and the I/Q errors (about 25 CPU minutes) |
 | `make test` | runs the tests of the trim procedure and of the measurement scripts |
+| `make iip3` | runs the two-tone deck of the whole front end on transistors at tt at two tone levels and prints `iip3_dbm` (outside CI, about 30 minutes on 2 cores) |
 | `make model` | compiles model/tokl1fe.va with OpenVAF into build/tokl1fe.osdi, which every run of signoff/tokl1fe.toml loads |
 | `make gds` | draws the LNA core and the bias cell into build/gds, which every configuration reads |
 | `make extracted` | extracts both drawn cells and writes the reduced netlists that signoff/tokl1fe.toml simulates |
@@ -309,12 +311,13 @@ signed off. While items stand in signoff/pending a clean run ends in `SIGNOFF OP
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block (lna, ptat_bias, mixer, lo_buffer, lowpass), the top level tokl1fe.spice and the board parts board.spice used by the benches |
+| spice/ | one subcircuit a block (lna, ptat_bias, divider, mixer, lo_buffer, lowpass), the top level tokl1fe.spice and the board parts board.spice used by the benches |
 | model/ | tokl1fe.va, the Verilog-A model of the front end |
 | benches/ | ngspice decks, one a bench, the production-trim step that the RF decks include, in benches/model the block benches of the model bench, and in benches/plots the sweeps behind the curves |
 | tokl1fe/ | the trim procedure, the trim bench, the model and agreement benches with the model's fit, the measurement scripts that benches call, the reduction of extracted netlists and the drawing of the curves |
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configuration, the specification's limits and the list of open items |
 | plots/ | the configuration of the sweeps behind the curves, which includes signoff/tokl1fe.toml |
+| linearity/ | the configuration of the transistor two-tone behind `make iip3`, which includes signoff/tokl1fe.toml |
 | layout/ | draw.py, which writes build/gds/CELL.gds for each drawn cell, the klayout.db drawings lna.py and ptat_bias.py, and picture.py |
 | doc/ | the datasheet, the design review findings, the design failures, the crossing table, the table of electrical characteristics, the curves and the layout pictures |
