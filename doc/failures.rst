@@ -808,3 +808,21 @@ Tank retune for the second mixer
    5 MHz high. With these values in the previous extraction the tank impedance peaked at
    1.5765 GHz and the LNA gain reached 17.0 dB at 1.575 GHz, against 16.6 dB with the old
    tank and both mixers (scratch AC deck with a current injected across LOUTP/LOUTN, tt).
+
+Conversion time step at fast_hot
+   With the divider in the chain, the conversion deck at fast_hot stopped within the first
+   2 ns with "Timestep too small", named on an LNA input unit or a clock buffer unit,
+   with KLU and with Sparse, with gear as with trapezoidal integration, with itl4 at 100,
+   with looser abstol and vntol, and with an LO that ramps up over 2 ns. With the LO
+   source at 1 uV the same deck ran through, and with the maximum step at 10 or 5 ps in
+   place of 20 ps it ran through as well (6 ns scratch copies of the fast_hot deck). The
+   deck now steps at 10 ps, which holds 32 points of the 2 x LO clock, and its time limit
+   in signoff/tokl1fe.toml is 60 minutes.
+
+Headroom deck at the tester's code
+   The headroom deck read its trim table on a supply ramp from 0 V at its own temperature,
+   because a fresh operating point at the corner had failed there. It now trims with the
+   production trim of the RF decks at 27 C and 2.5 V and continues to each point, and the
+   fresh operating point that production_trim.inc checks against the continuation landed
+   at all twelve points (``signoff sim headroom`` at the three corners, 20 s a corner at
+   tt against minutes for the ramp).
