@@ -7,8 +7,10 @@ import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$")
-FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix",
-                     re.IGNORECASE)
+# a singular matrix that ngspice only warns of, while gmin stepping goes on, is not a failure;
+# the decks check their operating point against the trim continuation themselves
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                     r"^(?!\s*warning:).*singular matrix", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
