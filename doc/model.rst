@@ -141,16 +141,21 @@ two intercepts is printed.
 =============================================  ==============  ==============
 figure, tt                                     before re-bias  after re-bias
 =============================================  ==============  ==============
-transistors, -40 dBm a tone (lower, upper)     -15.53, -16.01  AFTER40
-transistors, -34 dBm a tone (lower, upper)     -15.89, -15.95  AFTER34
-slope of the products between the two levels   3.07            SLOPE
-model (model bench)                            -14.40          MODELTT
+transistors, -40 dBm a tone (lower, upper)     -15.53, -16.01  -15.44, -15.47
+transistors, -34 dBm a tone (lower, upper)     -15.89, -15.95  -15.84, -15.85
+slope of the products between the two levels   3.07            3.08
+model (model bench)                            -14.40          -14.51
 =============================================  ==============  ==============
 
 The column before the re-bias is the I-channel part of commit 54d932a (one mixer at 1.8 mA
 a side, LO at 1.575 GHz), run by ``signoff sim`` on that commit with this deck and 20 ps
-steps. The model's figure there is from the CI run of commit 606dffe. The model is
-optimistic by 1.6 dB against the 1 dB that it should meet. Its cubic terms come from the
-DC sweep of the RF pair and from single tones of the LNA, so the dynamic third-order
-terms of the degenerated RF pair at 1.575 GHz are left out, and the model has not been
-refitted to a two-tone block bench. signoff/pending lists it.
+steps, and its model figure is from the CI run of commit 606dffe. The column after it is
+``make iip3`` on commit 96b3ce0 (two mixers at 1.44 mA a side, the divider, 10 ps steps),
+and its model figure is the model bench's fit in ``signoff sim agreement`` at tt on the
+same commit. The slope is that of the lower product between the two levels.
+
+The model is optimistic by 1.6 dB before the re-bias and by 0.96 dB after it at -40 dBm a
+tone, where compression is smallest, so it now meets the 1 dB aim with little to spare.
+Its cubic terms come from the DC sweep of the RF pair and from single tones of the LNA,
+which leave out the dynamic third-order terms of the degenerated RF pair at 1.575 GHz,
+and they have not been refitted to a two-tone block bench.
