@@ -150,9 +150,9 @@ model (model bench)                            -14.40          -14.51
 The column before the re-bias is the I-channel part of commit 54d932a (one mixer at 1.8 mA
 a side, LO at 1.575 GHz), run by ``signoff sim`` on that commit with this deck and 20 ps
 steps, and its model figure is from the CI run of commit 606dffe. The column after it is
-``make iip3`` on commit 96b3ce0 (two mixers at 1.44 mA a side, the divider, 10 ps steps),
-and its model figure is the model bench's fit in ``signoff sim agreement`` at tt on the
-same commit. The slope is that of the lower product between the two levels.
+``make iip3`` on commit 385deb8 (two mixers at 1.44 mA a side, the divider, 10 ps steps),
+and its model figure is the model bench's fit in ``signoff sim agreement`` at tt on commit
+1c2e041, which has the same circuit and benches. The slope is that of the lower product between the two levels.
 
 The model is optimistic by 1.6 dB before the re-bias and by 0.96 dB after it at -40 dBm a
 tone, where compression is smallest, so it now meets the 1 dB aim with little to spare.
