@@ -47,8 +47,6 @@ BTEMP temperature GND v=temper
 * replica, the reference and VB are held at ground, a state the start-up can't see.
 .ic v(vb)=0 v(shift)=0 v(xbias.x)=0 v(xbias.cr)=0 v(xbias.bref)=0 v(xbias.eref)=0
 
-* klu for the transients, since the deck has no .noise
-.options klu
 
 .control
 save v(temperature) v(core) v(vb) @q.xqmixi.qnpn13g2[ic] @q.xlna.xq2a1.qnpn13g2[ic] @q.xlna.xq2a2.qnpn13g2[ic] @q.xlna.xq2a3.qnpn13g2[ic] @q.xlna.xq2a4.qnpn13g2[ic]

@@ -330,9 +330,10 @@ the short benches.
      - The whole-chain transient spent about 60 % of its time loading devices and 27 %
        factoring with Sparse.
      - low
-     - KLU in the transient decks (conversion, iip3, startup, mixer_alone and the mixer
-       conversion block bench). Decks with .noise stay on Sparse, and so do the divider
-       decks (Design failures, "KLU in the divider decks").
+     - KLU in the conversion, two-tone and mixer-alone transients. Decks with .noise stay
+       on Sparse, and so do the divider, start-up and mixer block decks, whose operating
+       points KLU lost (Design failures, "KLU in the divider decks", "KLU in the start-up
+       deck").
      - The run time of each bench in the CI log.
    * - 25
      - The headroom deck trimmed at its own temperature, so hbt_vce judged a part whose

@@ -826,3 +826,11 @@ Headroom deck at the tester's code
    fresh operating point that production_trim.inc checks against the continuation landed
    at all twelve points (``signoff sim headroom`` at the three corners, 20 s a corner at
    tt against minutes for the ramp).
+
+KLU in the start-up deck
+   With ``.options klu`` the start-up deck lost the operating point of its release run at
+   slow_cold and 85 C ("Transient op failed, timestep too small"), which voided bias_startup
+   and reference_loop_release there, while Sparse finds it (``signoff sim startup`` at
+   slow_cold and fast_hot, with and without KLU). The start-up deck and the mixer block
+   conversion deck stay on Sparse. KLU is kept in the conversion and two-tone decks, which
+   ran at every corner with it.

@@ -19,7 +19,7 @@ BLS los 0 v={(v(lop)-v(lon))*sin(2*pi*flo*time)}
 BBD bbd 0 v={v(bbp)-v(bbn)}
 
 * 20 ps steps hold 31 points an LO period, as in the conversion bench
-.options method=trap reltol=1e-3 klu
+.options method=trap reltol=1e-3
 
 .control
 * gmin stepped by a factor of 2, as in the decks that hold the quad, where the default
