@@ -96,13 +96,11 @@ The specification's crossings of temperature, supply and process were run once b
 doc/crossings.rst gives the table. Every row was met there. The mixer alone converts with
 8.8 to 9.6 dB at the crossings. Every open item, with its reason, is in signoff/pending.
 
-A fresh operating point of the whole chain is fragile. The headroom deck therefore reads
-its trim table on a path from 0 V, reaches its supply by a DC ramp from 0 V and gives no
-figure when the LNA draws less than half its target current. Its first point, at 0 V,
-converges only by ngspice's transient fallback, which signoff notes. The other RF decks read
-their trim table at 27 C and 2.5 V, reach their corner by a DC continuation, and fail when
-the fresh operating point of their analysis differs from the continuation's end
-(doc/failures.rst, "Operating point after the continuation").
+A fresh operating point of the whole chain is fragile. Every RF deck, the headroom deck
+among them, reads its trim table at 27 C and 2.5 V, reaches its corner by a DC
+continuation, and fails when the fresh operating point of its analysis differs from the
+continuation's end (doc/failures.rst, "Operating point after the continuation"). The
+headroom deck therefore prints the same code as the trim and RF benches at each corner.
 
 ## Model
 
@@ -140,6 +138,9 @@ changes sign between corners, so its intercept moves widely without moving the c
 much.
 
 ## Curves
+
+The curves below were drawn on the I-channel part, before the quadrature path and the
+retuned tank, and each names the commit it was drawn from. They have not been redrawn.
 
 `make plots` draws the curves below from the extracted LNA core and bias cell, with the
 mixer, LO buffer and low-pass on their schematics, as signoff/tokl1fe.toml simulates them.
