@@ -68,7 +68,7 @@ Pins
      - I baseband, into 2 pF on each pin and 20 kOhm differential.
    * - BBQP, BBQN
      - output
-     - Q baseband, lagging I by 90 deg for RF above the LO, same load as I.
+     - Q baseband, leading I by 90 deg for RF above the LO (the Q LO lags the I LO), same load as I.
    * - TRIM3 to TRIM0
      - input
      - Trim code in 1.2 V CMOS levels, TRIM3 the MSB. A higher code gives a higher LNA

@@ -262,7 +262,7 @@ SIGNOFF PASS on the extracted layout in the CI run of commit aa1b1ab:
 | VCCLNA | supply | LNA collector supply, decoupled in the core; carries only the LNA collector current, which the trim reads |
 | LOP, LON | input | 2 x LO, 3.15 GHz, 500 mVpp differential from 50 ohm a side |
 | BBIP, BBIN | output | I baseband, into 2 pF on each pin and 20 kOhm differential |
-| BBQP, BBQN | output | Q baseband, lagging I by 90 deg for RF above the LO, same load |
+| BBQP, BBQN | output | Q baseband, leading I by 90 deg for RF above the LO, same load |
 | TRIM3..TRIM0 | input | trim code, 1.2 V CMOS levels, TRIM3 the MSB; a higher code gives a higher current |
 | VDD, GND | supply | 2.25 to 2.75 V |
 
