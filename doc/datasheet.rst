@@ -195,8 +195,8 @@ Layout
 
 .. figure:: layout_lna.png
 
-   LNA core, 115806 um2 (signoff/lna.toml in the CI run of commit 606dffe).
+   LNA core, 115806 um2 (signoff/lna.toml in .ci/run of commit 5248334).
 
 .. figure:: layout_ptat_bias.png
 
-   Bias cell, 108204 um2 (signoff/ptat_bias.toml in the CI run of commit 606dffe).
+   Bias cell, 122931 um2 (signoff/ptat_bias.toml in .ci/run of commit 5248334).

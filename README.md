@@ -45,56 +45,44 @@ so Q lags I by a quarter LO period from every start.
 
 ## Results
 
-The figures below are from the CI run of commit 606dffe (`.ci/run` on a clean clone with an
-empty HOME). The LNA core and the bias cell are simulated from their extracted layouts,
-with Magic's wiring capacitance and no wire resistance, as `make extracted` reduces them.
-The mixer, LO buffer and low-pass are simulated from their schematics. Each figure is the
-worst of its corner, over the temperatures and supplies that the row names. Each RF bench
-first runs the production trim procedure at 27 C and 2.5 V on its own corner and sample,
-reaches its corner by a DC continuation and measures at the code it returns. The rows
-iip3, iip3_stretch and dsb_noise_figure come from the Verilog-A model, fitted at each
-corner to the block benches on the same netlists. The run ended in SIGNOFF PASS for
-signoff/lna.toml, signoff/ptat_bias.toml and signoff/tokl1fe.toml, with all four planted
-faults of tokl1fe.toml caught. The stretch row iip3_stretch is printed as missed and gates
-nothing, and signoff/pending lists it with the items that no row judges.
+The figures below are from `.ci/run` on a clean clone of commit 5248334 with an empty HOME
+(CIRUN). The LNA core and the bias cell are simulated from their extracted layouts, with
+Magic's wiring capacitance and no wire resistance, as `make extracted` reduces them. The
+divider, both LO buffers, both mixers and both low-pass filters are simulated from their
+schematics with estimated wire loads. Each figure is the worst of its corner, over the
+temperatures, supplies and mismatch samples that the row names. Each RF bench first runs
+the production trim procedure at 27 C and 2.5 V on its own corner and sample, reaches its
+corner by a DC continuation and measures at the code it returns. The rows iip3,
+iip3_stretch and dsb_noise_figure come from the Verilog-A model of the I channel, fitted
+at each corner to the block benches on the same netlists. The locked conversion rows judge
+the I channel, and supply_current the whole front end with both channels and the divider.
+VERDICT
 
-| Row | tt | slow_cold | fast_hot | Limit | Status |
-|---|---|---|---|---|---|
-| conversion_gain_typical | 26.40 dB |  |  | at least 22 dB | met |
-| conversion_gain | 26.40 dB | 25.22 dB | 24.46 dB | at least 22 dB | met |
-| supply_current | 7.81 mA |  |  | at most 14 mA | met |
-| lna_noise_figure | 1.97 dB | 1.97 dB | 2.00 dB | at most 3.0 dB | met |
-| input_match | -27.7 dB | -23.7 dB | -20.1 dB | at most -10 dB | met |
-| lna_stability | 175 | 154 | 202 | at least 1 | met |
-| lna_stability_common_mode | 1.56 | 1.66 | 1.47 | at least 1 | met |
-| lna_stability_common_mode_mu | 1.162 | 1.178 | 1.145 | at least 1 | met |
-| hbt_vce | 1.385 V | 1.373 V | 1.404 V | at most 1.5 V | met |
-| lna_current_trimmed | 3.52 % | 2.36 % | 3.97 % | at most 5 % (20 samples) | met |
-| bias_startup | 0.66 us | 0.59 us | 0.69 us | at most 2 us | met |
-| bias_loop_stability | -9.72 dB | -9.71 dB | -9.76 dB | at most -6 dB | met |
-| lna_noise_figure_hot_low | 2.30 dB | 2.64 dB | 2.01 dB | at most 3.0 dB | met |
-| input_match_hot_low | -27.8 dB | -23.0 dB | -20.3 dB | at most -10 dB | met |
-| lna_noise_figure_cold_high | 1.71 dB | 1.97 dB | 1.49 dB | at most 3.0 dB | met |
-| input_match_cold_high | -27.6 dB | -23.8 dB | -20.1 dB | at most -10 dB | met |
-| reference_loop_phase_margin | 64.6 deg | 64.2 deg | 64.9 deg | at least 45 deg | met |
-| reference_loop_gain_margin | 32.8 dB | 32.4 dB | 31.4 dB | at least 10 dB | met |
-| reference_pmos_saturation | 0.132 V | 0.108 V | 0.133 V | at least 0 V | met |
-| reference_loop_release | 2.51 us | 2.58 us | 2.36 us | at most 5 us | met |
-| iip3 (model) | -14.40 dBm | -14.37 dBm | -11.26 dBm | at least -18 dBm | met |
-| model_agreement | 0.02 dB | 0.24 dB | 0.11 dB | at most 1.0 dB | met |
-| iip3_stretch (model) | -14.40 dBm | -14.37 dBm | -11.26 dBm | at least -14 dBm | stretch, missed at tt and slow_cold |
-| dsb_noise_figure (model, Friis estimate) | 2.18 dB | 2.23 dB | 2.31 dB | at most 3.5 dB | stretch, met |
+TABLE
 
-The conversion ran at trim codes 9, 13 and 5 at tt, slow_cold and fast_hot, with
-4.16, 3.62 and 4.60 dB between RFP/RFN and the source side of Lb and 495 mVpp of LO
-differential at LOP/LON. Before trim the LNA current at the middle code was -1.7 %,
--10.5 % and +8.5 % off its target at the three corners, with a sigma of 2.5, 1.9 and 3.4 %
-over 20 samples, and the trim codes ran from 6 to 10, 10 to 14 and 1 to 7.
+The conversion window runs from 0.3 to 2.3 us, two periods of the 1 MHz baseband. The
+I/Q errors of the conversion bench come from nominal devices and are near zero, because
+the two channels are built alike; the quadrature bench gives the mismatch of the LO path
+with 20 samples a corner. At tt the supply current divides as follows (2.5 V, 27 C, code
+9, LO quiet, from a copy of the conversion deck with a meter on each block's supply, on
+the schematic cells):
 
-The specification's crossings of temperature, supply and process were run once by
-`make crossings` on commit 32b7b11, with the extracted LNA core and bias cell, and
-doc/crossings.rst gives the table. Every row was met there. The mixer alone converts with
-8.8 to 9.6 dB at the crossings. Every open item, with its reason, is in signoff/pending.
+| Block | Current |
+|---|---|
+| LNA, VCCLNA | 2.19 mA |
+| LNA cascode divider, VDD | 0.10 mA |
+| bias cell with its five outputs | 0.95 mA |
+| divider | 1.36 mA |
+| LO buffer, each | 1.08 mA |
+| mixer, each | 2.87 mA |
+| total | 12.49 mA |
+
+The specification's crossings of temperature, supply and process were run once with the
+benches of `make crossings` on commit 96b3ce0, with the extracted LNA core and bias cell,
+and doc/crossings.rst gives the table. Every row was met there, the divider divided down
+to 31 to 62 mVpp, and the LO phase error without mismatch was 0.10 to 0.16 deg. The
+mixer-alone bench was left out of that run. Every open item, with its reason, is in
+signoff/pending.
 
 A fresh operating point of the whole chain is fragile. Every RF deck, the headroom deck
 among them, reads its trim table at 27 C and 2.5 V, reaches its corner by a DC
@@ -200,16 +188,16 @@ top plate to the LOADTAP pin.
 | VDD | Metal1 | top end of XRTOP |
 | GND | Metal1 | ring around the array |
 
-`signoff run signoff/lna.toml` ended in SIGNOFF PASS on the extracted layout in the CI run
-of commit aa1b1ab:
+`signoff run signoff/lna.toml` ended in SIGNOFF PASS on the extracted layout in `.ci/run`
+on a clean clone of commit 5248334:
 
 | Item | Result |
 |---|---|
 | DRC, the kit's KLayout deck | no error |
 | LVS | match |
 | area | 115806 um2 |
-| extracted wiring capacitance | 1030 fF |
-| lna_noise_figure | 2.00 dB worst, at fast_hot (at most 3.0 dB) |
+| extracted wiring capacitance | 1031 fF |
+| lna_noise_figure | 2.01 dB worst, at fast_hot (at most 3.0 dB) |
 | planted fault layout_lna_base_resistor | caught by LVS |
 
 ## Bias cell layout
@@ -236,15 +224,15 @@ switches on PG and PC, and the start-up row leaves room on its right for the ser
 in the XMSW pull-up and the switches of the VDD-fed branches (XRFC with XQFL, and XQTF).
 
 Every port is labelled on its Metal3 lane. `signoff run signoff/ptat_bias.toml` ended in
-SIGNOFF PASS on the extracted layout in the CI run of commit aa1b1ab:
+SIGNOFF PASS on the extracted layout in `.ci/run` on a clean clone of commit 5248334:
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | no violation |
-| LVS | 14 ports match |
-| extraction | 3407 fF of wiring capacitance, no wire resistance |
-| area | 108204 um2 |
-| bias_startup | 0.69 us worst, at fast_hot and -20 C (at most 2 us) |
+| LVS | 17 ports match |
+| extraction | 5581 fF of wiring capacitance, no wire resistance |
+| area | 122931 um2 |
+| bias_startup | 0.68 us worst, at fast_hot and -20 C (at most 2 us) |
 | planted fault layout_base_resistor | caught by LVS |
 
 `make doc/layout_ptat_bias.png` renders the picture below with layout/picture.py.
