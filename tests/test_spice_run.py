@@ -23,8 +23,12 @@ def test_a_clean_log_is_returned(tmp_path):
     assert "gain_db" in finish(tmp_path, LOG)
 
 
-def test_a_warned_singular_matrix_during_gmin_stepping_passes(tmp_path):
-    text = "Warning: singular matrix:  check node xfe.vb\n" + LOG
+@pytest.mark.parametrize("warning", [
+    "Warning: singular matrix:  check node xfe.vb",
+    "OSDI(Warning: singular matrix:  check node n.xfe.xbias.x11.nsg13_hv_pmos#NOI",
+])
+def test_a_warned_singular_matrix_during_gmin_stepping_passes(tmp_path, warning):
+    text = warning + "\n" + LOG
     assert spice_run.figures(finish(tmp_path, text), ["gain_db"])["gain_db"] == [pytest.approx(26.422764378)]
 
 

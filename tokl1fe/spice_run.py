@@ -7,10 +7,11 @@ import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$")
-# a singular matrix that ngspice only warns of, while gmin stepping goes on, is not a failure;
+# a singular matrix that ngspice only warns of, while gmin stepping goes on, is not a failure,
+# also where the warning shares its line with the OSDI models' own output;
 # the decks check their operating point against the trim continuation themselves
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                     r"^(?!\s*warning:).*singular matrix", re.IGNORECASE)
+                     r"(?<!warning: )singular matrix", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
