@@ -46,7 +46,7 @@ so Q lags I by a quarter LO period from every start.
 ## Results
 
 The figures below are from `.ci/run` on a clean clone of commit 5248334 with an empty HOME
-(CIRUN). The LNA core and the bias cell are simulated from their extracted layouts, with
+and CI=true, on 8 cores. The LNA core and the bias cell are simulated from their extracted layouts, with
 Magic's wiring capacitance and no wire resistance, as `make extracted` reduces them. The
 divider, both LO buffers, both mixers and both low-pass filters are simulated from their
 schematics with estimated wire loads. Each figure is the worst of its corner, over the
@@ -56,9 +56,47 @@ corner by a DC continuation and measures at the code it returns. The rows iip3,
 iip3_stretch and dsb_noise_figure come from the Verilog-A model of the I channel, fitted
 at each corner to the block benches on the same netlists. The locked conversion rows judge
 the I channel, and supply_current the whole front end with both channels and the divider.
-VERDICT
+signoff/lna.toml and signoff/ptat_bias.toml ended in SIGNOFF PASS. In signoff/tokl1fe.toml
+every row was met but model_agreement, whose agreement bench stopped at tt and one more
+corner on a singular-matrix warning that ngspice printed during gmin stepping and that the
+deck runner then read as a failure, so that run ended in SIGNOFF FAIL for tokl1fe.toml. The
+runner was mended in the next commit. The figures
+of model_agreement below are the difference of two figures in that run's logs, the model's
+conversion gain from its model deck and the transistors' from the agreement bench's
+conversion deck. No finished agreement bench has printed them yet. iip3_stretch is printed as missed at tt and
+slow_cold and gates nothing.
 
-TABLE
+| Row | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| conversion_gain_typical | 26.42 dB |  |  | at least 22 dB |
+| conversion_gain | 26.42 dB | 24.91 dB | 24.82 dB | at least 22 dB |
+| supply_current | 12.43 mA |  |  | at most 14 mA |
+| lna_noise_figure | 1.98 dB | 1.98 dB | 2.01 dB | at most 3.0 dB |
+| input_match | -27.62 dB | -23.30 dB | -20.22 dB | at most -10 dB |
+| lna_stability | 184 | 164 | 210 | at least 1.0 |
+| hbt_vce | 1.38 V | 1.37 V | 1.42 V | at most 1.5 V |
+| lna_current_trimmed | 3.03 % | 2.66 % | 3.85 % | at most 5 % (20 samples) |
+| bias_startup | 0.658 us | 0.585 us | 0.689 us | at most 2.0 us |
+| bias_loop_stability | -9.72 dB | -9.71 dB | -9.76 dB | at most -6 dB |
+| iip3 (model) | -14.51 dBm | -14.16 dBm | -11.61 dBm | at least -18 dBm |
+| iip3_stretch (model, stretch) | -14.51 dBm | -14.16 dBm | -11.61 dBm | at least -14 dBm |
+| dsb_noise_figure (model, Friis estimate, stretch) | 2.46 dB | 2.65 dB | 2.67 dB | at most 3.5 dB |
+| model_agreement | 0.02 dB | 0.12 dB | 0.08 dB | at most 1.0 dB |
+| lna_stability_common_mode | 1.98 | 2.09 | 1.82 | at least 1.0 |
+| lna_stability_common_mode_mu | 1.23 | 1.25 | 1.21 | at least 1.0 |
+| conversion_gain_q | 26.42 dB | 24.91 dB | 24.82 dB | at least 22 dB |
+| iq_gain_error | 0.000 dB | 0.000 dB | 0.000 dB | at most 0.5 dB |
+| iq_phase_error | 0.001 deg | 0.002 deg | 0.000 deg | at most 3 deg |
+| lna_noise_figure_hot_low | 2.31 dB | 2.65 dB | 2.02 dB | at most 3.0 dB |
+| input_match_hot_low | -27.61 dB | -22.72 dB | -20.37 dB | at most -10 dB |
+| lna_noise_figure_cold_high | 1.72 dB | 1.98 dB | 1.49 dB | at most 3.0 dB |
+| input_match_cold_high | -27.49 dB | -23.43 dB | -20.26 dB | at most -10 dB |
+| reference_loop_phase_margin | 64.61 deg | 64.16 deg | 64.90 deg | at least 45 deg |
+| reference_loop_gain_margin | 31.01 dB | 32.49 dB | 29.59 dB | at least 10 dB |
+| reference_pmos_saturation | 0.130 V | 0.106 V | 0.131 V | at least 0 V |
+| reference_loop_release | 2.50 us | 2.56 us | 2.35 us | at most 5 us |
+| lo_quadrature | 1.17 deg (20 samples) | not run | not run | at most 2 deg |
+| divider_sensitivity | 43.56 mVpp | 43.57 mVpp | 43.55 mVpp | at most 250 mVpp |
 
 The conversion window runs from 0.3 to 2.3 us, two periods of the 1 MHz baseband. The
 I/Q errors of the conversion bench come from nominal devices and are near zero, because
@@ -108,18 +146,18 @@ from the chain transient. The agreement bench (`tokl1fe.agreement_bench`) fits t
 in the same way and runs the conversion bench's own deck beside it. The DSB noise figure is
 a Friis estimate from each block's .noise, because ngspice has no periodic noise analysis.
 
-The model's figures and the transistors' conversion at each corner, from the same CI run:
+The model's figures and the transistors' conversion at each corner, from the same run of `.ci/run`:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| conversion gain, model | 26.42 dB | 25.46 dB | 24.35 dB |
-| conversion gain, transistors (agreement bench) | 26.40 dB | 25.22 dB | 24.46 dB |
-| IIP3, model two-tone | -14.40 dBm | -14.37 dBm | -11.26 dBm |
-| IIP3 from the fitted cubics | -14.27 dBm | -14.33 dBm | -11.18 dBm |
-| IIP3 of the LNA alone / the mixer alone, referred to the input | +2.6 / -14.4 dBm | -5.8 / -13.7 dBm | -0.5 / -11.5 dBm |
-| DSB noise figure, Friis estimate | 2.18 dB | 2.23 dB | 2.31 dB |
-| LNA noise figure (lna_block) | 1.98 dB | 1.97 dB | 2.00 dB |
-| mixer-alone conversion at zero IF | 9.50 dB | 9.62 dB | 9.44 dB |
+| conversion gain, model | 26.44 dB | 25.03 dB | 24.74 dB |
+| conversion gain, transistors (agreement bench) | 26.42 dB | 24.91 dB | 24.82 dB |
+| IIP3, model two-tone | -14.51 dBm | -14.16 dBm | -11.61 dBm |
+| IIP3 from the fitted cubics | -14.41 dBm | -14.15 dBm | -11.51 dBm |
+| IIP3 of the LNA alone / the mixer alone, referred to the input | +2.2 / -14.3 dBm | -7.2 / -13.2 dBm | -1.0 / -11.9 dBm |
+| DSB noise figure, Friis estimate with both mixers | 2.46 dB | 2.65 dB | 2.67 dB |
+| LNA noise figure (lna_block) | 1.99 dB | 1.98 dB | 2.01 dB |
+| mixer-alone conversion at zero IF | 9.60 dB | 9.71 dB | 9.55 dB |
 
 The mixer's third-order term sets the IIP3 at every corner. The LNA's own term is small and
 changes sign between corners, so its intercept moves widely without moving the cascade
