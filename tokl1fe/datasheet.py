@@ -77,7 +77,7 @@ def configuration(config, root):
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise ReadError(f"{path}: {error}") from error
 
-        # included files come first, so the specification's rows lead
+        # included files come first, so the specification's rows are listed ahead of the project's
         include = data.get("include", [])
         for other in [include] if isinstance(include, str) else include:
             load(other)
