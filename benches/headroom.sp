@@ -26,6 +26,10 @@ RT2 drive2 TRIM2 1k
 RT1 drive1 TRIM1 1k
 RT0 drive0 TRIM0 1k
 
+* enable, 1.2 V CMOS from 1 kohm
+VEN enable GND {vlogic}
+REN enable EN 1k
+
 * rf source, -50 dBm available from 100 ohm differential
 VRFP srcp_emf board dc 0 sin(0 1.4142m {frf})
 VRFN srcn_emf board dc 0 sin(0 -1.4142m {frf})
@@ -41,7 +45,7 @@ RLON lon_emf LON 50
 * front end on its board parts
 XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
-XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
+XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 EN VDD GND tokl1fe
 
 * sense copy of one XMCR finger on the bias cell's own node voltages, because the
 * extracted cell keeps no instance of that name; the copies load nothing

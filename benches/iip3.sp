@@ -28,6 +28,10 @@ RT2 drive2 TRIM2 1k
 RT1 drive1 TRIM1 1k
 RT0 drive0 TRIM0 1k
 
+* enable, 1.2 V CMOS from 1 kohm
+VEN enable GND {vlogic}
+REN enable EN 1k
+
 * two tones from 100 ohm differential, tone_dbm available a tone
 * a tone of P dBm available from 100 ohm has an emf of sqrt(8e-3 100 10^(P/10)) differential
 .param emf={sqrt(0.8*10**(tone_dbm/10))/2}
@@ -47,7 +51,7 @@ RLON lon_emf LON 50
 * front end on its board parts
 XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
-XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
+XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 EN VDD GND tokl1fe
 
 * baseband loads
 CBBIP BBIP GND 2p

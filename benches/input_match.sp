@@ -24,6 +24,10 @@ RT2 drive2 TRIM2 1k
 RT1 drive1 TRIM1 1k
 RT0 drive0 TRIM0 1k
 
+* enable, 1.2 V CMOS from 1 kohm
+VEN enable GND {vlogic}
+REN enable EN 1k
+
 * 100 ohm differential port through a balun of controlled sources
 VRF srcp board dc 0 ac 0.5
 ERF srcn board srcp board -1
@@ -33,7 +37,7 @@ RSN srcn SN 50
 * front end on its board parts
 XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
-XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
+XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 EN VDD GND tokl1fe
 
 * quiet LO from 50 ohm, returned to the board ground
 RLOP LOP board 50

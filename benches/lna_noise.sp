@@ -29,6 +29,10 @@ RT2 drive2 TRIM2 1k
 RT1 drive1 TRIM1 1k
 RT0 drive0 TRIM0 1k
 
+* enable, 1.2 V CMOS from 1 kohm
+VEN enable GND {vlogic}
+REN enable EN 1k
+
 * 100 ohm differential source through a balun of controlled sources
 * the source resistors are noiseless and their 290 K noise is added from the gain,
 * because ngspice-45 puts a resistor with temp=16.85 at 317 K in .noise
@@ -40,7 +44,7 @@ RSN srcn SN 50 noisy=0
 * front end on its board parts
 XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
-XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
+XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 EN VDD GND tokl1fe
 
 * quiet LO from 50 ohm, returned to the board ground
 RLOP LOP board 50

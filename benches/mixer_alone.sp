@@ -7,7 +7,7 @@ mixer alone conversion gain, RF at LO + 1 MHz
 
 * supply and bias
 VDD vdd 0 {vdd}
-XBIAS vb casc imix imixq ilo iloq idiv trim3 trim2 trim1 trim0 core core shift shift vdd 0 ptat_bias
+XBIAS vb casc imix imixq ilo iloq idiv trim3 trim2 trim1 trim0 en core core shift shift vdd 0 ptat_bias
 * Q-channel and divider references as unit diodes
 XQMIXQ imixq imixq 0 0 npn13G2 Nx=1
 XQLOQ iloq iloq 0 0 npn13G2 Nx=1
@@ -17,6 +17,7 @@ RTRIM3 logic1 trim3 1k
 RTRIM2 0 trim2 1k
 RTRIM1 0 trim1 1k
 RTRIM0 0 trim0 1k
+REN logic1 en 1k
 
 * lna base current through the two 20 k isolation resistors
 RVB vb 0 200k

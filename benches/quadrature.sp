@@ -15,12 +15,13 @@ VBUFI vdd vdd_buffer_i 0
 VBUFQ vdd vdd_buffer_q 0
 
 * bias cell at the middle code
-XBIAS vb casc imixi imixq iloi iloq idiv trim3 trim2 trim1 trim0 core core shift shift vdd 0 ptat_bias
+XBIAS vb casc imixi imixq iloi iloq idiv trim3 trim2 trim1 trim0 en core core shift shift vdd 0 ptat_bias
 VTRIMHIGH logic1 0 {vlogic}
 RTRIM3 logic1 trim3 1k
 RTRIM2 0 trim2 1k
 RTRIM1 0 trim1 1k
 RTRIM0 0 trim0 1k
+REN logic1 en 1k
 
 * lna base current through the two 20 k isolation resistors
 RVB vb 0 200k

@@ -24,6 +24,10 @@ RT2 drive2 TRIM2 1k
 RT1 drive1 TRIM1 1k
 RT0 drive0 TRIM0 1k
 
+* enable, 1.2 V CMOS from 1 kohm
+VEN enable GND {vlogic}
+REN enable EN 1k
+
 * port 1, 100 ohm differential and 25 ohm common mode, through a balun of controlled
 * sources: VRF drives the differential mode and VCM the common mode
 VCM cm board dc 0 ac 0
@@ -47,7 +51,7 @@ ICMN GND portn dc 0 ac 0
 * front end on its board parts
 XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
-XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND tokl1fe
+XFE RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 EN VDD GND tokl1fe
 
 * quiet LO from 50 ohm, returned to the board ground
 RLOP LOP board 50

@@ -14,6 +14,7 @@ RT3 logic TRIM3 1k
 RT2 TRIM2 GND 1k
 RT1 TRIM1 GND 1k
 RT0 TRIM0 GND 1k
+REN logic EN 1k
 
 * quiet rf source, 50 ohm a side
 RSP SP board 50
@@ -21,8 +22,8 @@ RSN SN board 50
 XIN SP SN RFP RFN GND rf_input
 XL LEP LEN LOUTP LOUTN LOADTAP GND lna_inductors
 
-XLNA RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA VB CASC VDD GND lna
-XBIAS VB CASC IMIXI IMIXQ ILOI ILOQ IDIV TRIM3 TRIM2 TRIM1 TRIM0 CORE CORE SHIFT SHIFT VDD GND ptat_bias
+XLNA RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA VB CASC EN VDD GND lna
+XBIAS VB CASC IMIXI IMIXQ ILOI ILOQ IDIV TRIM3 TRIM2 TRIM1 TRIM0 EN CORE CORE SHIFT SHIFT VDD GND ptat_bias
 
 * mixer, lo buffer and divider references
 XQMIXI IMIXI IMIXI GND GND npn13G2 Nx=1

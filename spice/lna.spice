@@ -1,4 +1,4 @@
-.subckt lna RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA VB CASC VDD GND
+.subckt lna RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA VB CASC EN VDD GND
 
 * input dc blocks, bottom plate on the pad side, four 60 um squares a side
 * the kit allows at most 5625 um2 of MIM in one device

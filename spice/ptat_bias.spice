@@ -1,5 +1,5 @@
 * PTAT bias cell: delta-Vbe core, trimmed rppd, LNA reference branch
-.subckt ptat_bias VB CASC IMIXI IMIXQ ILOI ILOQ IDIV TRIM3 TRIM2 TRIM1 TRIM0 A AM EF ES VDD GND
+.subckt ptat_bias VB CASC IMIXI IMIXQ ILOI ILOQ IDIV TRIM3 TRIM2 TRIM1 TRIM0 EN A AM EF ES VDD GND
 
 * Q1, 16 units
 * 16:128 rather than 8:64 halves the core's share of the pre-trim spread

@@ -1,7 +1,7 @@
 * tokl1fe top level: LNA, PTAT bias, divide-by-two quadrature LO, two Gilbert mixers, LO buffers and RC low-passes
-.subckt tokl1fe RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 VDD GND
-XLNA RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA VB CASC VDD GND lna
-XBIAS VB CASC IMIXI IMIXQ ILOI ILOQ IDIV TRIM3 TRIM2 TRIM1 TRIM0 CORE CORE SHIFT SHIFT VDD GND ptat_bias
+.subckt tokl1fe RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA LOP LON BBIP BBIN BBQP BBQN TRIM3 TRIM2 TRIM1 TRIM0 EN VDD GND
+XLNA RFP RFN LEP LEN LOUTP LOUTN LOADTAP VCCLNA VB CASC EN VDD GND lna
+XBIAS VB CASC IMIXI IMIXQ ILOI ILOQ IDIV TRIM3 TRIM2 TRIM1 TRIM0 EN CORE CORE SHIFT SHIFT VDD GND ptat_bias
 
 * quadrature lo from 2 x LO
 XDIV LOP LON DIVIP DIVIN DIVQP DIVQN IDIV VDD GND divider

@@ -1,6 +1,6 @@
 * supply, bias cell at the code of the LNA's trim, and the LNA's loads on the bias lines
 VDD vdd 0 {vdd}
-XBIAS vb casc imix imixq ilo iloq idiv trim3 trim2 trim1 trim0 core core shift shift vdd 0 ptat_bias
+XBIAS vb casc imix imixq ilo iloq idiv trim3 trim2 trim1 trim0 en core core shift shift vdd 0 ptat_bias
 * Q-channel and divider references as unit diodes
 XQMIXQ imixq imixq 0 0 npn13G2 Nx=1
 XQLOQ iloq iloq 0 0 npn13G2 Nx=1
@@ -13,6 +13,10 @@ RT3 drive3 trim3 1k
 RT2 drive2 trim2 1k
 RT1 drive1 trim1 1k
 RT0 drive0 trim0 1k
+
+* enable, 1.2 V CMOS from 1 kohm
+VEN enable 0 {vlogic}
+REN enable en 1k
 
 * lna base current through the two 20 k isolation resistors
 RVB vb 0 200k
