@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tokl1fe.toml
 
-.PHONY: setup test model gds extracted conversion iip3 signoff crossings characteristics plots clean
+.PHONY: setup test model gds extracted conversion iip3 iq_mismatch signoff crossings characteristics plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --editable ".[test]"
@@ -40,10 +40,22 @@ doc/layout_%.png: build/gds/%.gds layout/picture.py
 conversion: setup model extracted
 	signoff sim $(CONFIG) conversion --corner tt
 
-# two-tone intercept of the whole front end on transistors at tt, at two tone levels so
-# that the 3:1 slope shows; outside CI (about 15 minutes on 2 cores)
+# two-tone intercept of the whole front end on transistors at every corner, at two tone levels so
+# that the 3:1 slope shows; outside CI (six runs of about half an hour each)
 iip3: setup model extracted
-	signoff sim linearity/iip3.toml iip3 --corner tt --at tone_dbm=-40,-34 -j 2 --out build/iip3
+	signoff sim linearity/iip3.toml iip3 --corner tt,slow_cold,fast_hot --at tone_dbm=-40,-34 -j 3 --out build/iip3
+
+# the conversion with mismatch at tt, eight samples, outside CI (each sample is a whole
+# conversion run, about half an hour)
+IQ_SAMPLES ?= 8
+IQ_JOBS ?= 3
+IQ_LABEL ?= make iq_mismatch on commit $(REVISION), extracted LNA and bias
+
+iq_mismatch: setup model extracted
+	signoff sim balance/iq_mismatch.toml iq_balance --corner tt --samples $(IQ_SAMPLES) -j $(IQ_JOBS) \
+		--out build/iq_mismatch
+	$(PYTHON) -m tokl1fe.iq_balance build/iq_mismatch/spec/iq_balance --label "$(IQ_LABEL)" \
+		--output doc/iq_mismatch.inc
 
 signoff: setup model extracted
 	signoff run $(CONFIG)

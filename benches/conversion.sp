@@ -64,6 +64,7 @@ BBQS bbqs GND v={(v(BBQP)-v(BBQN))*sin(2*pi*fif*time)}
 
 .save v(rfc) v(rfs) v(src_c) v(src_s) v(bbic) v(bbis) v(bbqc) v(bbqs) i(vsup) i(vccl) v(supply) v(board)
 .save v(lop) v(lon) v(xfe.loip) v(xfe.loin) v(xfe.loqp) v(xfe.loqn)
+.save v(bbip) v(bbin) v(bbqp) v(bbqn)
 
 * 10 ps steps hold 32 points of the 2 x LO clock. At 20 ps the time step collapsed at
 * fast_hot within the first 2 ns, wherever the divider's edges fell between steps, while
@@ -115,6 +116,12 @@ meas tran lo_pins_vpp pp lo_pins from=$tsettle to=$tstop
 meas tran lo_quad_i_vpp pp lo_quad_i from=$tsettle to=$tstop
 meas tran lo_quad_q_vpp pp lo_quad_q from=$tsettle to=$tstop
 
+* baseband offsets, the mean over whole IF periods
+let bb_i = v(bbip) - v(bbin)
+let bb_q = v(bbqp) - v(bbqn)
+meas tran bb_i_mean avg bb_i from=$tsettle to=$tstop
+meas tran bb_q_mean avg bb_q from=$tsettle to=$tstop
+
 * settling check, the I channel over each IF period alone
 let tmiddle = (tsettle + tstop)/2
 meas tran first_cos integ v(bbic) from=$&tsettle to=$&tmiddle
@@ -141,8 +148,11 @@ let vccl_ma = -1e3*ilna
 let lo_pins_mvpp = 1e3*lo_pins_vpp
 let lo_quad_i_mvpp = 1e3*lo_quad_i_vpp
 let lo_quad_q_mvpp = 1e3*lo_quad_q_vpp
+let offset_i_mv = 1e3*bb_i_mean
+let offset_q_mv = 1e3*bb_q_mean
 print window_start_us window_stop_us
 print gain_db gain_q_db iq_gain_error_db iq_phase_error_deg iq_phase_error_signed_deg
+print offset_i_mv offset_q_mv
 print rf_ratio_db supply_ma vccl_ma lo_pins_mvpp lo_quad_i_mvpp lo_quad_q_mvpp rf_mv bb_mv bb_q_mv settling_db
 .endc
 .end
