@@ -3,6 +3,10 @@ headroom: collector-emitter voltage of every HBT at the operating point
 .include ../spice/board.spice
 
 .param flo=1.575e9 frf={flo+1e6} alo=125m
+.param dividing=0
+
+* set to 1 where a row asks for the LO running
+VDIVIDING dividing_flag GND {dividing}
 
 * one board supply for VDD and VCCLNA, with VCCL reading VCCLNA as the tester does
 * BPATH is 0 V once v(hold) is 0, and production_trim.inc uses it to trim at 2.5 V
@@ -63,7 +67,7 @@ CBBQP BBQP GND 2p
 CBBQN BBQN GND 2p
 RBBQ BBQP BBQN 20k
 
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 klu
 
 .control
 * the sense copy's drain voltage and saturation voltage are kept from every analysis
@@ -94,5 +98,24 @@ print tracking_vce_v tracking_margin_v sink_vce_v sink_margin_v
 set filetype=ascii
 write op.raw all
 listing e > listing.txt
+let dividing_run = v(dividing_flag)
+let operating_value = -1e3*i(vccl)
+set operating_ma = "$&operating_value"
+
+* The divider's tail nodes ride up on each 2 x LO peak while it divides, so the largest
+* Vce is read from the waveforms as well. The headroom script judges the last 10 ns,
+* 16 clock periods once the divider divides.
+if dividing_run > 0.5
+  tran 5p 20n 0 5p
+  let tran_op_ma = -1e3*i(vccl)[0]
+  let operating_ma = $operating_ma
+  if abs(tran_op_ma/operating_ma - 1) > 1e-3
+    echo "Error: the transient starts with $&tran_op_ma mA in VCCLNA, the operating point has $&operating_ma mA"
+  end
+  let lo_pins = v(lop) - v(lon)
+  meas tran dividing_lo_vpp pp lo_pins
+  set filetype=binary
+  write dividing.raw all
+end
 .endc
 .end

@@ -585,6 +585,17 @@ LO input bias headroom
    1.9 V. A diode-connected unit above it takes one Vbe off. Found in the hand analysis
    before simulation.
 
+Vce while the divider divides
+   The headroom bench read every HBT at its operating point with the LO at rest. With
+   the 2 x LO running, a 20 ns transient of the whole chain at fast_hot, -20 C and
+   2.75 V gave 1.514 V on the clock-buffer tail XQCT, whose collector rides up on each
+   clock peak, and 1.502 V on the I mixer's RF pair, whose collectors follow the higher
+   quad base on each LO peak (``signoff sim headroom`` with dividing=1 on the schematic).
+   The clock buffer's input bias was moved from VDD - 0.6 V to VDD - 0.7 V (XRBIAS 6 to
+   7 kohm), and the LO buffer's common resistor from 425 to 525 ohm, which puts its output
+   common mode at VDD - 0.65 V. The same run then gave 1.455 V, now on the latch tails,
+   and 1.366 V at slow_cold.
+
 Model
 -----
 

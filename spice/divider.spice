@@ -6,8 +6,10 @@ XCN CKN BN cap_cmim w=26u l=26u $ as XCP
 XRBP BIAS BP GND rppd w=1u l=19.19u b=0 $ 5 kohm, 100 times the coupling reactance
 XRBN BIAS BN GND rppd w=1u l=19.19u b=0 $ as XRBP
 
-* input bias at VDD - 0.6 V
-XRBIAS VDD BIAS GND rppd w=1u l=23.08u b=0 $ 6 kohm, 0.6 V at 100 uA
+* input bias at VDD - 0.7 V
+* While the divider divides, the clock tail node rides up on each 2 x LO peak, so the
+* bias sits 0.1 V lower than the 0.6 V that kept XQCT within 1.5 V at rest.
+XRBIAS VDD BIAS GND rppd w=1u l=26.92u b=0 $ 7 kohm, 0.7 V at 100 uA
 XQDIODE BIAS BIAS DBIAS GND npn13G2 Nx=1 $ keeps XQBIAS below 1.45 V
 XQBIAS DBIAS IDIV EBIAS GND npn13G2 Nx=1 $ unit device, 1:1 with XQREF
 XREBIAS EBIAS GND GND rppd w=1u l=3.62u b=0 $ 1 kohm, as XREREF

@@ -39,7 +39,7 @@ XQ2A OUTP BN TAIL GND npn13G2 Nx=1
 XQ2B OUTP BN TAIL GND npn13G2 Nx=1
 
 * loads
-XRC VDD CM GND rppd w=4u l=6.31u b=0 $ 425 ohm, output common mode at VDD - 0.55 V
+XRC VDD CM GND rppd w=4u l=7.86u b=0 $ 525 ohm, output common mode at VDD - 0.65 V, so the RF pair below the quad stays within 1.5 V Vce on the LO peaks
 XRLP CM OUTP GND rppd w=4u l=3.60u b=0 $ 250 ohm, 500 mVpp differential into the quad
 XRLN CM OUTN GND rppd w=4u l=3.60u b=0 $ as XRLP
 

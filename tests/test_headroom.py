@@ -1,3 +1,5 @@
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -137,3 +139,65 @@ def test_command_counts_dummies(tmp_path, capsys):
     assert "hbt_count = 2" in out
     assert "dummy_count = 2" in out
     assert "vce_min_v = 0.95000" in out
+
+
+@pytest.fixture(scope="module")
+def dividing(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("dividing")
+    deck = folder / "deck.sp"
+    deck.write_text(read("headroom_dividing.sp"))
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, check=True, capture_output=True, timeout=60)
+    return (folder / "dividing.raw").read_bytes()
+
+
+def test_transient_known_answer(dividing):
+    table = headroom.largest_during(read("headroom_listing.txt"), dividing)
+    assert table[0] == ("q.xp.x1.qnpn13g2", pytest.approx(1.5, abs=2e-3))
+    assert table[1] == ("q.xp.x2.qnpn13g2", pytest.approx(1.25, abs=2e-3))
+
+
+def test_transient_order_of_devices_does_not_pick_the_worst(dividing):
+    lines = read("headroom_listing.txt").splitlines()
+    first = [line for line in lines if "q.xp.x1" in line and line.strip().split()[2].startswith("q.")]
+    rest = [line for line in lines if line not in first]
+    table = headroom.largest_during("\n".join(rest + first), dividing)
+    assert table[0][0] == "q.xp.x1.qnpn13g2"
+
+
+def test_transient_truncated_fails(dividing):
+    with pytest.raises(headroom.ReadError, match="bytes"):
+        headroom.largest_during(read("headroom_listing.txt"), dividing[:-8])
+
+
+def test_transient_without_binary_section_fails(dividing):
+    with pytest.raises(headroom.ReadError, match="binary"):
+        headroom.largest_during(read("headroom_listing.txt"), dividing.replace(b"Binary:", b"Values:"))
+
+
+def test_transient_complex_data_fails(dividing):
+    with pytest.raises(headroom.ReadError, match="real"):
+        headroom.waveforms(dividing.replace(b"Flags: real", b"Flags: complex"))
+
+
+def test_command_prints_dividing_figure_only_with_a_transient(tmp_path, capsys, dividing):
+    (tmp_path / "listing.txt").write_text(read("headroom_listing.txt"))
+    (tmp_path / "op.raw").write_text(read("headroom_op.txt"))
+    assert headroom.main(["--dir", str(tmp_path)]) == 0
+    assert "vce_dividing_max_v" not in capsys.readouterr().out
+    (tmp_path / "dividing.raw").write_bytes(dividing)
+    assert headroom.main(["--dir", str(tmp_path)]) == 0
+    figure = re.search(r"^vce_dividing_max_v = (\S+)$", capsys.readouterr().out, re.MULTILINE)
+    assert float(figure[1]) == pytest.approx(1.5, abs=2e-3)
+
+
+def test_transient_judged_from_its_start_time(dividing):
+    # c is 1.2 V + 0.3 V sin(2 pi 1 MHz t): it peaks at 1.25 us and stays below 1.2 V from 1.5 to 2 us
+    later = dict(headroom.largest_during(read("headroom_listing.txt"), dividing, start=1.5e-6))
+    assert later["q.xp.x1.qnpn13g2"] == pytest.approx(1.2, abs=2e-3)
+    earlier = dict(headroom.largest_during(read("headroom_listing.txt"), dividing, start=1.2e-6))
+    assert earlier["q.xp.x1.qnpn13g2"] == pytest.approx(1.5, abs=2e-3)
+
+
+def test_transient_after_its_end_fails(dividing):
+    with pytest.raises(headroom.ReadError, match="ends before"):
+        headroom.largest_during(read("headroom_listing.txt"), dividing, start=1.0)

@@ -1,4 +1,5 @@
-"""Collector-emitter voltage of every HBT at the operating point, from an ngspice run.
+"""Collector-emitter voltage of every HBT at the operating point, and its largest value
+over a transient with the LO running, from an ngspice run.
 
 The deck writes the expanded netlist (``listing e``) and the operating point as an
 ASCII raw file. Each bipolar instance is found in the listing with its collector and
@@ -12,6 +13,8 @@ import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 
 class ReadError(ValueError):
@@ -104,6 +107,61 @@ def collector_emitter(listing, raw, last=False):
     return sorted(table, key=lambda pair: -pair[1])
 
 
+def waveforms(data):
+    """{node: samples} of the voltages in an ngspice binary raw file of one real analysis."""
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ReadError("the transient raw file has no binary section")
+    header = data[:marker].decode("ascii", errors="replace")
+    fields = dict(re.findall(r"(?im)^(flags|no\. variables|no\. points):\s*(.*?)\s*$", header))
+    fields = {key.lower(): value for key, value in fields.items()}
+    if fields.get("flags", "").split()[:1] != ["real"]:
+        raise ReadError(f"the transient raw file is not real data: {fields.get('flags')!r}")
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise ReadError("the transient raw file gives no variable or point count") from None
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+(\S+)", re.split(r"(?m)^Variables:\s*$", header)[-1])
+    if len(names) != count or points < 1:
+        raise ReadError(f"{len(names)} variables listed, {count} announced, {points} points")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise ReadError(f"the binary section holds {len(body)} bytes, not {8 * count * points}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise ReadError("the transient holds a value that is not finite")
+    nodes = {"0": np.zeros(points), "gnd": np.zeros(points)}
+    if names[0][1].lower() == "time":
+        nodes["time"] = values[:, 0]
+    for index, (name, kind) in enumerate(names):
+        if kind.lower() == "voltage":
+            match = re.fullmatch(r"v\((.*)\)", name.lower())
+            nodes[match[1] if match else name.lower()] = values[:, index]
+    return nodes
+
+
+def largest_during(listing, data, start=0.0):
+    """[(device, largest vce)] over a transient from start on, for every bipolar but the
+    shorted dummies, highest first."""
+    nodes = waveforms(data)
+    if "time" not in nodes:
+        raise ReadError("the transient raw file has no time axis")
+    kept = nodes["time"] >= start
+    if not np.any(kept):
+        raise ReadError(f"the transient ends before {start} s")
+    nodes = {node: samples[kept] for node, samples in nodes.items()}
+    table = []
+    for device, (collector, base, emitter) in bipolars(listing).items():
+        if shorted((collector, base, emitter)):
+            continue
+        if collector not in nodes or emitter not in nodes:
+            raise ReadError(f"{device}: no waveform for node {collector if collector not in nodes else emitter}")
+        table.append((device, float(np.max(nodes[collector] - nodes[emitter]))))
+    if not table:
+        raise ReadError("every bipolar device in the listing is a shorted dummy")
+    return sorted(table, key=lambda pair: -pair[1])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -111,6 +169,10 @@ def main(argv=None):
     parser.add_argument("--raw", default="op.raw")
     parser.add_argument("--last-point", action="store_true",
                         help="take the final point of a DC sweep (the supply reached by continuation)")
+    parser.add_argument("--transient", default="dividing.raw",
+                        help="binary raw file of a transient with the LO running, read where the deck wrote one")
+    parser.add_argument("--transient-start", type=float, default=10e-9,
+                        help="time from which the transient is judged, once the divider divides (s)")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     try:
@@ -119,6 +181,9 @@ def main(argv=None):
         table = collector_emitter(listing, raw, args.last_point)
         dummies = sum(shorted(terminals) for terminals in bipolars(listing).values())
         sweep_end = operating_point(raw, args.last_point).get("v-sweep")
+        dividing = None
+        if (folder / args.transient).exists():
+            dividing = largest_during(listing, (folder / args.transient).read_bytes(), args.transient_start)
     except (OSError, ReadError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
@@ -130,6 +195,10 @@ def main(argv=None):
     print(f"dummy_count = {dummies}")
     print(f"vce_max_v = {table[0][1]:.5f}")
     print(f"vce_min_v = {table[-1][1]:.5f}")
+    if dividing is not None:
+        for device, vce in dividing[:10]:
+            print(f"vce while dividing {device} {vce:.4f} V")
+        print(f"vce_dividing_max_v = {dividing[0][1]:.5f}")
     return 0
 
 
