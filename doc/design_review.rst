@@ -361,7 +361,7 @@ Review of the quadrature plan
 
 The plan for the quadrature path and power-down was read by hand from the netlists, the
 operating points of a CI run and the kit's npn13G2 card, before any of it was designed.
-Power-down is not built yet, so findings 27 and 30 are open items.
+Findings 27 and 30 were closed later by the enable circuit.
 
 .. list-table::
    :header-rows: 1
@@ -377,7 +377,7 @@ Power-down is not built yet, so findings 27 and 30 are open items.
        at -20 C, and the LNA base must recharge through 20 kOhm into 22.8 pF.
      - high
      - The wake_up row is at most 5 us, measured from the power-down operating point.
-     - Not built: power-down is listed in signoff/pending.
+     - wake_up at -20 and 85 C, every corner.
    * - 28
      - A clock-pair bias that tracks VDD/2 + Vbe leaves the latch clock pairs about
        0.1 V at 2.25 V and -20 C.
@@ -400,10 +400,101 @@ Power-down is not built yet, so findings 27 and 30 are open items.
      - medium
      - The divider's clock bias is a mirrored current through a resistor, with no
        divider from VDD; the switches follow with power-down.
-     - Not built: power-down is listed in signoff/pending.
+     - power_down_current, each branch printed.
    * - 31
      - The LO buffer at a 1.0 mA tail with its old loads gives at most 390 mVpp and lifts
        its output common mode, which raises the mixer RF pair towards 1.5 V.
      - medium
      - Loads of 250 ohm and XRC of 425 ohm.
      - conversion prints the LO at each quad in mVpp; headroom lists the mixer RF pair.
+
+Review of the power-down and CI plan
+------------------------------------
+
+With the quadrature path signed off, the plan for power-down, the CI time and the drawn
+macro was read by hand from the netlists, the operating points and the logs of the CI
+run of commit 3fd78dc. Findings 27 and 30 above are closed by the enable circuit that
+came from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - iq_gain_error and iq_phase_error come from the nominal conversion, where I and Q
+       are the same netlist, so they read 0.000 dB and 0.001 deg and can't fail. The
+       mixer reference unit alone gives about 0.10 dB sigma of I against Q.
+     - medium
+     - The conversion with mismatch runs outside CI over eight samples at tt with both
+       errors, the image rejection and the baseband offsets. The two rows say that they
+       are nominal.
+     - ``make iq_mismatch``, every sample listed in the datasheet.
+   * - 34
+     - On a 2-core machine the CI run needs 130 to 140 minutes against the 120-minute
+       landing limit once power-down and the drawn blocks are added.
+     - high
+     - One conversion command bench that also prints the model's agreement; the divider
+       fault on a nominal quadrature row; the mixer fault on a model figure from the
+       mixer's own decks; the wake-up on the bias cell and LNA alone; the conversion and
+       trim benches profiled. Budget 180 CPU minutes.
+     - .ci/run prints the CPU time it used; the bench times are in the README.
+   * - 35
+     - The README's results came from a run that ended in SIGNOFF FAIL, with the
+       agreement figures put together from two logs.
+     - low
+     - Results from a run that ends in SIGNOFF PASS.
+     - The README names its run.
+   * - 36
+     - Extraction keeps capacitance only and headroom reads the operating point, so a Vce
+       row on a drawn block reads the same from any layout, while 20 fF more on one
+       divider output is 3.5 deg of quadrature error.
+     - medium
+     - Each drawn block is judged on a figure that wiring capacitance moves: nominal LO
+       quadrature for the divider, LO amplitude at the quads for the buffer, the mixer's
+       own conversion gain for the mixer.
+     - Not built: the divider, LO buffers and mixers are not drawn (signoff/pending).
+   * - 37
+     - hbt_vce reads the divider balanced with the LO at rest. While it divides, the
+       clock-buffer tail rides up on each 2 x LO peak, from 1.41 V to about 1.51 V at
+       fast_hot, -20 C and 2.75 V.
+     - medium
+     - The headroom bench also runs 20 ns with the LO running and reads every HBT's largest
+       Vce. The transient gave 1.514 V on XQCT and 1.502 V on the mixer RF pair, so the
+       clock buffer's input bias moved to VDD - 0.7 V and the LO buffer's output common
+       mode to VDD - 0.65 V.
+     - hbt_vce_dividing at 2.75 V, -20 and 85 C, every corner.
+   * - 38
+     - With EN low no load carries current, so collectors rise towards VDD.
+     - medium
+     - The 1.5 V ceiling judges devices carrying current. An off HBT whose base is held
+       is limited by collector-base breakdown. No base floats with EN low, every HBT's
+       Vce and Vcb are printed with EN low, and the wake-up prints the largest Vce while a
+       device carries more than a tenth of its current.
+     - power_down log (off_vce_max_v, off_vcb_max_v); wake_up log (wake_vce_max_v).
+   * - 39
+     - With the mirror outputs stopped, the five bias lines float and discharge through
+       their diode references as C VT / t, about 9 uA at 1 us and 0.9 uA at 10 us at 85 C.
+     - low
+     - VB and the five bias lines are clamped to GND with EN low, and the current is the
+       mean over the last microsecond of 20 us.
+     - power_down_current, each branch printed.
+   * - 40
+     - An active-high PD from the 1.2 V domain reads 0 V when that domain is unpowered, so
+       the macro draws about 12 mA at trim code 0.
+     - medium
+     - An active-high enable EN. Its level-shift pull-up conducts only while the part
+       runs, and the clamps have VDD-level gates.
+     - power_down_unpowered_logic.
+   * - 41
+     - The model's IIP3 was compared with the transistors at tt alone. The other corners
+       give -14.84 dBm at slow_cold and -13.01 dBm at fast_hot on transistors against
+       the model's -14.16 and -11.61, 1.40 dB optimistic at fast_hot.
+     - medium
+     - ``make iip3`` at every corner, and the model's cubic terms refitted until each
+       corner agrees within 1 dB, or an open item with both figures.
+     - ``make iip3`` at three corners, recorded in the model document.
