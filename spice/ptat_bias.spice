@@ -209,7 +209,7 @@ XMPB PC PC VDD VDD sg13_hv_pmos w=2u l=3u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.7
 * SU stays high until the mirror itself carries current, and the pull-downs then open
 * every branch. The sense is on current rather than on A, because leakage can float A
 * to 0.69 V in a dead cell, enough to turn on an NMOS at ff and -20 C.
-XMSW SU GND VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ about 1.5 uA, weak pull-up
+XMSW SU GND SW VDD sg13_hv_pmos w=0.5u l=20u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ about 1.5 uA, weak pull-up
 XMPS SS PG VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u $ a quarter unit, 3.1 uA
 XMCS SN PC SS VDD sg13_hv_pmos w=10u l=1u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u $ as XMC1, a quarter
 XMND SN SN GND GND sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ diode of the sense mirror
@@ -244,11 +244,34 @@ XCM X BREF cap_cmim w=20e-6 l=20e-6 $ 0.6 pF Miller, with the 80 kohm an integra
 * second state with X at ground and 10 mA in the LNA.
 XQFL FC X EF GND npn13G2 Nx=4 $ follower, four fingers for a lower Vbe; EF meets ES outside the cell
 XRFC VDD FC GND rppd w=1e-6 l=15e-6 b=0 $ 3.9 kohm, holds the follower near 1 V Vce
-XRSH ES VB GND rppd w=1e-6 l=17.6e-6 b=0 $ 4.63 kohm, as the LNA's XRTOP, 0.48 V/V of X against VDD
+XRSH ES SH GND rppd w=1e-6 l=17.6e-6 b=0 $ 4.63 kohm, as the LNA's XRTOP, 0.48 V/V of X against VDD
 XQTF VDD CASC ET GND npn13G2 Nx=1 $ copies CASC one Vbe down
-XRTR ET DT GND rppd w=1e-6 l=19.1e-6 b=0 $ 5.0 kohm, as the LNA's XRBOT
+XRTR ET TR GND rppd w=1e-6 l=19.1e-6 b=0 $ 5.0 kohm, as the LNA's XRBOT
 XQTD DT DT GND GND npn13G2 Nx=1 $ diode of the tracking mirror
 XMNT DT SN GND GND sg13_hv_nmos w=18u l=2u ng=2 as=6.84p ad=3.42p ps=37.52u pd=18.76u $ 56 uA PTAT off the diode, takes 0.26 V off the shift
 XQTS VB DT GND GND npn13G2 Nx=1 $ (CASC - 2 Vbe) / 5 kohm out of VB through XRSH
 
+* power-down
+* EN is a 1.2 V level and the cell has no 1.2 V supply, so one NMOS turns it into PD,
+* which swings from GND to VDD and is high with EN low. RUN is its inverse.
+* With EN low the LNA divider is open and CASC sits at VDD, which forward-biases the
+* collector junction of XQRC. X is therefore taken to VDD rather than to GND, and the
+* follower and tracking branches are opened in their emitter paths.
+XMEN PD EN GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ thick oxide, PD sees VDD
+XMPU PD GND VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ 1.2 uA at tt, 0.7 to 1.9 uA over the corners, drawn only while EN is high
+XMRP RUN PD VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ inverter, no static current on a full-swing input
+XMRN RUN PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ as XMRP
+XMSE SW PD VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ opens the start-up pull-up, small beside XMSW
+XMCU SU PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ holds SU low, so the start-up can't restart the core
+XMPGU PG RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ mirror gate to VDD
+XMPCU PC RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ cascode gate to VDD
+XMXU X RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ holds the follower base at VDD
+XMSH SH RUN VB GND sg13_hv_nmos w=20u l=0.5u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u $ follower emitter switch, 8 mV at 50 uA
+XMTR TR RUN DT GND sg13_hv_nmos w=20u l=0.5u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u $ tracking switch, 16 mV at 0.1 mA, about the drop of the LNA's divider switch
+XMVB VB PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ holds both LNA devices off
+XMOMI IMIXI PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ output clamps, so no line discharges through its diode reference
+XMOMQ IMIXQ PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMOLI ILOI PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMOLQ ILOQ PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMOD IDIV PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 .ends ptat_bias
