@@ -3,7 +3,7 @@ power_down: whole front end with EN falling after start-up, supply current and e
 .include ../spice/board.spice
 
 * one board supply, ramped from zero, with VDD and VCCLNA read apart
-VSUP supply board dc {vdd} pwl(0 0 10u {vdd})
+VSUP supply board pwl(0 0 10u {vdd})
 VVDD supply supply_vdd 0
 VCCL supply supply_lna 0
 XPVDD supply_vdd VDD GND pin
@@ -11,14 +11,14 @@ XPVCC supply_lna VCCLNA GND pin
 XPGND board ground_pin
 
 * trim code 8, the middle of the range, held through power-down
-VT3 logic GND dc {vlogic} pwl(0 0 10u {vlogic})
+VT3 logic GND pwl(0 0 10u {vlogic})
 RT3 logic TRIM3 1k
 RT2 TRIM2 GND 1k
 RT1 TRIM1 GND 1k
 RT0 TRIM0 GND 1k
 
 * enable, 1.2 V CMOS from 1 kohm, up with the supply and down at 20 us in 10 ns
-VEN enable GND dc {vlogic} pwl(0 0 10u {vlogic} 20u {vlogic} 20.01u 0)
+VEN enable GND pwl(0 0 10u {vlogic} 20u {vlogic} 20.01u 0)
 REN enable EN 1k
 
 * quiet rf and lo sources, 50 ohm a side

@@ -3,7 +3,7 @@ power_down_unpowered: whole front end ramped up with EN and the trim pins at 0 V
 .include ../spice/board.spice
 
 * one board supply, ramped from zero, with VDD and VCCLNA read apart
-VSUP supply board dc {vdd} pwl(0 0 10u {vdd})
+VSUP supply board pwl(0 0 10u {vdd})
 VVDD supply supply_vdd 0
 VCCL supply supply_lna 0
 XPVDD supply_vdd VDD GND pin

@@ -3,21 +3,21 @@ wake_up: PTAT bias and LNA through an EN cycle after a 10 us supply ramp
 .include ../spice/board.spice
 
 * supplies ramp from zero, VCCLNA read on its own
-VSUP supply board dc {vdd} pwl(0 0 10u {vdd})
+VSUP supply board pwl(0 0 10u {vdd})
 VCCL supply supply_lna 0
 XPVDD supply VDD GND pin
 XPVCC supply_lna VCCLNA GND pin
 XPGND board ground_pin
 
 * trim code 8, logic supply ramps with the rest and holds the code through the cycle
-VT3 logic GND dc {vlogic} pwl(0 0 10u {vlogic})
+VT3 logic GND pwl(0 0 10u {vlogic})
 RT3 logic TRIM3 1k
 RT2 TRIM2 GND 1k
 RT1 TRIM1 GND 1k
 RT0 TRIM0 GND 1k
 
 * enable, up with the supply, low from 15 to 35 us, 10 ns edges
-VEN enable GND dc {vlogic} pwl(0 0 10u {vlogic} 15u {vlogic} 15.01u 0 35u 0 35.01u {vlogic})
+VEN enable GND pwl(0 0 10u {vlogic} 15u {vlogic} 15.01u 0 35u 0 35.01u {vlogic})
 REN enable EN 1k
 
 * quiet rf source, 50 ohm a side
