@@ -10,6 +10,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/
 LAYERS = {
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
     "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "GatPoly": (5, 0), "Cont": (6, 0), "ThickGateOx": (44, 0),
 }
 PIN = 2
 TEXT = 25
@@ -35,6 +36,10 @@ EMITTER_TRUNK = 42.0
 
 RING_BOTTOM = -4.8
 RING_TOP = 106.6
+
+# XMEN, the divider's switch, with its sources on the GND line
+SWITCH_X = -74.0
+SWITCH_Y = 114.75
 
 # tank, as XCTANK and XRTANKP/XRTANKN of spice/lna.spice
 TANK_CAP_SIDE = 28.0
@@ -350,10 +355,41 @@ def draw_divider(draw, npn, casc_y):
     draw.vline("Metal2", -57.5, 121.0, 131.75, 0.7)
     draw.via("Metal1", "Metal2", -57.5, 121.0, 2, 1)
 
-    # QD2 emitter to the GND riser
-    draw.vline("Metal2", -62.0, 113.7, 120.0, 0.7)
-    draw.hline("Metal2", -62.35, -36.0, 114.0, 0.6)
+    # QD2 emitter to the drains of XMEN, its sources to the GND riser
+    draw.vline("Metal2", -62.0, 116.0, 120.0, 0.7)
+    draw.hline("Metal2", SWITCH_X + 0.83, -61.65, 116.2, 0.4)
+    draw_switch(draw)
+    draw.hline("Metal2", SWITCH_X, -36.0, 114.0, 0.6)
     draw.via("Metal2", "Metal5", -36.0, 114.0)
+
+
+def draw_switch(draw):
+    """XMEN left of the diodes: four 10 um fingers, sources joined below, gate strap above"""
+    x, y = SWITCH_X, SWITCH_Y
+    draw.place(draw.pcell("nmosHV", w="40u", l="0.5u", ng=4), x, y)
+    draw.box("ThickGateOx", x - 0.6, y - 1.3, x + 4.4, y + 11.2)
+    sources = [0.15, 1.91, 3.67]
+    drains = [1.03, 2.79]
+    gates = [0.59, 1.47, 2.35, 3.23]
+
+    # sources down to a bar on y = 114, with a substrate tie at its left
+    for strip in sources:
+        draw.box("Metal1", x + strip - 0.08, y - 0.9, x + strip + 0.08, y)
+    draw.box("Metal1", x - 1.6, y - 0.9, x + 3.75, y - 0.6)
+    draw.place(draw.pcell("ptap1", w="1u", l="3u"), x - 2.4, y - 1.0)
+    for strip in sources:
+        draw.via("Metal1", "Metal2", x + strip, y - 0.75, 1, 1)
+
+    # drains onto the DBOT line
+    for strip in drains:
+        draw.via("Metal1", "Metal2", x + strip, 116.2, 1, 1)
+
+    # gate strap, EN on its Metal1
+    bar = y + 10.18
+    draw.box("GatPoly", x + 0.34, bar, x + 3.48, bar + 0.48)
+    for gate in gates:
+        draw.box("Cont", x + gate - 0.08, bar + 0.16, x + gate + 0.08, bar + 0.32)
+    draw.pin("Metal1", "EN", x + 0.44, bar + 0.11, x + 3.38, bar + 0.37)
 
 
 def draw_decoupling(draw):
