@@ -322,11 +322,23 @@ BRANCHES = {  # mirror drain, cascode drain
 MIDS = ["S1", "S2", "SR", "SMI", "SMQ", "SLI", "SLQ", "SD"]
 OUTS = ["AM", "PG", "X", "IMIXI", "IMIXQ", "ILOI", "ILOQ", "IDIV"]
 
-# room kept clear for the power-down switches that follow: NMOS on PG and PC left of the
-# mirror and start-up rows, out of the well, and a stretch of the start-up row for the
-# series switch in XMSW's pull-up and the switches of the VDD-fed XRFC/XQFL and XQTF
-SWITCH_ROOM_LEFT = 24.0
-SWITCH_ROOM_STARTUP = 30.0
+# left edge of the PMOS rows and their well
+PMOS_LEFT = 24.0
+
+# power-down devices, (drain, gate, source, size)
+POWER_DOWN_NMOS = [
+    ("PD", "EN", "GND", dict(w="1u", ng=1)), ("RUN", "PD", "GND", dict(w="1u", ng=1)),
+    ("SU", "PD", "GND", dict(w="1u", ng=1)), ("VB", "PD", "GND", dict(w="1u", ng=1)),
+    ("IMIXI", "PD", "GND", dict(w="1u", ng=1)), ("IMIXQ", "PD", "GND", dict(w="1u", ng=1)),
+    ("ILOI", "PD", "GND", dict(w="1u", ng=1)), ("ILOQ", "PD", "GND", dict(w="1u", ng=1)),
+    ("IDIV", "PD", "GND", dict(w="1u", ng=1)),
+    ("SH", "RUN", "VB", dict(w="20u", ng=2)), ("TR", "RUN", "DT", dict(w="20u", ng=2)),
+]
+POWER_DOWN_PMOS = [
+    ("SW", "PD", "VDD", dict(w="1u", l="0.5u", ng=1)), ("PD", "GND", "VDD", dict(w="0.5u", l="20u", ng=1)),
+    ("RUN", "PD", "VDD", dict(w="1u", l="0.5u", ng=1)), ("PG", "RUN", "VDD", dict(w="1u", l="0.5u", ng=1)),
+    ("PC", "RUN", "VDD", dict(w="1u", l="0.5u", ng=1)), ("X", "RUN", "VDD", dict(w="1u", l="0.5u", ng=1)),
+]
 
 # trim units and the fixed part of the PTAT resistor, um
 UNIT_L = 1.425
@@ -429,20 +441,34 @@ def draw(layout):
 
     # level shift, cascode-gate and follower resistors, emitter resistor
     y = band.top + 16.0
-    lanes = {"PC": -1.2, "DPC": -1.95, "VDD": -2.7, "FC": -3.45, "ES": -4.2, "VB": -4.95,
-             "ET": -5.7, "DT": -6.45, "EREF": -7.2, "GND": -7.95}
+    lanes = {"PC": -1.2, "DPC": -1.95, "VDD": -2.7, "FC": -3.45, "ES": -4.2, "SH": -4.95,
+             "ET": -5.7, "TR": -6.45, "EREF": -7.2, "GND": -7.95}
     x = 0.0
     for kind, size, nets in (("rppd", dict(w="0.5u", l="25u", b=9), ("PC", "DPC")),
                              ("rppd", dict(w="1u", l="15u", b=0), ("VDD", "FC")),
-                             ("rppd", dict(w="1u", l="17.6u", b=0), ("ES", "VB")),
-                             ("rppd", dict(w="1u", l="19.1u", b=0), ("ET", "DT")),
+                             ("rppd", dict(w="1u", l="17.6u", b=0), ("ES", "SH")),
+                             ("rppd", dict(w="1u", l="19.1u", b=0), ("ET", "TR")),
                              ("rsil", dict(w="10u", l="10u"), ("EREF", "GND"))):
         box = above.resistor(kind, x, y, size, nets, lanes)
         x += box.width() + 3.0
     above.reach(x)
 
-    # replica, follower and tracking mirror beside the reference array
+    # power-down NMOS: EN level shift, clamps and the follower and tracking switches
     y += 35.0
+    nets = ["GND", "PD", "RUN", "SU", "VB", "IMIXI", "IMIXQ", "ILOI", "ILOQ", "IDIV", "SH", "TR", "DT"]
+    lanes = {(net, "sd"): -0.8 - 0.75 * n for n, net in enumerate(nets)}
+    lanes.update({("EN", "g"): 11.2, ("PD", "g"): 11.95, ("RUN", "g"): 12.7})
+    x = 0.0
+    for drain, gate, source, size in POWER_DOWN_NMOS:
+        above.tap("ptap1", x, y, 3 if size["w"] == "1u" else 9, "GND", lanes["GND", "sd"])
+        x += 3.0
+        box = above.mos("nmosHV", x, y, dict(l="0.5u", **size), (drain, gate, source), lanes)
+        x += box.width() + 2.0
+    sheet.box(THICKOX, 2.0, y - 1.0, x - 1.0, y + 11.2)
+    above.reach(x)
+
+    # replica, follower and tracking mirror beside the reference array
+    y += 30.0
     lanes = {("X", "c"): HBT_C, ("FC", "c"): 1.9, ("VDD", "c"): 2.65, ("VB", "c"): 3.4,
              ("EF", "e"): 0.4, ("GND", "e"): -0.4, ("CR", "e"): 4.15, ("ET", "e"): -3.4,
              ("CASC", "b"): HBT_B, ("X", "b"): -1.9, ("DT", "b"): -2.65}
@@ -464,22 +490,23 @@ def draw(layout):
     above.reach(6 * HBT_PITCH_X)
     capacitor(sheet, band, 6 * HBT_PITCH_X + 4.0, y - 30.0, 20.0, 20.0, ("X", "BREF"), "above")
 
-    # PMOS: start-up and cascode-gate devices, right of the room kept for the NMOS switches
-    left = SWITCH_ROOM_LEFT
+    # PMOS: start-up, cascode-gate and power-down devices
+    left = PMOS_LEFT
     y += 10.0
     well_bottom = y - 5.0
     lanes = {("PC", "sd"): -0.8, ("VDD", "sd"): -1.55, ("SU", "sd"): -2.3, ("SS", "sd"): -3.05,
-             ("SN", "sd"): -3.8, ("PC", "g"): 11.2, ("GND", "g"): 11.95, ("PG", "g"): 12.7}
+             ("SN", "sd"): -3.8, ("SW", "sd"): -4.55, ("PD", "sd"): -5.3, ("RUN", "sd"): -6.05,
+             ("PG", "sd"): -6.8, ("X", "sd"): -7.55,
+             ("PC", "g"): 11.2, ("GND", "g"): 11.95, ("PG", "g"): 12.7, ("PD", "g"): 13.45, ("RUN", "g"): 14.2}
     x = left
-    for drain, gate, source, size in (("PC", "PC", "VDD", dict(w="2u", l="3u", ng=1)),
-                                      ("SU", "GND", "VDD", dict(w="0.5u", l="20u", ng=1)),
+    for drain, gate, source, size in [("PC", "PC", "VDD", dict(w="2u", l="3u", ng=1)),
+                                      ("SU", "GND", "SW", dict(w="0.5u", l="20u", ng=1)),
                                       ("SS", "PG", "VDD", dict(w="10u", l="2u", ng=1)),
-                                      ("SN", "PC", "SS", dict(w="10u", l="1u", ng=1))):
+                                      ("SN", "PC", "SS", dict(w="10u", l="1u", ng=1))] + POWER_DOWN_PMOS:
         above.tap("ntap1", x, y, 3, "VDD", lanes["VDD", "sd"])
         x += 3.0
         box = above.mos("pmosHV", x, y, size, (drain, gate, source), lanes)
         x += box.width() + 2.0
-    startup_end = x
     above.reach(x)
 
     # PMOS mirror and cascode arrays, 12.5 uA units, dummies at the row ends
@@ -512,7 +539,6 @@ def draw(layout):
             above.tap("ntap1", x, y, 9, "VDD", supply)
             x += 2.5
             y += 11.4
-    assert x - startup_end >= SWITCH_ROOM_STARTUP, "no room left in the start-up row for the switches"
     above.reach(x)
     sheet.box(NWELL, left - 1.0, well_bottom, x + 1.0, y)
     sheet.box(THICKOX, left - 1.0, well_bottom, x + 1.0, y)
@@ -520,7 +546,7 @@ def draw(layout):
     # spines
     below_spines = ["GND", "BASE", "C2", "E2", "A", "PG", "DPC", "PC", "SU", "SN", "DT", "T3", "T2", "T1", "T0"]
     above_spines = ["GND", "VDD", "PG", "PC", "SU", "SN", "DT", "DPC", "VB", "X", "BREF", "CASC", "FC", "ES",
-                    "EF", "ET", "CR", "EREF"] + MIDS + OUTS[:1] + OUTS[3:] + ["SS"]
+                    "EF", "ET", "CR", "EREF"] + MIDS + OUTS[:1] + OUTS[3:] + ["SS", "PD", "RUN", "EN", "SH", "TR", "SW"]
     below_end = below.finish(below_spines, band, "below")
     above_end = above.finish(above_spines, band, "above")
 
@@ -543,7 +569,7 @@ def draw(layout):
 
     # ports on their lanes
     ports = ["VB", "CASC", "IMIXI", "IMIXQ", "ILOI", "ILOQ", "IDIV", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
-             "A", "AM", "EF", "ES", "VDD", "GND"]
+             "EN", "A", "AM", "EF", "ES", "VDD", "GND"]
     for port in ports:
         for rows, metal in ((above, 3), (below, 3)):
             spans = [(y, span) for (net, y), span in rows.lanes.items() if net == port]
