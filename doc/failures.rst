@@ -560,6 +560,14 @@ Trim range, third attempt
    XRFIX was shortened from 28.6 to 28.0 um, which puts the middle of the range between
    the two tails. Both ends then leave more than half a step (build/trimrun4).
 
+Replica collector clamped with EN low
+   With EN low the LNA divider is open and CASC rises to VDD. A clamp holding X, the
+   replica collector, at GND forward-biased the base-collector junction of XQRC, and
+   0.29 mA flowed from VDD through XRTOP into the clamp at fast_hot, 85 C and 2.75 V
+   (scratch deck of the whole macro, mean over the last microsecond of 20 us after EN
+   fell). X is now pulled to VDD, where CASC already holds it, and XQFL stays off with
+   its base there because XMSH opens its emitter path. The same deck then read 26 nA.
+
 Mixer, LO buffer and low-pass
 -----------------------------
 
