@@ -32,7 +32,9 @@ Block diagram
                              +--+--------+        |  +-------------+   | Q
                              | ptat_bias |        +--| lo_buffer Q |<--+
            TRIM3..TRIM0 ---->|           |--> IMIXI, IMIXQ, ILOI, ILOQ, IDIV
+                     EN ---->|           |    (clamped to GND with EN low)
                              +-----------+
+                     EN also opens the LNA cascode divider
 
 Pins
 ----
@@ -73,6 +75,10 @@ Pins
      - input
      - Trim code in 1.2 V CMOS levels, TRIM3 the MSB. A higher code gives a higher LNA
        current.
+   * - EN
+     - input
+     - Enable in 1.2 V CMOS levels. High runs the part; low or unpowered turns every
+       current off, and the trim pins keep their code.
    * - VDD, GND
      - supply
      - Supply of the bias cell, divider, LO buffers, mixers and low-pass filters.
@@ -96,7 +102,7 @@ Operating conditions
      - -20 C
      - 27 C
      - 85 C
-   * - Trim pin high level (from 1 kohm)
+   * - Trim pin and EN high level (from 1 kohm)
      - 1.08 V
      - 1.2 V
      - 1.32 V
@@ -121,6 +127,67 @@ The board carries Lb (5 nH at a Q of 40) between each 50 ohm side of the source 
 bond wire. Le (3.0 nH a side) and the centre-tapped Ld (8 nH) are taken as lumped parts at
 a Q of 15, and every pin as a 1 nH bond wire and a 0.3 pF pad. All benches include these
 parts.
+
+Enable and power-down
+---------------------
+
+EN drives one thick-oxide NMOS whose drain is pulled up from VDD by a long PMOS, so the
+macro needs no 1.2 V supply. The pull-up conducts only while EN is high (1.2 uA at tt, 0.7
+to 1.9 uA over the corners), and the inverted level swings from GND to VDD to drive every
+switch and clamp. With EN low the PTAT core and its mirrors are held off and the start-up
+pull-up is opened in series, so the start-up can't restart the cell. The level-shift
+follower and the tracking branch are opened in their emitter paths, VB and the five bias
+outputs are clamped to GND, and the LNA's cascode divider is opened by an NMOS on EN inside
+the lna cell. The mixers, LO buffers and divider stop with their bias lines. An SoC whose
+1.2 V domain is unpowered therefore leaves the macro off.
+
+When EN rises the start-up releases the core, which returns to its one operating point at
+the programmed code. The LNA current is back within 2 % in at most 2.72 us and settles
+within 0.002 % of its value before the power-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure (each at its worst corner)
+     - Value
+     - Limit
+     - Condition
+   * - VDD plus VCCLNA current with EN low, mean over 19 to 20 us after EN falls
+     - 0.035 uA
+     - 5 uA
+     - fast_hot, 85 C, 2.75 V
+   * - The same with EN and the trim pins at 0 V through a 10 us VDD ramp
+     - 0.006 uA
+     - 5 uA
+     - fast_hot, 85 C, 2.75 V
+   * - Wake-up, EN rising to PTAT and LNA currents within 2 %
+     - 2.72 us
+     - 5 us
+     - slow_cold, -20 C
+   * - LNA current after an EN cycle against before it
+     - 0.0013 %
+     - 0.5 %
+     - every corner
+
+These figures are from ``signoff sim`` of the power_down, power_down_unpowered and wake_up
+benches at tt, slow_cold and fast_hot on commit 4313f8d, with the LNA core and bias cell
+extracted and the other blocks on their schematics. With EN low at fast_hot and 85 C the
+bias cell leaks 32 nA, the LNA and its divider 1 nA, and each other block under 0.4 nA.
+Collectors rise towards VDD with EN low, so an off HBT sees up to 2.75 V from collector
+to emitter with its base held. The power_down bench lists every HBT's Vce and Vcb in that
+state.
+
+I/Q balance
+-----------
+
+The I and Q channels are built alike, so the nominal conversion gives no gain or phase
+error. Mismatch sets both. ``make iq_mismatch`` runs the conversion bench with mismatch at
+tt over eight samples and lists each sample's gain error (Q less I), phase error (Q
+against I less 90 deg), the image rejection that they give and the differential DC offset
+at each pair of baseband pins. The LO path alone is sampled in CI by the lo_quadrature row.
+
+.. include:: iq_mismatch.inc
 
 Trim procedure
 --------------

@@ -23,8 +23,10 @@ tester from the VCCLNA supply current.
                             VB, │         └────▲─────┘   └─────────┘│   └─────────┘
                            CASC │              │  ┌─────────────┐  │ Q
                           ┌─────┴─────┐        └──┤ lo_buffer Q │◄─┘
-        TRIM3..TRIM0 ────►│ ptat_bias ├──► IMIXI, IMIXQ, ILOI, ILOQ, IDIV
+        TRIM3..TRIM0 ────►│ ptat_bias ├──► IMIXI, IMIXQ, ILOI, ILOQ, IDIV (to GND with EN low)
+                  EN ────►│           │
                           └───────────┘
+                  EN also opens the LNA's cascode divider
 ```
 
 The LNA bias current comes from a reference branch inside ptat_bias that copies one LNA
@@ -290,6 +292,7 @@ SIGNOFF PASS on the extracted layout in `.ci/run` on a clean clone of commit 524
 | BBIP, BBIN | output | I baseband, into 2 pF on each pin and 20 kOhm differential |
 | BBQP, BBQN | output | Q baseband, leading I by 90 deg for RF above the LO, same load |
 | TRIM3..TRIM0 | input | trim code, 1.2 V CMOS levels, TRIM3 the MSB; a higher code gives a higher current |
+| EN | input | enable, 1.2 V CMOS levels; high runs the part, low or unpowered turns every current off and the trim pins keep their code |
 | VDD, GND | supply | 2.25 to 2.75 V |
 
 ## Production trim
@@ -321,7 +324,8 @@ dependencies (NumPy for the model fit, KLayout's Python module for the drawings)
 |---|---|
 | `make conversion` | runs the whole front end at tt and prints `gain_db`, `gain_q_db` and the I/Q errors (about 25 CPU minutes) |
 | `make test` | runs the tests of the trim procedure and of the measurement scripts |
-| `make iip3` | runs the two-tone deck of the whole front end on transistors at tt at two tone levels and prints `iip3_dbm` (outside CI, about 30 minutes on 2 cores) |
+| `make iip3` | runs the two-tone deck of the whole front end on transistors at tt, slow_cold and fast_hot at two tone levels and prints `iip3_dbm` (outside CI, six runs of about half an hour) |
+| `make iq_mismatch` | runs the conversion with mismatch at tt over eight samples and writes each sample's I/Q gain and phase error, image rejection and baseband offsets into doc/iq_mismatch.inc (outside CI, eight runs of about half an hour) |
 | `make model` | compiles model/tokl1fe.va with OpenVAF into build/tokl1fe.osdi, which every run of signoff/tokl1fe.toml loads |
 | `make gds` | draws the LNA core and the bias cell into build/gds, which every configuration reads |
 | `make extracted` | extracts both drawn cells and writes the reduced netlists that signoff/tokl1fe.toml simulates |
