@@ -42,7 +42,8 @@ def test_worst_in_either_order(order):
     entries = [("1", small), ("2", large)]
     worst = iq_balance.worst(dict(entries[index] for index in order))
     assert worst["gain_error_db"] == pytest.approx(-0.2)
-    assert worst["offset_mv"] == pytest.approx(-4.0)
+    assert worst["offset_i_mv"] == pytest.approx(-4.0)
+    assert worst["offset_q_mv"] == pytest.approx(-2.5)
     assert worst["image_rejection_db"] == pytest.approx(min(small["image_rejection_db"], large["image_rejection_db"]))
 
 

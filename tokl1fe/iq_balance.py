@@ -60,8 +60,8 @@ def sample(log):
 
 
 def worst(samples):
-    """The worst of each figure over {name: sample}: largest magnitude of an error or offset,
-    least image rejection."""
+    """The worst of each figure over {name: sample}: largest magnitude of an error or of each
+    channel's offset, least image rejection."""
     if not samples:
         raise ReadError("no sample to judge")
     values = list(samples.values())
@@ -69,7 +69,8 @@ def worst(samples):
         "gain_error_db": max((entry["gain_error_db"] for entry in values), key=abs),
         "phase_error_deg": max((entry["phase_error_deg"] for entry in values), key=abs),
         "image_rejection_db": min(entry["image_rejection_db"] for entry in values),
-        "offset_mv": max((entry[key] for entry in values for key in ("offset_i_mv", "offset_q_mv")), key=abs),
+        "offset_i_mv": max((entry["offset_i_mv"] for entry in values), key=abs),
+        "offset_q_mv": max((entry["offset_q_mv"] for entry in values), key=abs),
     }
 
 
@@ -85,7 +86,7 @@ def table(samples, label):
                     f"{entry['offset_i_mv']:<+10.2f}  {entry['offset_q_mv']:<+10.2f}")
     extreme = worst(samples)
     rows.append(f"   {'worst':<8}  {'':<10}  {extreme['gain_error_db']:<+11.3f}  {extreme['phase_error_deg']:<+12.3f}  "
-                f"{extreme['image_rejection_db']:<9.1f}  {extreme['offset_mv']:<+10.2f}  {'':<10}")
+                f"{extreme['image_rejection_db']:<9.1f}  {extreme['offset_i_mv']:<+10.2f}  {extreme['offset_q_mv']:<+10.2f}")
     rows.append("   ========  ==========  ===========  ============  =========  ==========  ==========")
     return "\n".join(rows) + "\n"
 
