@@ -189,6 +189,14 @@ at each pair of baseband pins. The LO path alone is sampled in CI by the lo_quad
 
 .. include:: iq_mismatch.inc
 
+The run was made on commit ac6b8d8, which has neither the enable circuit nor the LO
+buffer's output common mode at VDD - 0.65 V, with 10 ps steps. In sample 5 the DC
+continuation at 27 C stopped at its first point, so the transient started from its own
+operating point (2.199 mA in VCCLNA at code 7). Its figures are listed as ngspice printed
+them and are left out of the worst row. The worst sample gives 35.4 dB of image rejection,
+0.24 dB of gain error and 1.95 deg of phase error. The generator is ``python3 -m
+tokl1fe.iq_balance``, which ``make iq_mismatch`` calls.
+
 Trim procedure
 --------------
 

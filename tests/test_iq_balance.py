@@ -67,3 +67,18 @@ def test_folder_in_sample_order(tmp_path):
 def test_empty_folder_fails(tmp_path, capsys):
     assert iq_balance.main([str(tmp_path), "--label", "none"]) == 1
     assert "iq_balance:" in capsys.readouterr().err
+
+
+def test_sample_with_an_error_is_listed_but_not_judged():
+    good = iq_balance.sample(log())
+    failed = iq_balance.sample("Error: the continuation ended at 0 V, not 2.5 V\n"
+                               + log().replace("offset_i_mv = 1.500000e+00", "offset_i_mv = -9.000000e+00"))
+    assert failed["errors"] == 1 and good["errors"] == 0
+    assert iq_balance.worst({"1": good, "2": failed})["offset_i_mv"] == pytest.approx(1.5)
+    assert "error" in iq_balance.table({"1": good, "2": failed}, "case").splitlines()[-3]
+
+
+def test_every_sample_failed_fails():
+    failed = iq_balance.sample("Error: timestep too small\n" + log())
+    with pytest.raises(iq_balance.ReadError, match="without an error"):
+        iq_balance.worst({"1": failed})

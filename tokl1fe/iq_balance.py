@@ -50,6 +50,7 @@ def sample(log):
     gain_error = found["gain_q_db"] - found["gain_db"]
     phase_error = found["iq_phase_error_signed_deg"]
     return {
+        "errors": len(re.findall(r"(?m)^Error", log)),
         "gain_db": found["gain_db"],
         "gain_error_db": gain_error,
         "phase_error_deg": phase_error,
@@ -60,11 +61,11 @@ def sample(log):
 
 
 def worst(samples):
-    """The worst of each figure over {name: sample}: largest magnitude of an error or of each
-    channel's offset, least image rejection."""
-    if not samples:
-        raise ReadError("no sample to judge")
-    values = list(samples.values())
+    """The worst of each figure over the samples that ran without an ngspice error: largest
+    magnitude of an error or of each channel's offset, least image rejection."""
+    values = [entry for entry in samples.values() if not entry["errors"]]
+    if not values:
+        raise ReadError("no sample ran without an error")
     return {
         "gain_error_db": max((entry["gain_error_db"] for entry in values), key=abs),
         "phase_error_deg": max((entry["phase_error_deg"] for entry in values), key=abs),
@@ -76,18 +77,19 @@ def worst(samples):
 
 def table(samples, label):
     """An RST table of every sample and the worst, captioned with the run's label."""
-    rows = [f".. table:: I/Q balance with mismatch at tt, {label}", "",
-            "   ========  ==========  ===========  ============  =========  ==========  ==========",
-            "   Sample    Gain (dB)   Q - I (dB)   Phase (deg)   IRR (dB)   I off (mV)  Q off (mV)",
-            "   ========  ==========  ===========  ============  =========  ==========  =========="]
+    rule = "   ========  ==========  ===========  ============  =========  ==========  ==========  ======"
+    rows = [f".. table:: I/Q balance with mismatch at tt, {label}", "", rule,
+            "   Sample    Gain (dB)   Q - I (dB)   Phase (deg)   IRR (dB)   I off (mV)  Q off (mV)  Run",
+            rule]
     for name, entry in samples.items():
         rows.append(f"   {name:<8}  {entry['gain_db']:<10.3f}  {entry['gain_error_db']:<+11.3f}  "
                     f"{entry['phase_error_deg']:<+12.3f}  {entry['image_rejection_db']:<9.1f}  "
-                    f"{entry['offset_i_mv']:<+10.2f}  {entry['offset_q_mv']:<+10.2f}")
+                    f"{entry['offset_i_mv']:<+10.2f}  {entry['offset_q_mv']:<+10.2f}  "
+                    f"{'error' if entry['errors'] else 'ok'}")
     extreme = worst(samples)
     rows.append(f"   {'worst':<8}  {'':<10}  {extreme['gain_error_db']:<+11.3f}  {extreme['phase_error_deg']:<+12.3f}  "
-                f"{extreme['image_rejection_db']:<9.1f}  {extreme['offset_i_mv']:<+10.2f}  {extreme['offset_q_mv']:<+10.2f}")
-    rows.append("   ========  ==========  ===========  ============  =========  ==========  ==========")
+                f"{extreme['image_rejection_db']:<9.1f}  {extreme['offset_i_mv']:<+10.2f}  {extreme['offset_q_mv']:<+10.2f}  ok only")
+    rows.append(rule)
     return "\n".join(rows) + "\n"
 
 
