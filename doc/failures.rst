@@ -593,6 +593,16 @@ LO input bias headroom
    1.9 V. A diode-connected unit above it takes one Vbe off. Found in the hand analysis
    before simulation.
 
+Continuation with KLU in the two-tone and mismatch runs
+   With KLU the DC continuation of production_trim.inc stopped at its first point in the
+   two-tone deck at slow_cold (both tone levels, ``make iip3`` on commit ac6b8d8) and in
+   sample 5 of ``make iq_mismatch`` at tt, each with "timestep too small" on one unit of
+   the LNA's Q1. The transient then started from its own operating point, and ngspice
+   printed figures that the decks' checks mark as errors. The conversion and headroom
+   decks ran through every nominal corner with KLU. The two-tone deck now runs on Sparse
+   with pivrel 1e-5, which ran through slow_cold. The conversion deck keeps KLU, and the
+   failed mismatch sample is listed in the datasheet and left out of its worst row.
+
 Vce while the divider divides
    The headroom bench read every HBT at its operating point with the LO at rest. With
    the 2 x LO running, a 20 ns transient of the whole chain at fast_hot, -20 C and
