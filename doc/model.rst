@@ -5,7 +5,7 @@ model/tokl1fe.va holds one module, ``tokl1fe_model``, that describes the front e
 the RF and LO pins to the baseband pins. It is continuous time and is compiled by OpenVAF
 (``make model`` writes build/tokl1fe.osdi). Its parameters are fitted at each corner by
 the model bench from block benches at that corner, and never from the chain transient of
-the conversion bench, which the agreement bench compares it with.
+the conversion bench, which fits the model in the same way and compares the two.
 
 Equations
 ---------
@@ -119,6 +119,32 @@ model. It prints three figures.
   section 3, equation 7. ngspice has no periodic noise analysis, so the noise of the
   switching transitions is left out.
 
+The conversion bench (tokl1fe/conversion_bench.py) starts benches/conversion.sp on
+transistors, fits the model beside it one block deck at a time, and runs the model's
+conversion deck alone. It prints every figure of the transistor deck, the model's
+``model_gain_db`` and ``cg_error_db``, the magnitude of the difference of the two I-channel
+conversion gains.
+
+The mixer model bench (tokl1fe/mixer_model_bench.py) runs lna_block, mixer_conversion at
+one phase and mixer_static, and no transient of the model. The fitted gm1 cancels from the
+ratio gm3/gm1 = (k3/k1) h\ :sup:`2`, where k1 and k3 are the odd-polynomial terms of the RF
+pair's DC transfer and h the coupling from the mixer pins to its bases, so these decks fix
+every third-order term of the model. The bench prints three intercepts in dBm available
+from the 100 ohm source, each referred to the RF input through the pin division.
+
+=====================  ==================================================================
+figure                 intercept
+=====================  ==================================================================
+``lna_iip3_dbm``       the LNA alone, sqrt(4/3 a1/|a3|)
+``mixer_iip3_dbm``     the mixer alone behind the LNA, sqrt(4/3 gm1/|gm3|) / a1
+``iip3_dbm``           the cascade, sqrt(4/3 a1/|a3 + (gm3/gm1) a1\ :sup:`3`|)
+=====================  ==================================================================
+
+These are the fitted cubics that the model bench also prints in its log. The row
+mixer_iip3 holds ``mixer_iip3_dbm`` to the specification's -18 dBm. Where the LNA's cubic compresses, the cascade's intercept lies
+below the mixer's own, so the mixer must meet the front end's limit alone. Where it
+expands, as at tt, it lifts the cascade a little above the mixer's term.
+
 The model describes the I channel alone. Its LO pins take the LO at its own frequency, in
 place of the divider and the I-channel LO buffer that the transistor circuit has, and the
 mixer block benches drive the LO buffer at the LO from 50 ohm a side. It has no Q channel.
@@ -151,7 +177,7 @@ The column before the re-bias is the I-channel part of commit 54d932a (one mixer
 a side, LO at 1.575 GHz), run by ``signoff sim`` on that commit with this deck and 20 ps
 steps, and its model figure is from the CI run of commit 606dffe. The column after it is
 ``make iip3`` on commit 385deb8 (two mixers at 1.44 mA a side, the divider, 10 ps steps),
-and its model figure is the model bench's fit in ``signoff sim agreement`` at tt on commit
+and its model figure is the model bench's fit in the agreement bench at tt on commit
 1c2e041, which has the same circuit and benches. The slope is that of the lower product between the two levels.
 
 The model is optimistic by 1.6 dB before the re-bias and by 0.96 dB after it at -40 dBm a

@@ -219,3 +219,71 @@ def test_fit_refuses_a_missing_block_result():
     del mixer["lo_transfer"]
     with pytest.raises(KeyError):
         model_fit.fit(lna, mixer, 300.15)
+
+
+def mixer_alone_dbm(a1, gm1, gm3, division):
+    amplitude = math.sqrt(4 / 3 * abs(gm1 / gm3)) / a1 / division
+    return 10 * math.log10(amplitude**2 / 800 / 1e-3)
+
+
+def test_intercepts_of_known_terms():
+    found = model_fit.intercepts(7.0, -10.0, -0.0136 / 0.0093, 0.78)
+    assert found["mixer_iip3_dbm"] == pytest.approx(mixer_alone_dbm(7.0, 0.0093, -0.0136, 0.78), abs=1e-9)
+    assert found["mixer_iip3_dbm"] == pytest.approx(-14.18, abs=0.01)
+    assert found["lna_iip3_dbm"] == pytest.approx(10 * math.log10(4 / 3 * 0.7 / 0.78**2 / 0.8), abs=1e-9)
+    c3 = 0.0093 * -10.0 - 0.0136 * 7.0**3
+    cascade = model_fit.available_dbm(model_fit.intercept_amplitude(7.0 * 0.0093, c3) / 0.78)
+    assert found["iip3_dbm"] == pytest.approx(cascade, abs=1e-9)
+    assert found["iip3_dbm"] < found["mixer_iip3_dbm"]
+
+
+def test_intercepts_catch_a_gain_off_by_two_and_a_swapped_sign():
+    known = model_fit.intercepts(7.0, -10.0, -1.46, 0.78)
+    doubled = model_fit.intercepts(14.0, -20.0, -1.46, 0.78)
+    assert known["mixer_iip3_dbm"] - doubled["mixer_iip3_dbm"] == pytest.approx(20 * math.log10(2), abs=1e-9)
+    swapped = model_fit.intercepts(7.0, 10.0, -1.46, 0.78)
+    assert swapped["iip3_dbm"] - known["iip3_dbm"] > 0.02
+    assert swapped["mixer_iip3_dbm"] == known["mixer_iip3_dbm"]
+
+
+def test_intercepts_of_a_linear_mixer_are_infinite():
+    assert model_fit.intercepts(7.0, -10.0, 0.0, 0.78)["mixer_iip3_dbm"] == math.inf
+
+
+@pytest.mark.parametrize("division", [0.0, 1.0, 1.2, float("nan")])
+def test_intercepts_refuse_a_division_out_of_range(division):
+    with pytest.raises(FitError):
+        model_fit.intercepts(7.0, -10.0, -1.46, division)
+
+
+def test_mixer_cubic_of_a_known_transfer():
+    x = np.linspace(-0.15, 0.15, 61)
+    assert model_fit.mixer_cubic((x, -5.1 * x + 40 * x**3), 0.9) == pytest.approx(40 / -5.1 * 0.81, rel=1e-6)
+    assert model_fit.mixer_cubic((x, 5.1 * x + 40 * x**3), 0.9) == pytest.approx(40 / 5.1 * 0.81, rel=1e-6)
+
+
+@pytest.mark.parametrize("coupling", [0.0, -0.9, float("nan")])
+def test_mixer_cubic_refuses_a_dead_coupling(coupling):
+    x = np.linspace(-0.15, 0.15, 61)
+    with pytest.raises(FitError):
+        model_fit.mixer_cubic((x, -5.1 * x + 40 * x**3), coupling)
+
+
+def test_mixer_cubic_refuses_a_flat_transfer():
+    x = np.linspace(-0.15, 0.15, 61)
+    with pytest.raises(FitError):
+        model_fit.mixer_cubic((x, 0 * x), 0.9)
+
+
+def test_lna_cubic_of_known_tones():
+    pin, out = tones(7.2, -20.0)
+    a1, a3 = model_fit.lna_cubic({"gain": 7.0, "division": 0.78, "tones": list(zip(pin, out))})
+    assert a1 == 7.0
+    assert a3 == pytest.approx(-20.0 * 7.0 / 7.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain", [0.0, -7.0, float("nan")])
+def test_lna_cubic_refuses_a_dead_gain(gain):
+    pin, out = tones(7.0, -20.0)
+    with pytest.raises(FitError):
+        model_fit.lna_cubic({"gain": gain, "division": 0.78, "tones": list(zip(pin, out))})

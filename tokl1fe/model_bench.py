@@ -128,6 +128,15 @@ def transfer(path):
     return np.array(rows).T
 
 
+def rf_transfer(folder):
+    """The RF pair's DC transfer from mixer_static's two sweeps, against the difference at the
+    bases from the balance point."""
+    rising, falling = transfer(folder / "rf_rising.txt"), transfer(folder / "rf_falling.txt")
+    swept = np.concatenate([falling[:, ::-1], rising[:, 1:]], axis=1)
+    swept[0] += BASE_OFFSET
+    return swept
+
+
 def blocks(folder, side_by_side=True):
     """The block results. Side by side, up to three decks run at a time and the mixer's
     start as soon as the LNA block has printed its trim code; otherwise one at a time. A
@@ -170,9 +179,6 @@ def _blocks(folder, running, side_by_side):
     spice_run.finish(static_run)
     lna = spice_run.figures(spice_run.finish(lna_run), ["trim_code", "lna_gain", "pin_division", "lna_nf_db"]
                             + [f"tone_{index}" for index in range(TONES)])
-    rising, falling = transfer(folder / "rf_rising.txt"), transfer(folder / "rf_falling.txt")
-    rf_transfer = np.concatenate([falling[:, ::-1], rising[:, 1:]], axis=1)
-    rf_transfer[0] += BASE_OFFSET
 
     # each phase's last change is judged against the magnitude of both, since one phase
     # can be near zero
@@ -203,7 +209,7 @@ def _blocks(folder, running, side_by_side):
         "static_gain": noise["static_gain"][0],
         "static_noise": noise["static_noise"][0],
         "injection": injection,
-        "rf_transfer": rf_transfer,
+        "rf_transfer": rf_transfer(folder),
         "lo_transfer": transfer(folder / "lo_transfer.txt"),
     }
     print(f"blocks: trim code {code}")
@@ -219,11 +225,16 @@ def conversion_deck(parameters, fif=1e6, stop="2.3u"):
     return MODEL_CONVERSION.format(flo=FLO, fif=fif, stop=stop, common=_common(parameters))
 
 
+def model_gain(parameters, folder):
+    """Conversion gain of the model from its own transient run."""
+    log = spice_run.run(conversion_deck(parameters), folder, "model_conversion")
+    return spice_run.figures(log, ["model_gain_db"])["model_gain_db"][0]
+
+
 def model_figures(parameters, folder):
     """Conversion gain and IIP3 of the model, from its own transient runs."""
     common = _common(parameters)
-    text = conversion_deck(parameters)
-    gain = spice_run.figures(spice_run.run(text, folder, "model_conversion"), ["model_gain_db"])["model_gain_db"][0]
+    gain = model_gain(parameters, folder)
 
     network = model_fit.Network(parameters["r_load"], parameters["r_lp"], parameters["c_lp"])
     products, measures, names = [], [], []
@@ -251,12 +262,18 @@ def model_figures(parameters, folder):
     return gain, lower, upper
 
 
-def run(folder, side_by_side=True):
+def fitted(folder, side_by_side=True):
+    """The model's parameters and the fit's own figures at this corner."""
     lna, mixer = blocks(folder, side_by_side)
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     parameters, derived = model_fit.fit(lna, mixer, temperature)
     print("model parameters: " + ", ".join(f"{key} {value:.5g}" for key, value in parameters.items()))
     print("fit: " + ", ".join(f"{key} {value:.4g}" for key, value in derived.items()))
+    return parameters, derived
+
+
+def run(folder, side_by_side=True):
+    parameters, derived = fitted(folder, side_by_side)
     gain, lower, upper = model_figures(parameters, folder)
     print(f"model two-tone: IIP3 {lower:.3f} dBm below and {upper:.3f} dBm above the tones, "
           f"{derived['iip3_dbm']:.3f} dBm from the fitted cubic")

@@ -188,6 +188,54 @@ def load_admittance(frequency):
     return 1 / BB_LOAD_RESISTANCE + 2j * math.pi * frequency * BB_LOAD_CAPACITANCE
 
 
+def lna_cubic(lna):
+    """a1 and a3 of the LNA from its small-signal gain and its single tones; the tones' own
+    gain only scales the cubic, so that a1 is the AC gain."""
+    division = lna["division"]
+    if not 0 < division < 1:
+        raise FitError(f"pin division {division} is not between 0 and 1")
+    gain_small, cubic = compression(*zip(*lna["tones"]))
+    a1 = lna["gain"]
+    if not math.isfinite(a1) or a1 <= 0:
+        raise FitError(f"LNA gain {a1} is not positive")
+    return a1, a1 * cubic / gain_small
+
+
+def mixer_cubic(rf_transfer, coupling):
+    """gm3 over gm1 of the RF pair, from its swept DC transfer at the bases and the AC
+    coupling from the mixer pins to the bases."""
+    if not math.isfinite(coupling) or coupling <= 0:
+        raise FitError(f"coupling {coupling} is not positive")
+    k1, k3 = odd_polynomial(*rf_transfer)
+    if k1 == 0:
+        raise FitError("the RF pair's transfer has no linear term")
+    return k3 / k1 * coupling**2
+
+
+def intercepts(a1, a3, ratio, division):
+    """IIP3 in dBm available at the RF input of the LNA alone, the mixer alone behind the
+    LNA's gain, and the two in cascade; ratio is the mixer's gm3 over gm1."""
+    return {
+        "lna_iip3_dbm": _referred(intercept_amplitude(a1, a3), division),
+        "mixer_iip3_dbm": mixer_intercept_dbm(a1, ratio, division),
+        "iip3_dbm": _referred(intercept_amplitude(a1, a3 + ratio * a1**3), division),
+    }
+
+
+def mixer_intercept_dbm(a1, ratio, division):
+    """IIP3 of the mixer alone in dBm at the RF input, behind the LNA's gain a1; ratio is the
+    mixer's gm3 over gm1."""
+    if not math.isfinite(a1) or a1 <= 0:
+        raise FitError(f"LNA gain {a1} is not positive")
+    return _referred(intercept_amplitude(1.0, ratio) / a1, division)
+
+
+def _referred(amplitude, division):
+    if not 0 < division < 1:
+        raise FitError(f"pin division {division} is not between 0 and 1")
+    return available_dbm(amplitude / division) if math.isfinite(amplitude) else math.inf
+
+
 def fit(lna, mixer, temperature):
     """Model parameters and the Friis figures from the block results.
 
@@ -197,13 +245,9 @@ def fit(lna, mixer, temperature):
     injection {frequency: (bb, if)}, rf_transfer (x, y), lo_transfer (x, y).
     """
     division = lna["division"]
-    if not 0 < division < 1:
-        raise FitError(f"pin division {division} is not between 0 and 1")
+    a1, a3 = lna_cubic(lna)
     if lna["nf_db"] <= 0:
         raise FitError("the LNA noise figure is not positive")
-    gain_small, cubic = compression(*zip(*lna["tones"]))
-    a1 = lna["gain"]
-    a3 = a1 * cubic / gain_small
     lna_factor = 10 ** (lna["nf_db"] / 10)
     source_noise = 4 * BOLTZMANN * NOISE_TEMPERATURE * SOURCE_RESISTANCE * division**2
 
@@ -217,8 +261,8 @@ def fit(lna, mixer, temperature):
     (pin_i, bb_i), (pin_q, bb_q) = mixer["conversion"]
     conversion = math.hypot(bb_i, bb_q) / ((pin_i + pin_q) / 2)
     gm1 = conversion / (c1 / 2 * abs(network.transimpedance(0)))
-    k1, k3 = odd_polynomial(*mixer["rf_transfer"])
-    gm3 = gm1 * k3 / k1 * mixer["coupling"] ** 2
+    ratio = mixer_cubic(mixer["rf_transfer"], mixer["coupling"])
+    gm3 = gm1 * ratio
 
     # Friis, with the mixer's white noise referred to its pins from the quad held one way.
     # Both mixers add their own uncorrelated noise, as in "A SiGe RF Front-End with On-Chip
@@ -246,18 +290,15 @@ def fit(lna, mixer, temperature):
         "r_lp": network.r_lp,
         "c_lp": network.c_lp,
     }
-    c3 = gm1 * a3 + gm3 * a1**3
-    iip3_pin = intercept_amplitude(a1 * gm1, c3)
-    lna_pin = intercept_amplitude(a1, a3)
-    mixer_pin = intercept_amplitude(gm1, gm3) / a1
+    found = intercepts(a1, a3, ratio, division)
     derived = {
-        "lna_iip3_dbm": available_dbm(lna_pin / division) if math.isfinite(lna_pin) else math.inf,
-        "mixer_iip3_dbm": available_dbm(mixer_pin / division) if math.isfinite(mixer_pin) else math.inf,
+        "lna_iip3_dbm": found["lna_iip3_dbm"],
+        "mixer_iip3_dbm": found["mixer_iip3_dbm"],
         "commutation": c1,
         "mixer_conversion_db": 20 * math.log10(conversion),
         "dsb_nf_db": 10 * math.log10(dsb_factor),
         "lna_nf_db": lna["nf_db"],
-        "iip3_dbm": available_dbm(iip3_pin / division) if math.isfinite(iip3_pin) else math.inf,
+        "iip3_dbm": found["iip3_dbm"],
     }
     return parameters, derived
 

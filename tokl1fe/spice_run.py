@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$")
@@ -75,6 +76,37 @@ def finish(started):
         reason = failed[0].strip() if failed else f"exit status {status}"
         raise SimulationError(f"{name}: {reason} (see {folder / name}.log)")
     return output
+
+
+def printed(started, names, poll=0.5):
+    """The figures names of a started deck as soon as its log holds them all, while it runs
+    on. A failure in the log, or a deck that ends without them, raises."""
+    process, folder, name = started
+    while True:
+        ended = process.poll() is not None
+        log = (folder / f"{name}.log").read_text(errors="replace")
+        if ended:
+            finish(started)
+        else:
+            # a line still being written is left for the next look
+            log = log[:log.rfind("\n") + 1]
+        failed = [line for line in log.splitlines() if FAILURE.search(line)]
+        if failed:
+            raise SimulationError(f"{name}: {failed[0].strip()} (see {folder / name}.log)")
+        try:
+            return figures(log, names)
+        except SimulationError:
+            if ended:
+                raise
+        time.sleep(poll)
+
+
+def stop(started):
+    """Ends a started deck that is still running."""
+    process = started[0]
+    if process.poll() is None:
+        process.kill()
+        process.wait()
 
 
 def figures(log, names):

@@ -142,8 +142,10 @@ noise figure and single-tone compression with the mixer as its load. mixer_conve
 the mixer-alone conversion at zero IF, the LO buffer's gain and swing and the coupling to
 the RF pair. mixer_noise gives the noise with the quad held one way and the output network.
 mixer_static gives the DC transfers of the RF pair and of the quad. No parameter comes
-from the chain transient. The agreement bench (`tokl1fe.agreement_bench`) fits the model
-in the same way and runs the conversion bench's own deck beside it. The DSB noise figure is
+from the chain transient. The conversion bench (`tokl1fe.conversion_bench`) fits the model
+in the same way beside the transistor deck benches/conversion.sp and prints both. The mixer
+model bench (`tokl1fe.mixer_model_bench`) runs lna_block and the mixer's conversion and DC
+decks alone and prints the intercepts of the fitted cubics. The DSB noise figure is
 a Friis estimate from each block's .noise, because ngspice has no periodic noise analysis.
 
 The model's figures and the transistors' conversion at each corner, from the same run of `.ci/run`:
@@ -151,7 +153,7 @@ The model's figures and the transistors' conversion at each corner, from the sam
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | conversion gain, model | 26.44 dB | 25.03 dB | 24.74 dB |
-| conversion gain, transistors (agreement bench) | 26.42 dB | 24.91 dB | 24.82 dB |
+| conversion gain, transistors | 26.42 dB | 24.91 dB | 24.82 dB |
 | IIP3, model two-tone | -14.51 dBm | -14.16 dBm | -11.61 dBm |
 | IIP3 from the fitted cubics | -14.41 dBm | -14.15 dBm | -11.51 dBm |
 | IIP3 of the LNA alone / the mixer alone, referred to the input | +2.2 / -14.3 dBm | -7.2 / -13.2 dBm | -1.0 / -11.9 dBm |
@@ -319,7 +321,7 @@ dependencies (NumPy for the model fit, KLayout's Python module for the drawings)
 
 | Command | What it does |
 |---|---|
-| `make conversion` | runs the whole front end at tt and prints `gain_db`, `gain_q_db` and the I/Q errors (about 25 CPU minutes) |
+| `make conversion` | runs the whole front end at tt beside the model fitted to the block benches, and prints every figure of benches/conversion.sp with the model's agreement `cg_error_db` (about 30 CPU minutes) |
 | `make test` | runs the tests of the trim procedure and of the measurement scripts |
 | `make iip3` | runs the two-tone deck of the whole front end on transistors at tt at two tone levels and prints `iip3_dbm` (outside CI, about 30 minutes on 2 cores) |
 | `make model` | compiles model/tokl1fe.va with OpenVAF into build/tokl1fe.osdi, which every run of signoff/tokl1fe.toml loads |
@@ -341,7 +343,7 @@ signed off. While items stand in signoff/pending a clean run ends in `SIGNOFF OP
 | spice/ | one subcircuit a block (lna, ptat_bias, divider, mixer, lo_buffer, lowpass), the top level tokl1fe.spice and the board parts board.spice used by the benches |
 | model/ | tokl1fe.va, the Verilog-A model of the front end |
 | benches/ | ngspice decks, one a bench, the production-trim step that the RF decks include, in benches/model the block benches of the model bench, and in benches/plots the sweeps behind the curves |
-| tokl1fe/ | the trim procedure, the trim bench, the model and agreement benches with the model's fit, the measurement scripts that benches call, the reduction of extracted netlists and the drawing of the curves |
+| tokl1fe/ | the trim procedure, the trim bench, the model, mixer model and conversion benches with the model's fit, the measurement scripts that benches call, the reduction of extracted netlists and the drawing of the curves |
 | tests/ | pytest tests, their inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the configuration, the specification's limits and the list of open items |
 | plots/ | the configuration of the sweeps behind the curves, which includes signoff/tokl1fe.toml |
