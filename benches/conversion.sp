@@ -69,10 +69,11 @@ BBQS bbqs GND v={(v(BBQP)-v(BBQN))*sin(2*pi*fif*time)}
 .save v(rfc) v(rfs) v(src_c) v(src_s) v(bbic) v(bbis) v(bbqc) v(bbqs) i(vsup) i(vccl) v(supply) v(board)
 .save v(lop) v(lon) v(xfe.loip) v(xfe.loin) v(xfe.loqp) v(xfe.loqn)
 
-* 10 ps steps hold 32 points of the 2 x LO clock. At 20 ps the time step collapsed at
-* fast_hot within the first 2 ns, wherever the divider's edges fell between steps, while
-* 10 and 5 ps ran through. Gear at reltol 1e-4 took 3.5 times as long as the default
-* tolerance on a 100 ns copy of the I-channel deck.
+* 12.5 ps steps hold 25 points of the 2 x LO clock. At 20 ps the time step collapsed at
+* fast_hot within the first 2 ns, wherever the divider's edges fell between steps. Against
+* 10 ps, 12.5 ps moved every figure by less than 0.03 dB at the three corners, while 15 ps
+* moved the LO swing at the quads by 0.1 dB at fast_hot. Gear at reltol 1e-4 took 3.5
+* times as long as the default tolerance on a 100 ns copy of the I-channel deck.
 * KLU factors the chain 1.36 times faster than Sparse, whose pivot order at fast_hot
 * also needed pivrel 1e-5; the deck has no .noise, which KLU breaks
 .options method=trap reltol=1e-3 klu
@@ -86,7 +87,7 @@ print code code_out_of_range
 * two IF periods after the settling
 set tsettle = 0.3e-6
 set tstop = 2.3e-6
-tran 10p $tstop 0 10p
+tran 12.5p $tstop 0 12.5p
 let tsettle = $tsettle
 let tstop = $tstop
 

@@ -413,6 +413,75 @@ Operating point of the RF decks at -20 C and 2.75 V
    (``signoff sim lna_noise input_match`` at the three corners, schematic,
    build/cm2nm).
 
+Conversion deck run time
+   With 10 ps steps the conversion deck took 28.4, 34.2 and 28.9 CPU minutes at tt,
+   slow_cold and fast_hot (``signoff sim conversion``, schematic, /tmp/ci_c/base_tt,
+   base_slow_cold and base_fast_hot). On a 100 ns scratch copy at tt, ``rusage all``
+   counted 10402 timepoints, almost all at the 10 ps limit, 3.7 Newton iterations a
+   point and 314 rejected points, with 59 s of load and 14 s of factor in 90 s. The step
+   limit therefore sets the work, and a tolerance can only change the iterations a
+   point. Each try below is a scratch copy of the tt deck (100 ns) or of each corner's
+   whole deck, under /tmp/ci_c/prof.
+
+   =====  ===============================  ==========  ===========================================
+   try    change                           run         result
+   =====  ===============================  ==========  ===========================================
+   s1     abstol 1e-9, vntol 1e-4          100 ns, tt  38530 iterations against 38860, not kept
+   s3     reltol 2e-3                      100 ns, tt  37818 iterations, no rejected point, not kept
+   s4     gear at reltol 1e-3              100 ns, tt  41684 iterations, not kept
+   s2     12.5 ps                          100 ns, tt  8503 points, 33266 iterations
+   a125   12.5 ps                          whole deck  kept, see below
+   b15    15 ps                            fast_hot    1105 s, gain +0.039 dB, LO at the quads
+                                                       +0.10 dB, not kept
+   =====  ===============================  ==========  ===========================================
+
+   =========  ===========  ===========  ============  ============  ===========  ===========  ======  ========
+   corner     gain, 10 ps  12.5 ps      supply 10 ps  12.5 ps       quad I 10    12.5 ps      CPU 10  CPU 12.5
+   =========  ===========  ===========  ============  ============  ===========  ===========  ======  ========
+   tt         26.7495 dB   26.7511 dB   12.42899 mA   12.42906 mA   487.36 mVpp  487.80 mVpp  1703 s  1376 s
+   slow_cold  25.4198 dB   25.3957 dB   10.41248 mA   10.41255 mA   449.58 mVpp  449.69 mVpp  2054 s  1473 s
+   fast_hot   24.9512 dB   24.9734 dB   15.43563 mA   15.43549 mA   540.32 mVpp  542.32 mVpp  1737 s  1319 s
+   =========  ===========  ===========  ============  ============  ===========  ===========  ======  ========
+
+   Q-channel gain follows the I channel to 0.0001 dB, and the I/Q errors moved by at most
+   0.0002 dB and 0.0002 deg. The cosine and sine integrals behind each phasor moved by at
+   most 0.37 % of the phasor's magnitude (0.03 dB). The deck now steps at 12.5 ps.
+
+Trim bench run time
+   One trim sample took 38 to 45 CPU seconds. In a timed scratch copy of the bench,
+   seed 1 at each corner, the temperature sweeps took 34 to 43 s of it, the code sweep
+   about 1 s and loading the deck under 0.5 s. Matrix load and factor were 4 to 7 s of
+   the sweeps, so most of their time goes to the temperature update of every device at
+   each of the about 360 temperature points, which neither tolerance nor solver
+   changes.
+
+   =====================  ==================  ==================  ==================
+   change                 tt                  slow_cold           fast_hot
+   =====================  ==================  ==================  ==================
+   none                   45.3 s, 2.0634 %    36.6 s, 1.6765 %    38.6 s, 1.6751 %
+   reltol 1e-3            35.1 s, 2.0634 %    39.8 s, 1.6765 %    36.9 s, 1.6751 %
+   KLU                    34.7 s, 2.0634 %    40.1 s, 1.7079 %    36.3 s, 1.6751 %
+   reltol 1e-3 and KLU    40.4 s, 2.0634 %    41.6 s, 1.7079 %    38.5 s, 1.6365 %
+   =====================  ==================  ==================  ==================
+
+   The figure is current_error_pct. The pre-trim error and the code did not move. The
+   times scatter by 20 % with the load of the machine and show no gain. Under KLU the
+   sweep up to 85 C failed at slow_cold (and at fast_hot with both changes) and was
+   retried with the node shunt, which moves the current by 0.03 %. No change was kept
+   (/tmp/ci_c/trimx).
+
+LNA block tones at fast_hot
+   With the EN pin in place, the first single tone of lna_block at fast_hot (22 ns at
+   10 ps) took 1094 s on the schematic, where the whole deck takes about 5 minutes at
+   tt. ``rusage all`` gave 4065 timepoints, 1094 of them rejected, and 947 s of the
+   transient in the Sparse factor against 65 s of load, the pivot-order trouble of
+   "Conversion run time at fast_hot" again, which the deck's pivrel of 1e-5 no longer
+   cures. Five tones would take about 90 minutes, beyond the time limit of the model
+   bench. The mixer model bench needs only the LNA's gain and pin division, so it stops
+   the deck once they are printed (3.3 CPU minutes at fast_hot). The tones of the model
+   bench and of the conversion bench's model side are open (scratch copy of
+   ``signoff sim mixer_model`` at fast_hot, /tmp/ci_c/lnab_fh).
+
 PTAT bias
 ---------
 
