@@ -478,9 +478,14 @@ LNA block tones at fast_hot
    "Conversion run time at fast_hot" again, which the deck's pivrel of 1e-5 no longer
    cures. Five tones would take about 90 minutes, beyond the time limit of the model
    bench. The mixer model bench needs only the LNA's gain and pin division, so it stops
-   the deck once they are printed (3.3 CPU minutes at fast_hot). The tones of the model
-   bench and of the conversion bench's model side are open (scratch copy of
-   ``signoff sim mixer_model`` at fast_hot, /tmp/ci_c/lnab_fh).
+   the deck once they are printed (3.3 CPU minutes at fast_hot). ngspice takes ``option
+   klu`` in the control block after the .noise, and with it the first tone at fast_hot
+   spent 7 s in the factor and read 0.00529432 and 0.0318499 V against 0.00529442 and
+   0.0318513 V with Sparse (/tmp/ci_c/lnab_klu). lna_block now switches to KLU for its
+   tones. The five tones at tt and slow_cold moved by at most 0.01 % (/tmp/ci_c/lnak_tt,
+   lnak_slow_cold, against the mixer model bench's runs), and the whole deck took 182 s
+   at tt and 161 s at slow_cold (scratch copies of ``signoff sim mixer_model``,
+   /tmp/ci_c/lnab_fh).
 
 PTAT bias
 ---------

@@ -87,6 +87,9 @@ destroy all
 * and the input network gone, before the 320 ns base networks move
 * the emf steps from -40 to -16 dBm available from 100 ohm
 set amplitudes = ( 3.2m 10m 17.8m 31.6m 50m )
+* KLU from here on, after the .noise that it breaks. Sparse's pivot order at fast_hot
+* spent 947 s of a 1094 s tone in the factor, KLU 7 s.
+option klu
 let index = 0
 foreach amplitude $amplitudes
   alter @vrf[sin] = [ 0 $amplitude 1.576e9 ]
