@@ -21,8 +21,8 @@ def intercept(lna_log, conversion_log, rf_transfer):
 
 
 def run(folder):
-    # The LNA block's noise and single tones follow its gain and pin division and take
-    # minutes, at fast_hot more than 20, so the deck is stopped once those are printed.
+    # The LNA block's noise and single tones follow its gain and pin division and are not
+    # needed here, so the deck is stopped once those are printed.
     lna_run = spice_run.start(model_bench.deck("lna_block"), folder, "lna_block")
     try:
         spice_run.printed(lna_run, LNA_FIGURES)
