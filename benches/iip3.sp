@@ -73,7 +73,9 @@ BHS high_s GND v={(v(BBIP)-v(BBIN))*sin(2*pi*(2*f2-f1)*time)}
 .save v(tone_level) v(low_c) v(low_s) v(one_c) v(one_s) v(two_c) v(two_s) v(high_c) v(high_s) i(vsup) i(vccl) v(supply) v(board)
 
 * 10 ps steps, as the conversion bench
-.options method=trap reltol=1e-3 klu
+* Sparse with pivrel 1e-5, because with KLU the continuation from 27 C failed at its first
+* point at slow_cold in this deck, while the conversion deck ran through it.
+.options method=trap reltol=1e-3 pivrel=1e-5
 
 .control
 .include production_trim.inc
