@@ -674,8 +674,11 @@ Continuation with KLU in the two-tone and mismatch runs
    the LNA's Q1. The transient then started from its own operating point, and ngspice
    printed figures that the decks' checks mark as errors. The conversion and headroom
    decks ran through every nominal corner with KLU. The two-tone deck now runs on Sparse
-   with pivrel 1e-5, which ran through slow_cold. The conversion deck keeps KLU, and the
-   failed mismatch sample is listed in the datasheet and left out of its worst row.
+   with pivrel 1e-5, whose continuation ran through slow_cold to 1.84517 mA in VCCLNA, the
+   current at which the KLU run's transient had started. Its transient had not finished
+   after the bench's 60 minutes on a loaded machine, so the limit of linearity/iip3.toml
+   is now 150 minutes. The conversion deck keeps KLU, and the failed mismatch sample is
+   listed in the datasheet and left out of its worst row.
 
 Vce while the divider divides
    The headroom bench read every HBT at its operating point with the LO at rest. With
