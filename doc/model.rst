@@ -185,3 +185,40 @@ tone, where compression is smallest, so it now meets the 1 dB aim with little to
 Its cubic terms come from the DC sweep of the RF pair and from single tones of the LNA,
 which leave out the dynamic third-order terms of the degenerated RF pair at 1.575 GHz,
 and they have not been refitted to a two-tone block bench.
+
+At every corner
+~~~~~~~~~~~~~~~
+
+``make iip3`` on commit ac6b8d8 (the circuit of commit 3fd78dc, before the enable) ran
+the two-tone deck at tt, slow_cold and fast_hot with KLU. The model's figures are from
+the model bench in the CI run of commit 3fd78dc, on the same circuit.
+
+============================================  ==============  ==============  ==============
+figure                                        tt              slow_cold       fast_hot
+============================================  ==============  ==============  ==============
+transistors, -40 dBm a tone (lower, upper)    -15.44, -15.47  -14.74, -14.84  -13.01, -13.00
+transistors, -34 dBm a tone (lower, upper)    -15.84, -15.85  -15.06, -15.11  -13.29, -13.27
+model (model bench)                           -14.51          -14.16          -11.61
+model less transistors at -40 dBm             0.96 dB         0.68 dB         1.40 dB
+============================================  ==============  ==============  ==============
+
+At slow_cold the deck's DC continuation stopped at its first point with KLU, so both runs
+there started the transient from their own operating point. It drew 1.84517 mA in VCCLNA,
+the current at which the continuation of the same deck on Sparse later ended, so the
+figures are taken as they came. The deck now runs on Sparse (doc/failures.rst,
+"Continuation with KLU in the two-tone and mismatch runs").
+
+The model meets the 1 dB aim at tt and slow_cold and misses it by 0.40 dB at fast_hot.
+The mixer's cubic term was checked first, because the mixer alone sets most of the
+intercept (about -14.6 dBm at tt and -12.2 dBm at fast_hot referred to the RF input,
+against the LNA's +2.6 and -0.5 dBm). Scratch copies of the mixer block decks gave the
+RF pair's gm3/gm1 at 1.575 GHz from single tones at three or four levels (-1.428 /V\
+:sup:`2` at tt and -1.149 at fast_hot) and from a mixer-alone two-tone at the chain's
+tone spacing and level (-1.52 and -1.18), against -1.467 and -1.144 from the DC sweep.
+With the two-tone term the model would give -14.69 and -11.76 dBm, still 0.78 and 1.25 dB
+above the transistors, so no mixer refit closes the gap, and none was made. The rest of
+the chain's third-order term is as large as the mixer's own at each corner. The LNA's
+bias network (20 kOhm into about 22.8 pF, a 350 kHz corner) partly follows the 0.5 MHz
+envelope of the two tones, which its single-tone fit leaves out, and is the likeliest
+cause. A run to measure it did not finish. The gap at fast_hot stays an open item in
+signoff/pending with both figures.
