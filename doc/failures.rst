@@ -667,6 +667,31 @@ LO input bias headroom
    1.9 V. A diode-connected unit above it takes one Vbe off. Found in the hand analysis
    before simulation.
 
+Sign-off run after the enable circuit
+   The first ``.ci/run`` of the merged enable circuit (clean clone of commit f67155e, LNA
+   core and bias cell extracted) ended in SIGNOFF PASS for lna.toml and ptat_bias.toml
+   and in SIGNOFF FAIL for tokl1fe.toml, with 27 of 35 rows met. Three causes, none
+   mended yet:
+
+   - lna_block at fast_hot. The single tones switch to KLU after the .noise, and the
+     fresh operating point of each tone failed: gmin stepping failed, source stepping
+     stopped on singular nodes at xfe.xlna.dbot and dmid (the emitter of the divider
+     diodes above the new EN switch, which opens as the sources step down), and the
+     fallback transient stopped. The model and conversion benches then gave no figure at
+     fast_hot. The KLU switch was checked on the schematic cells only.
+   - lna_current_trimmed read 5.34 % at fast_hot sample 9 (LEP at 85 C and 2.75 V, code
+     5), against 3.85 % at worst in the run of commit 3fd78dc. LEP and LEN of that sample
+     differ by 3.5 % and its trim point sits 1.05 % high. The new devices change the
+     mismatch draws, so sample 9 is another draw than before. Its LEP current also rises
+     by 1.8 % from 2.25 to 2.75 V at 85 C, where sample 9 of commit ac6b8d8 (before the
+     enable) stayed within 0.05 %, so the enable circuit has moved the supply tracking.
+     Ten times wider follower and tracking switches (XMSH, XMTR) changed nothing on the
+     schematic at fast_hot (sample 9 at 85 C and 2.75 V, LEP +1.63 against +1.64 %); the
+     cause is not found yet.
+   - divider_sensitivity at slow_cold had not finished after 30 minutes. The same deck on
+     the schematic bias cell finishes in about 4 minutes at slow_cold, and on the
+     extracted cell it took several CPU minutes for each amplitude step.
+
 Continuation with KLU in the two-tone and mismatch runs
    With KLU the DC continuation of production_trim.inc stopped at its first point in the
    two-tone deck at slow_cold (both tone levels, ``make iip3`` on commit ac6b8d8) and in

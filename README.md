@@ -47,6 +47,16 @@ so Q lags I by a quarter LO period from every start.
 
 ## Results
 
+The enable circuit, the headroom mend and the CI-time changes have not yet been signed
+off. The first `.ci/run` with them, on a clean clone of commit f67155e with an empty HOME,
+ended in SIGNOFF PASS for signoff/lna.toml and signoff/ptat_bias.toml and in SIGNOFF FAIL
+for signoff/tokl1fe.toml, with 27 of 35 rows met: the LNA block deck of the model found no
+operating point for its single tones at fast_hot, so the conversion, model and agreement
+rows gave no figure there; lna_current_trimmed read 5.34 % at fast_hot sample 9 against
+5 %; and divider_sensitivity had not finished at slow_cold after 30 minutes.
+doc/failures.rst ("Sign-off run after the enable circuit") gives the causes found so far.
+The table below is the last full set of figures, from before those changes.
+
 The figures below are from `.ci/run` on a clean clone of commit 5248334 with an empty HOME
 and CI=true, on 8 cores. The LNA core and the bias cell are simulated from their extracted layouts, with
 Magic's wiring capacitance and no wire resistance, as `make extracted` reduces them. The
