@@ -683,7 +683,7 @@ Sign-off run after the enable circuit
      5), against 3.85 % at worst in the run of commit 3fd78dc. LEP and LEN of that sample
      differ by 3.5 % and its trim point sits 1.05 % high. The new devices change the
      mismatch draws, so sample 9 is another draw than before. Its LEP current also rises
-     by 1.8 % from 2.25 to 2.75 V at 85 C, where sample 9 of commit ac6b8d8 (before the
+     by 1.8 % from 2.25 to 2.75 V at 85 C, where sample 9 of commit 9b16112 (before the
      enable) stayed within 0.05 %, so the enable circuit has moved the supply tracking.
      Ten times wider follower and tracking switches (XMSH, XMTR) changed nothing on the
      schematic at fast_hot (sample 9 at 85 C and 2.75 V, LEP +1.63 against +1.64 %); the
