@@ -691,6 +691,13 @@ Sign-off run after the enable circuit
    - divider_sensitivity at slow_cold had not finished after 30 minutes. The same deck on
      the schematic bias cell finishes in about 4 minutes at slow_cold, and on the
      extracted cell it took several CPU minutes for each amplitude step.
+   - Two planted faults were not caught, because their faulted runs stopped on an
+     ngspice error rather than missing the row: cascode_divider, whose headroom runs at
+     tt, -20 C and 2.75 V found no operating point, and mixer_degeneration, whose
+     mixer_static deck failed at slow_cold.
+
+   That run used 252 CPU minutes (70 minutes on 8 cores, beside other runs), against 331
+   for the run of commit 3fd78dc and the 180 minutes budgeted.
 
 Continuation with KLU in the two-tone and mismatch runs
    With KLU the DC continuation of production_trim.inc stopped at its first point in the

@@ -53,7 +53,9 @@ ended in SIGNOFF PASS for signoff/lna.toml and signoff/ptat_bias.toml and in SIG
 for signoff/tokl1fe.toml, with 27 of 35 rows met: the LNA block deck of the model found no
 operating point for its single tones at fast_hot, so the conversion, model and agreement
 rows gave no figure there; lna_current_trimmed read 5.34 % at fast_hot sample 9 against
-5 %; and divider_sensitivity had not finished at slow_cold after 30 minutes.
+5 %; and divider_sensitivity had not finished at slow_cold after 30 minutes. Two planted
+faults, cascode_divider and mixer_degeneration, stopped on ngspice errors rather than
+failing their rows, so they were not counted as caught. The run used 252 CPU minutes.
 doc/failures.rst ("Sign-off run after the enable circuit") gives the causes found so far.
 The table below is the last full set of figures, from before those changes.
 
