@@ -133,7 +133,7 @@ Enable and power-down
 
 EN drives one thick-oxide NMOS whose drain is pulled up from VDD by a long PMOS, so the
 macro needs no 1.2 V supply. The pull-up conducts only while EN is high (1.2 uA at tt, 0.7
-to 1.9 uA over the corners), and the inverted level swings from GND to VDD to drive every
+to 1.9 uA over the corners, from scratch operating points of the schematic), and the inverted level swings from GND to VDD to drive every
 switch and clamp. With EN low the PTAT core and its mirrors are held off and the start-up
 pull-up is opened in series, so the start-up can't restart the cell. The level-shift
 follower and the tracking branch are opened in their emitter paths, VB and the five bias

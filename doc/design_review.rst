@@ -464,7 +464,8 @@ came from it.
        fast_hot, -20 C and 2.75 V.
      - medium
      - The headroom bench also runs 20 ns with the LO running and reads every HBT's largest
-       Vce. The transient gave 1.514 V on XQCT and 1.502 V on the mixer RF pair, so the
+       Vce. The transient gave 1.514 V on XQCT and 1.502 V on the mixer RF pair (``signoff
+       sim headroom`` with dividing=1 at fast_hot, -20 C and 2.75 V, schematic), so the
        clock buffer's input bias moved to VDD - 0.7 V and the LO buffer's output common
        mode to VDD - 0.65 V.
      - hbt_vce_dividing at 2.75 V, -20 and 85 C, every corner.
