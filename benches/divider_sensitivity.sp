@@ -27,7 +27,7 @@ RVB vb 0 200k
 
 * lna cascode base, its divider and diodes as in the lna
 RCASCT vdd casc 4.63k
-RCASCB casc dtop 5.0k
+RCASCB casc dtop 3.5k
 XQCASC1 dtop dtop dmid 0 npn13G2 Nx=1
 XQCASC2 dmid dmid 0 0 npn13G2 Nx=1
 CCASC casc 0 5p
@@ -85,7 +85,10 @@ BQS qs 0 v={(v(loqp)-v(loqn))*sin(2*pi*flo*time)}
 .csparam flo={flo}
 .csparam tsettle={tsettle}
 .csparam tstop={tstop}
-* Sparse, because KLU lost the operating point of tt sample 3.
+* KLU with a 1 Tohm shunt on every node (2.75 pA at VDD): on Sparse each step with the
+* extracted bias cell took minutes at slow_cold, and KLU without the shunt had lost an
+* operating point.
+.options klu rshunt=1e12
 .save v(ic) v(is) v(qc) v(qs) v(lop) v(lon) v(loip) v(loin)
 
 * Each step is a fresh transient at 3 dB less amplitude than the one before, from

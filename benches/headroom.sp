@@ -6,7 +6,7 @@ headroom: collector-emitter voltage of every HBT at the operating point
 .param dividing=0
 
 * set to 1 where a row asks for the LO running
-VDIVIDING dividing_flag GND {dividing}
+.csparam dividing={dividing}
 
 * one board supply for VDD and VCCLNA, with VCCL reading VCCLNA as the tester does
 * BPATH is 0 V once v(hold) is 0, and production_trim.inc uses it to trim at 2.5 V
@@ -67,26 +67,34 @@ CBBQP BBQP GND 2p
 CBBQN BBQN GND 2p
 RBBQ BBQP BBQN 20k
 
-.options method=trap reltol=1e-3 klu
+* A 1 Tohm shunt on every node (2.75 pA at VDD) gives KLU a pivot on nodes that carry
+* almost no current, where a circuit with its cascode divider tied to ground found no
+* operating point at tt, -20 C and 2.75 V.
+.options method=trap reltol=1e-3 klu rshunt=1e12
 
 .control
 * the sense copy's drain voltage and saturation voltage are kept from every analysis
 save all @n.xmsense.nsg13_hv_pmos[vds] @n.xmsense.nsg13_hv_pmos[vdss]
 
-* trim at 27 C and 2.5 V as the tester does, then continue to this point
+* trim at 27 C and 2.5 V as the tester does, then continue to this point; the operating
+* point is the continuation's last point, which the headroom script reads
+set trim_keep_path
 .include production_trim.inc
 let code = $trim_code
 print code
+let last = length(v(vdd)) - 1
 
 * saturation margin of the PMOS cascode that feeds the replica collector
-let pmos_cascode_margin_v = abs(@n.xmsense.nsg13_hv_pmos[vds]) - @n.xmsense.nsg13_hv_pmos[vdss]
+let sense_vds = @n.xmsense.nsg13_hv_pmos[vds]
+let sense_vdss = @n.xmsense.nsg13_hv_pmos[vdss]
+let pmos_cascode_margin_v = abs(sense_vds[last]) - sense_vdss[last]
 print pmos_cascode_margin_v
 
 * replica and level shift against the 0.5 to 1.45 V window of the headroom plan
-let replica_vce_v = v(xfe.xbias.x) - v(xfe.xbias.cr)
-let follower_vce_v = v(xfe.xbias.fc) - v(xfe.shift)
-let tracking_vce_v = v(vdd) - v(xfe.xbias.et)
-let sink_vce_v = v(xfe.vb)
+let replica_vce_v = v(xfe.xbias.x)[last] - v(xfe.xbias.cr)[last]
+let follower_vce_v = v(xfe.xbias.fc)[last] - v(xfe.shift)[last]
+let tracking_vce_v = v(vdd)[last] - v(xfe.xbias.et)[last]
+let sink_vce_v = v(xfe.vb)[last]
 let replica_margin_v = min(replica_vce_v - 0.5, 1.45 - replica_vce_v)
 let follower_margin_v = min(follower_vce_v - 0.5, 1.45 - follower_vce_v)
 let tracking_margin_v = min(tracking_vce_v - 0.5, 1.45 - tracking_vce_v)
@@ -94,18 +102,17 @@ let sink_margin_v = min(sink_vce_v - 0.5, 1.45 - sink_vce_v)
 print replica_vce_v replica_margin_v follower_vce_v follower_margin_v
 print tracking_vce_v tracking_margin_v sink_vce_v sink_margin_v
 
-* the operating point is the one that production_trim.inc checked against its continuation
+* the operating point is the continuation's last point
 set filetype=ascii
 write op.raw all
 listing e > listing.txt
-let dividing_run = v(dividing_flag)
-let operating_value = -1e3*i(vccl)
+let operating_value = -1e3*i(vccl)[last]
 set operating_ma = "$&operating_value"
 
 * The divider's tail nodes ride up on each 2 x LO peak while it divides, so the largest
 * Vce is read from the waveforms as well. The headroom script judges the last 10 ns,
 * 16 clock periods once the divider divides.
-if dividing_run > 0.5
+if dividing > 0.5
   tran 5p 20n 0 5p
   let tran_op_ma = -1e3*i(vccl)[0]
   let operating_ma = $operating_ma

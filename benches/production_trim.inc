@@ -43,7 +43,6 @@ let trim_value = -1e3*i(vccl)[trim_points-1]
 set trim_path_ma = "$&trim_value"
 let trim_value = v(supply,board)[trim_points-1]
 set trim_path_vdd = "$&trim_value"
-destroy
 alter vhold dc = 0
 
 * The deck's own analyses start afresh at the corner, so the operating point is taken
@@ -52,10 +51,18 @@ alter vhold dc = 0
 * judged against the ideal PTAT current of the two LNA devices, 2.2 mA x T/300 K.
 * With the default gmin factor of 10 the fresh operating point failed at fast_hot in
 * input_match and lna_noise; a factor of 2 steps more gently and lands on the same point.
+* A deck that reads its figures at the operating point sets trim_keep_path: the
+* continuation's plot stays the current one and its last point is the operating point,
+* since a fresh operating point at the corner can fail where the continuation does not.
 option gminfactor=2
-op
+if $?trim_keep_path
+  let trim_op_ma = $trim_path_ma
+else
+  destroy
+  op
+  let trim_op_ma = -1e3*i(vccl)
+end
 let trim_ideal_ma = 2.2*($trim_temperature + 273.15)/300
-let trim_op_ma = -1e3*i(vccl)
 let trim_path_ma = $trim_path_ma
 let trim_path_vdd = $trim_path_vdd
 let trim_path_pct = 100*(trim_path_ma/trim_ideal_ma - 1)

@@ -28,7 +28,7 @@ RVB vb 0 200k
 
 * lna cascode base, its divider and diodes as in the lna
 RCASCT vdd casc 4.63k
-RCASCB casc dtop 5.0k
+RCASCB casc dtop 3.5k
 XQCASC1 dtop dtop dmid 0 npn13G2 Nx=1
 XQCASC2 dmid dmid 0 0 npn13G2 Nx=1
 CCASC casc 0 5p

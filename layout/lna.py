@@ -325,7 +325,7 @@ def draw_tank(draw, lout_y):
 
 def draw_divider(draw, npn, casc_y):
     top = draw.pcell("rppd", w="1u", l="17.6u", b=0)
-    bottom = draw.pcell("rppd", w="1u", l="19.1u", b=0)
+    bottom = draw.pcell("rppd", w="1u", l="13.37u", b=0)
     cascode_cap = draw.pcell("cmim", w="58u", l="58u")
 
     # CASC: both resistors start at y = 112, the cascode base line rises at x = -46
@@ -348,8 +348,10 @@ def draw_divider(draw, npn, casc_y):
     for y in (131.4, 120.0):
         draw.place(npn, -62.0, y)
         draw.box("Metal1", -61.45, y - 1.25, -60.5, y + 1.26)
+    # XRBOT ends below QD1's row, so its top pad rises on Metal1 to the QD1 strap
     pad = bottom_pads[1]
-    draw.hline("Metal1", -61.45, pad.right, pad.center().y, 0.6)
+    draw.vline("Metal1", pad.center().x, pad.bottom, 131.68, 0.6)
+    draw.hline("Metal1", -61.45, pad.center().x + 0.3, 131.38, 0.6)
     draw.hline("Metal1", -61.45, -57.15, 121.0, 0.6)
     draw.hline("Metal2", -62.0, -57.15, 131.4, 0.7)
     draw.vline("Metal2", -57.5, 121.0, 131.75, 0.7)

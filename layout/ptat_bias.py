@@ -342,7 +342,7 @@ POWER_DOWN_PMOS = [
 
 # trim units and the fixed part of the PTAT resistor, um
 UNIT_L = 1.425
-FIX_L = 28.0
+FIX_L = 26.2
 
 TRIM_ORDER = "D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D"
 TRIM_CHAIN = {
@@ -391,14 +391,16 @@ def draw(layout):
 
     # trim units interdigitated by bit, the fixed part at the left
     y -= 34.0
-    names = ["E2", "T3", "GND"] + [net for chain in TRIM_CHAIN.values() for net in chain[1:-1]] + ["T2", "T1", "T0"]
+    names = ["E2", "TC", "T3", "GND"] + [net for chain in TRIM_CHAIN.values() for net in chain[1:-1]] + ["T2", "T1", "T0"]
     order = []
     for net in names:
         if net not in order:
             order.append(net)
     lanes = {net: 2.6 + 0.75 * n for n, net in enumerate(order)}
-    below.resistor("rppd", 0.0, y, dict(w="2u", l=f"{FIX_L}u", b=0), ("E2", "T3"), lanes)
-    x = 5.0
+    below.resistor("rppd", 0.0, y, dict(w="2u", l=f"{FIX_L}u", b=0), ("E2", "TC"), lanes)
+    # the rsil part of the resistor beside it, for the resistor's temperature coefficient
+    box = below.resistor("rsil", 5.0, y, dict(w="0.8u", l="27u"), ("TC", "T3"), lanes)
+    x = 5.0 + box.width() + 3.0
     used = {bit: 0 for bit in TRIM_CHAIN}
     for unit in TRIM_ORDER.split():
         if unit == "D":
@@ -447,7 +449,7 @@ def draw(layout):
     for kind, size, nets in (("rppd", dict(w="0.5u", l="25u", b=9), ("PC", "DPC")),
                              ("rppd", dict(w="1u", l="15u", b=0), ("VDD", "FC")),
                              ("rppd", dict(w="1u", l="17.6u", b=0), ("ES", "SH")),
-                             ("rppd", dict(w="1u", l="19.1u", b=0), ("ET", "TR")),
+                             ("rppd", dict(w="1u", l="13.37u", b=0), ("ET", "TR")),
                              ("rsil", dict(w="10u", l="10u"), ("EREF", "GND"))):
         box = above.resistor(kind, x, y, size, nets, lanes)
         x += box.width() + 3.0

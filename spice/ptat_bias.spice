@@ -159,7 +159,11 @@ XQC2 PG A C2 GND npn13G2 Nx=6 $ same size as XQC1, holds Q2's Vce near Q1's
 * The fixed part puts the middle of the range between the three-sigma spreads of the
 * extracted cell at slow_cold and fast_hot. Wider units covered both with room to spare,
 * but their larger half step left one fast_hot sample at 5.2 % after trim.
-XRFIX E2 T3 GND rppd w=2e-6 l=28.0e-6 b=0 $ 3.65 kohm
+XRFIX E2 TC GND rppd w=2e-6 l=26.2e-6 b=0 $ 3.41 kohm
+* rsil's +3100 ppm/K against rppd's +170 adds 160 ppm/K to the whole resistor. Without
+* it the trimmed LNA current ran 1 % under T/300 K at -20 C and 0.7 to 1.2 % over it at
+* 85 C, across the three corners, from the base currents and the mirrors.
+XRTC TC T3 GND rsil w=0.8e-6 l=27e-6 b=0 $ 236 ohm, 5.5 % of the resistor
 XRT3_1 T3 T3_1 GND rppd w=4e-6 l=1.425e-6 b=0 $ 8 units
 XRT3_2 T3_1 T3_2 GND rppd w=4e-6 l=1.425e-6 b=0
 XRT3_3 T3_2 T3_3 GND rppd w=4e-6 l=1.425e-6 b=0
@@ -244,12 +248,12 @@ XCM X BREF cap_cmim w=20e-6 l=20e-6 $ 0.6 pF Miller, with the 80 kohm an integra
 * second state with X at ground and 10 mA in the LNA.
 XQFL FC X EF GND npn13G2 Nx=4 $ follower, four fingers for a lower Vbe; EF meets ES outside the cell
 XRFC VDD FC GND rppd w=1e-6 l=15e-6 b=0 $ 3.9 kohm, holds the follower near 1 V Vce
-XRSH ES SH GND rppd w=1e-6 l=17.6e-6 b=0 $ 4.63 kohm, as the LNA's XRTOP, 0.48 V/V of X against VDD
+XRSH ES SH GND rppd w=1e-6 l=17.6e-6 b=0 $ 4.63 kohm, as the LNA's XRTOP, 0.57 V/V of X against VDD
 XQTF VDD CASC ET GND npn13G2 Nx=1 $ copies CASC one Vbe down
-XRTR ET TR GND rppd w=1e-6 l=19.1e-6 b=0 $ 5.0 kohm, as the LNA's XRBOT
+XRTR ET TR GND rppd w=1e-6 l=13.37e-6 b=0 $ 3.5 kohm, as the LNA's XRBOT
 XQTD DT DT GND GND npn13G2 Nx=1 $ diode of the tracking mirror
 XMNT DT SN GND GND sg13_hv_nmos w=18u l=2u ng=2 as=6.84p ad=3.42p ps=37.52u pd=18.76u $ 56 uA PTAT off the diode, takes 0.26 V off the shift
-XQTS VB DT GND GND npn13G2 Nx=1 $ (CASC - 2 Vbe) / 5 kohm out of VB through XRSH
+XQTS VB DT GND GND npn13G2 Nx=1 $ (CASC - 2 Vbe) / 3.5 kohm out of VB through XRSH
 
 * power-down
 * EN is a 1.2 V level and the cell has no 1.2 V supply, so one NMOS turns it into PD,
@@ -267,7 +271,7 @@ XMPGU PG RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd
 XMPCU PC RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ cascode gate to VDD
 XMXU X RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ holds the follower base at VDD
 XMSH SH RUN VB GND sg13_hv_nmos w=20u l=0.5u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u $ follower emitter switch, 8 mV at 50 uA
-XMTR TR RUN DT GND sg13_hv_nmos w=20u l=0.5u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u $ tracking switch, 16 mV at 0.1 mA, about the drop of the LNA's divider switch
+XMTR TR RUN DT GND sg13_hv_nmos w=20u l=0.5u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u $ tracking switch, 22 mV at 0.14 mA, against 15 mV in the LNA's divider switch
 XMVB VB PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ holds both LNA devices off
 XMOMI IMIXI PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ output clamps, so no line discharges through its diode reference
 XMOMQ IMIXQ PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u

@@ -15,6 +15,9 @@ TEMPERATURES = (-20, 27, 85)
 TEST_SUPPLY, TEST_TEMPERATURE = 2.5, 27
 RAMP = 5
 START_TRIES = 3
+# temperature steps of the sweeps up to 85 C and down to -20 C: the sweep up passes
+# 27 C, the sweep down need not, and each step divides the span it must land on
+HOT_STEP, COLD_STEP = 2, 4
 ROOT = Path.cwd()
 
 DECK = """trim: LNA and PTAT bias on their board parts
@@ -214,6 +217,21 @@ class Bench:
         return rows
 
 
+def sweep_start(end, tries):
+    """First temperature and signed step of a sweep to end: at least RAMP kelvin beyond
+    27 C, on the step grid of end, and tries steps further out. The sweep up lands on
+    27 C as well."""
+    if end > TEST_TEMPERATURE:
+        step = HOT_STEP
+        if (end - TEST_TEMPERATURE) % step:
+            raise ValueError(f"a {step} K step from 27 C doesn't land on {end} C")
+        start = TEST_TEMPERATURE - step * (-(-RAMP // step) + tries)
+    else:
+        step = -COLD_STEP
+        start = end + COLD_STEP * (-(-(TEST_TEMPERATURE + RAMP - end) // COLD_STEP) + tries)
+    return start, step
+
+
 def ideal(temperature):
     return DEVICE_CURRENT * (temperature + 273.15) / 300
 
@@ -255,25 +273,24 @@ def main():
     # trimmed part over supply and temperature
     # A DC sweep that restarts away from its last point (a new supply at 27 C after 85 C)
     # failed at fast_hot, so each supply has two sweeps of its own, one up to 85 C from
-    # 22 C and one down to -20 C from 32 C. Each starts at 2.5 V, reaches its supply over
-    # the first 5 K by continuation, and passes 27 C at that supply.
+    # 21 C in 2 K steps, which passes 27 C, and one down to -20 C from 32 C in 4 K steps.
+    # Each starts at 2.5 V and reaches its supply over the first 5 K by continuation.
     # A fresh operating point that fails at one start temperature may converge at the
-    # next, so up to START_TRIES start points, each 1 K further out, are tried in turn.
+    # next, so up to START_TRIES start points, each one step further out, are tried in turn.
     bench.set(code=result.code)
     found = {}
     for supply in SUPPLIES:
         for end in (TEMPERATURES[-1], TEMPERATURES[0]):
-            step = 1 if end > TEST_TEMPERATURE else -1
             for tries in range(START_TRIES):
-                start = TEST_TEMPERATURE - step * (RAMP + tries)
+                start, step = sweep_start(end, tries)
                 bench.set_path(round(supply - TEST_SUPPLY, 6), start)
                 try:
-                    rows = bench.sweep(f"dc temp {start} {end} {step}", abs(end - start) + 1)
+                    rows = bench.sweep(f"dc temp {start} {end} {step}", abs(end - start) // abs(step) + 1)
                     break
                 except SimulationError:
                     if tries == START_TRIES - 1:
                         raise
-                    print(f"the sweep from {start} C did not converge; it starts again at {start - step} C")
+                    print(f"the sweep from {start} C did not converge; it starts again at {sweep_start(end, tries + 1)[0]} C")
             for temperature, (_, vdd, device_p, device_n, _, vb) in rows:
                 temperature = round(temperature)
                 if temperature not in (TEST_TEMPERATURE, end):

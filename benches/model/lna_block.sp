@@ -62,7 +62,10 @@ BOS louts GND v={(v(LOUTP)-v(LOUTN))*sin(2*pi*frf*time)}
 
 * the conversion bench's pivot setting, against the slow pivot order of the whole chain
 * at fast_hot
-.options pivrel=1e-5
+* A 1 Tohm shunt on every node (2.75 pA at VDD) gives KLU a pivot where the fresh
+* operating point of each tone found the matrix singular at fast_hot, on an internal
+* node of a kit resistor and, with the sources stepped down, under the open EN switch.
+.options pivrel=1e-5 rshunt=1e12
 
 .control
 .include ../production_trim.inc
