@@ -235,9 +235,11 @@ run, its trim logs and the kit's npn13G2 model card, before it was designed.
        avalanche. The supply error then changes sign.
      - high
      - Q2A and Q2B are each 4 separate units, so that a one-unit replica runs at their
-       density, and the cascode divider is retuned (tap at 0.52 of VDD - 2 Vbe).
-     - headroom at tt shows Q1 at 1.368 V and Q2 at 1.373 V at -20 C and 2.75 V; trim over
-       supply at every corner.
+       density, and the cascode divider is retuned (tap at 0.52 of VDD - 2 Vbe, later 0.43,
+       which keeps Q1 below the knee of its avalanche base current).
+     - headroom at tt showed Q1 at 1.368 V and Q2 at 1.373 V at -20 C and 2.75 V with the
+       0.52 tap; trim over supply at every corner; the 0.43 tap in the design failures,
+       "Trimmed current and the LNA's avalanche".
    * - 19
      - A fixed level shift from the replica collector back to VB can't keep both the
        replica and the PMOS cascode out of saturation from 2.25 to 2.75 V.

@@ -670,8 +670,9 @@ LO input bias headroom
 Sign-off run after the enable circuit
    The first ``.ci/run`` of the merged enable circuit (clean clone of commit f67155e, LNA
    core and bias cell extracted) ended in SIGNOFF PASS for lna.toml and ptat_bias.toml
-   and in SIGNOFF FAIL for tokl1fe.toml, with 27 of 35 rows met. Three causes, none
-   mended yet:
+   and in SIGNOFF FAIL for tokl1fe.toml, with 27 of 35 rows met. Three causes, each
+   mended in an entry below ("Node shunt for KLU", "Trimmed current and the LNA's
+   avalanche", "Faulted runs without an operating point"):
 
    - lna_block at fast_hot. The single tones switch to KLU after the .noise, and the
      fresh operating point of each tone failed: gmin stepping failed, source stepping
@@ -698,6 +699,90 @@ Sign-off run after the enable circuit
 
    That run used 252 CPU minutes (70 minutes on 8 cores, beside other runs), against 331
    for the run of commit 3fd78dc and the 180 minutes budgeted.
+
+Node shunt for KLU
+   The lna_block deck of the fast_hot CI run, rerun by hand on the same netlists, failed
+   as in CI with KLU alone. With ``rshunt=1e12`` (1 Tohm from every node to ground,
+   2.75 pA at VDD) the noise and two tones ran in 92 s on KLU and 130 s on Sparse, and
+   the two solvers agreed to 1e-5 in every printed figure. lna_block, headroom,
+   divider_sensitivity and mixer_static now set the shunt. divider_sensitivity had been
+   on Sparse since KLU lost an operating point of a mismatch sample; with the extracted
+   bias cell Sparse spent about 5 minutes on each amplitude step at slow_cold, and KLU
+   with the shunt 20 s. Its whole deck took 197, 201 and 206 s at tt, slow_cold and
+   fast_hot and gave 43.563, 43.566 and 43.545 mVpp, against 43.56 and 43.55 mVpp at tt
+   and fast_hot in the CI run of commit f67155e (``signoff sim divider_sensitivity`` on
+   the circuit of commit 3d21e01, build/scratch/dsens3).
+
+Trimmed current and the LNA's avalanche
+   Cause of the 5.34 % of fast_hot sample 9. A single npn13G2 unit at 40 uA, ff and 85 C
+   draws 37.3 nA of base current at 1.1 V of Vce, 29.4 nA at 1.3 V and 18.1 nA at 1.4 V
+   (scratch DC sweep): the avalanche current of its collector junction flows into the
+   base. Q1 sat at 1.09 V at 2.25 V and 1.37 V at 2.75 V, so the drop of its base current
+   on the 20 kOhm base resistor fell from 21.6 to 12.8 mV over the supply (nominal, ff,
+   85 C). An area mismatch between an LNA device and the 8-unit reference passes into
+   the current as 1/(1 + drop/VT), which therefore moved with the supply by about
+   12 % of the mismatch. The trimmed current also ran 1.0 % under 1.1 mA x T/300 K at
+   -20 C and 0.7 to 1.2 % over it at 85 C on average over the samples of that CI run,
+   from the base currents and the mirrors. Before the enable circuit the same
+   mechanisms were there; the schematic's supply rise at 85 C ranged from 0.3 to 2.1 %
+   across fast_hot samples 1 to 9 on commit 9b16112 as on commit e921d65. Attempts, all
+   ``signoff sim trim`` on the schematic cells unless named:
+
+   =====  ==========================================  ===============================================
+   try    change                                      result
+   =====  ==========================================  ===============================================
+   1      XMSH and XMTR ten times wider               sample 9 at fast_hot, 85 C and 2.75 V: LEP
+                                                      +1.63 against +1.64 %, no change
+   2      XRBOT and XRTR 5.0 to 4.12 kOhm             fast_hot samples 1 to 9: LEP rise from 2.25 to
+                                                      2.75 V at 85 C 25 to 32 % smaller (sample 3
+                                                      1.53 to 1.04 %), worst 3.05 to 2.77 %
+   3      XRBOT and XRTR 3.5 kOhm, and 236 ohm of     samples 1 to 9 at each corner: worst 3.07 to
+          rsil in series with the PTAT resistor       1.93 % at tt, 2.23 to 2.10 % at slow_cold and
+                                                      3.05 to 2.74 % at fast_hot; the rsil part alone
+                                                      gave 1.91, 2.17 and 3.08 %
+   =====  ==========================================  ===============================================
+
+   Try 3 is kept. The tap at 0.43 of VDD - 2 Vbe puts Q1 at 1.27 V and Q2 at 1.40 V at
+   2.75 V and 85 C (1.30 and 1.40 V at -20 C, tt, scratch DC sweep), and the rsil part
+   adds 160 ppm/K to the resistor. Both drawings were
+   changed with it (XRBOT and XRTR shorter, XRFIX 26.2 um, XRTC beside it), and
+   lna.toml and ptat_bias.toml ended in SIGNOFF PASS. On the extracted cells the
+   60 samples gave 2.38, 2.89 and 2.74 % at worst at tt, slow_cold and fast_hot
+   (``signoff sim trim`` on commit 3d21e01, build/scratch/trimx), against 4.00, 2.64 and
+   5.34 % in the CI run of commit f67155e. hbt_vce at slow_cold, -20 C and 2.75 V rose
+   from 1.368 to 1.434 V, now on Q2 (1.440 V while dividing).
+
+Faulted runs without an operating point
+   - cascode_divider. The faulted headroom deck at slow_cold, -20 C and 2.75 V found no
+     fresh operating point on KLU with the node shunt, on Sparse with it or without it,
+     or with the shunt at 10 Gohm, while the DC continuation of production_trim.inc
+     reached that point. production_trim.inc now leaves the continuation's plot in place
+     when a deck sets ``trim_keep_path``, and the headroom deck reads every figure at the
+     continuation's last point (its transient with the LO running still starts from its
+     own operating point). The faulted run gave 2.117 V there, and the working circuit
+     1.3677 V against 1.368 V from the fresh operating point in the CI run of commit
+     f67155e (build/scratch/hr_f4, build/scratch/hr_main).
+   - mixer_degeneration. The faulted mixer_static deck, with the RF pair's bases and the
+     quad held by voltage sources, lost its operating point at tt and fast_hot with each
+     of: KLU with the node shunt (with and without the gmin factor of 2), the shunt at
+     1 Gohm, gmin 1e-10, more iterations and stepping points, 5 mV and 2.5 mV sweep steps,
+     and a fallback transient with 1 ns steps or a 2 us supply ramp. Sparse with the shunt
+     converged at fast_hot but took over 5 minutes at slow_cold. The bases and the quad
+     are now pulled to their targets by current sources whose conductance each sweep
+     raises from 10 uS, where the free block sets its own operating point, to 10 S over
+     its first 12 points, and the transfer is read from there. The fault then gave
+     -27.04, -24.93 and -25.90 dBm for mixer_iip3 at tt, slow_cold and fast_hot, and the
+     working mixer -14.329, -13.155 and -12.152 dBm against -14.33, -12.65 and -12.15 dBm
+     in the CI run of commit f67155e (build/scratch/mm_fault2, mm_main2). The 0.5 dB at
+     slow_cold is within the scatter of the old deck, whose rising and falling sweeps
+     started 0.95 mV apart at the same drive in that CI run.
+
+Trim sweeps in larger steps
+   The trim bench's temperature sweeps now step 2 K up to 85 C, passing 27 C, and 4 K
+   down to -20 C, against 1 K before. On the extracted cells of commit 3d21e01 the old
+   and the new bench gave the same current_error_pct to the fourth decimal in samples 1
+   to 4 at each corner (build/scratch/trim_old_tt, trim_old_slow_cold, trim_old_fast_hot
+   against build/scratch/trimx), at 31 s a sample against 52 s.
 
 Continuation with KLU in the two-tone and mismatch runs
    With KLU the DC continuation of production_trim.inc stopped at its first point in the

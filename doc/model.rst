@@ -101,7 +101,10 @@ Figures
 
 The model bench runs lna_block, mixer_conversion, mixer_noise and mixer_static (in
 benches/model) at its corner, fits the parameters (tokl1fe/model_fit.py) and simulates the
-model. It prints three figures.
+model. It prints three figures. In mixer_static the RF pair's bases and the quad are pulled
+to each sweep's drive by current sources whose conductance rises from 10 uS to 10 S over
+the sweep's first 12 points, so that every sweep starts at the free block's own operating
+point; the transfer is read from the 13th point on.
 
 - ``iip3_dbm`` comes from a two-tone transient of the model with -35 dBm a tone from the
   100 ohm differential source at LO + 1.0 MHz and LO + 1.2 MHz. Each third-order product is

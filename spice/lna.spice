@@ -104,7 +104,7 @@ XQ2B4 LOUTN CASC CEN4 GND npn13G2 Nx=1
 * Above about 1.2 V of Vce the avalanche current of Q1's collector junction cuts its base
 * current, by 40 % from 1.09 to 1.37 V at ff and 85 C, and the base-resistor drop that
 * holds each device's area mismatch then changes with the supply. The tap is therefore
-* set low, so that Q1 stays below 1.32 V at 2.75 V and Q2 takes the rest, at most 1.41 V.
+* set low, so that Q1 stays near 1.3 V at 2.75 V and Q2 takes the rest, 1.40 V at tt.
 XRTOP VDD CASC GND rppd w=1e-6 l=17.6e-6 b=0 $ 4.63 kohm, 0.12 mA with XRBOT at 2.5 V
 XRBOT CASC DTOP GND rppd w=1e-6 l=13.37e-6 b=0 $ 3.5 kohm, tap at 0.43 of VDD - 2 Vbe
 XQD1 DTOP DTOP DMID GND npn13G2 Nx=1 $ unit diode, same Vbe law as Q2
