@@ -221,15 +221,15 @@ build/tokl1fe.osdi. In ngspice it is loaded with ``osdi build/tokl1fe.osdi`` in 
 start-up file, or ``pre_osdi`` in a control block ahead of the netlist, and is used as::
 
     NFE RFP RFN LOP LON BBP BBN GND front_end
-    .model front_end tokl1fe_model r_in=358 a1=7.15 a3=10.8 en=0.75n
-    + r_lo=8.97k g_lo=2.90 v_q=0.230 v_sw=0.0938 gm1=9.26m gm3=-13.5m in_if=15.8p
-    + r_load=559 r_lp=482 c_lp=20.9p
+    .model front_end tokl1fe_model r_in=365 a1=7.15 a3=-21.9 en=0.75n
+    + r_lo=8.90k g_lo=3.28 v_q=0.249 v_sw=0.0862 gm1=7.35m gm3=-10.4m in_if=13.8p
+    + r_load=713 r_lp=482 c_lp=20.9p
 
-These values are the fit at tt by the model bench in the CI run of commit 606dffe, with
+These values are the fit at tt by the model bench in the CI run of commit 1fb6db8, with
 the LNA core and bias cell extracted and the other blocks on their schematics. Each corner
 has its own fit, which the model bench prints in its log. In that run the model's
-conversion gain was 26.42, 25.46 and 24.35 dB at tt, slow_cold and fast_hot, against
-26.40, 25.22 and 24.46 dB from the transistors. The model describes the I
+conversion gain was 26.54, 25.04 and 24.66 dB at tt, slow_cold and fast_hot, against
+26.52, 24.89 and 24.76 dB from the transistors. The model describes the I
 channel alone, with its LO input at the LO frequency in place of the divider, and has no Q
 channel yet. It is meant for gain, in-band linearity and noise at baseband. It has no memory in the LNA bias, no
 harmonics of the LO beyond those of its tanh, and no DC offset.

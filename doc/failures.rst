@@ -750,7 +750,9 @@ Trimmed current and the LNA's avalanche
    60 samples gave 2.38, 2.89 and 2.74 % at worst at tt, slow_cold and fast_hot
    (``signoff sim trim`` on commit 3d21e01, build/scratch/trimx), against 4.00, 2.64 and
    5.34 % in the CI run of commit f67155e. hbt_vce at slow_cold, -20 C and 2.75 V rose
-   from 1.368 to 1.434 V, now on Q2 (1.440 V while dividing).
+   from 1.368 to 1.434 V, now on the tracking follower XQTF, whose emitter follows the
+   lower cascode base (1.440 V while dividing). In the CI run of commit 1fb6db8 the
+   largest operating-point Vce was 1.455 V (XQTF, slow_cold, 85 C, 2.75 V).
 
 Faulted runs without an operating point
    - cascode_divider. The faulted headroom deck at slow_cold, -20 C and 2.75 V found no

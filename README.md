@@ -47,77 +47,78 @@ so Q lags I by a quarter LO period from every start.
 
 ## Results
 
-The enable circuit, the headroom mend and the CI-time changes have not yet been signed
-off. The first `.ci/run` with them, on a clean clone of commit f67155e with an empty HOME,
-ended in SIGNOFF PASS for signoff/lna.toml and signoff/ptat_bias.toml and in SIGNOFF FAIL
-for signoff/tokl1fe.toml, with 27 of 35 rows met: the LNA block deck of the model found no
-operating point for its single tones at fast_hot, so the conversion, model and agreement
-rows gave no figure there; lna_current_trimmed read 5.34 % at fast_hot sample 9 against
-5 %; and divider_sensitivity had not finished at slow_cold after 30 minutes. Two planted
-faults, cascode_divider and mixer_degeneration, stopped on ngspice errors rather than
-failing their rows, so they were not counted as caught. The run used 252 CPU minutes.
-doc/failures.rst ("Sign-off run after the enable circuit") gives the causes found so far.
-The table below is the last full set of figures, from before those changes.
-
-The figures below are from `.ci/run` on a clean clone of commit 5248334 with an empty HOME
-and CI=true, on 8 cores. The LNA core and the bias cell are simulated from their extracted layouts, with
-Magic's wiring capacitance and no wire resistance, as `make extracted` reduces them. The
-divider, both LO buffers, both mixers and both low-pass filters are simulated from their
-schematics with estimated wire loads. Each figure is the worst of its corner, over the
-temperatures, supplies and mismatch samples that the row names. Each RF bench first runs
-the production trim procedure at 27 C and 2.5 V on its own corner and sample, reaches its
-corner by a DC continuation and measures at the code it returns. The rows iip3,
-iip3_stretch and dsb_noise_figure come from the Verilog-A model of the I channel, fitted
-at each corner to the block benches on the same netlists. The locked conversion rows judge
-the I channel, and supply_current the whole front end with both channels and the divider.
-signoff/lna.toml and signoff/ptat_bias.toml ended in SIGNOFF PASS. In signoff/tokl1fe.toml
-every row was met but model_agreement, whose agreement bench stopped at tt and one more
-corner on a singular-matrix warning that ngspice printed during gmin stepping and that the
-deck runner then read as a failure, so that run ended in SIGNOFF FAIL for tokl1fe.toml. The
-runner was mended in the next commit. The figures
-of model_agreement below are the difference of two figures in that run's logs, the model's
-conversion gain from its model deck and the transistors' from the agreement bench's
-conversion deck. No finished agreement bench has printed them yet. iip3_stretch is printed as missed at tt and
-slow_cold and gates nothing.
+The figures below are from `.ci/run` on a clean clone of commit 1fb6db8 with an empty HOME
+and CI=true, on 8 cores. It ended in SIGNOFF PASS for signoff/lna.toml, signoff/ptat_bias.toml
+and signoff/tokl1fe.toml: every row met and every planted fault caught. The LNA core and
+the bias cell are simulated from their extracted layouts, with Magic's wiring capacitance
+and no wire resistance, as `make extracted` reduces them. The divider, both LO buffers,
+both mixers and both low-pass filters are simulated from their schematics with estimated
+wire loads. Each figure is the worst of its corner, over the temperatures, supplies and
+mismatch samples that the row names. Each RF bench first runs the production trim
+procedure at 27 C and 2.5 V on its own corner and sample, reaches its corner by a DC
+continuation and measures at the code it returns. The rows iip3, iip3_stretch,
+dsb_noise_figure and mixer_iip3 come from the Verilog-A model of the I channel and its
+fitted terms, fitted at each corner to the block benches on the same netlists. The locked
+conversion rows judge the I channel, and supply_current the whole front end with both
+channels, the divider and the enable's pull-up. iip3_stretch is printed as missed at tt and
+slow_cold and gates nothing. That run used 300 CPU minutes, against the 180 budgeted
+(signoff/pending, ci_cpu_time).
 
 | Row | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| conversion_gain_typical | 26.42 dB |  |  | at least 22 dB |
-| conversion_gain | 26.42 dB | 24.91 dB | 24.82 dB | at least 22 dB |
-| supply_current | 12.43 mA |  |  | at most 14 mA |
-| lna_noise_figure | 1.98 dB | 1.98 dB | 2.01 dB | at most 3.0 dB |
-| input_match | -27.62 dB | -23.30 dB | -20.22 dB | at most -10 dB |
-| lna_stability | 184 | 164 | 210 | at least 1.0 |
-| hbt_vce | 1.38 V | 1.37 V | 1.42 V | at most 1.5 V |
-| lna_current_trimmed | 3.03 % | 2.66 % | 3.85 % | at most 5 % (20 samples) |
-| bias_startup | 0.658 us | 0.585 us | 0.689 us | at most 2.0 us |
-| bias_loop_stability | -9.72 dB | -9.71 dB | -9.76 dB | at most -6 dB |
-| iip3 (model) | -14.51 dBm | -14.16 dBm | -11.61 dBm | at least -18 dBm |
-| iip3_stretch (model, stretch) | -14.51 dBm | -14.16 dBm | -11.61 dBm | at least -14 dBm |
-| dsb_noise_figure (model, Friis estimate, stretch) | 2.46 dB | 2.65 dB | 2.67 dB | at most 3.5 dB |
-| model_agreement | 0.02 dB | 0.12 dB | 0.08 dB | at most 1.0 dB |
-| lna_stability_common_mode | 1.98 | 2.09 | 1.82 | at least 1.0 |
+| conversion_gain_typical | 26.52 dB |  |  | at least 22 dB |
+| conversion_gain | 26.52 dB | 24.89 dB | 24.76 dB | at least 22 dB |
+| conversion_gain_q | 26.52 dB | 24.89 dB | 24.76 dB | at least 22 dB |
+| iq_gain_error (nominal) | 0.0000 dB | 0.0001 dB | 0.0000 dB | at most 0.5 dB |
+| iq_phase_error (nominal) | 0.001 deg | 0.003 deg | 0.001 deg | at most 3 deg |
+| supply_current | 12.73 mA |  |  | at most 14 mA |
+| model_agreement | 0.02 dB | 0.15 dB | 0.09 dB | at most 1.0 dB |
+| lna_noise_figure | 1.96 dB | 1.98 dB | 2.02 dB | at most 3.0 dB |
+| input_match | -27.89 dB | -23.52 dB | -20.43 dB | at most -10 dB |
+| lna_stability | 182 | 164 | 213 | at least 1.0 |
+| lna_stability_common_mode | 1.93 | 2.08 | 1.85 | at least 1.0 |
 | lna_stability_common_mode_mu | 1.23 | 1.25 | 1.21 | at least 1.0 |
-| conversion_gain_q | 26.42 dB | 24.91 dB | 24.82 dB | at least 22 dB |
-| iq_gain_error | 0.000 dB | 0.000 dB | 0.000 dB | at most 0.5 dB |
-| iq_phase_error | 0.001 deg | 0.002 deg | 0.000 deg | at most 3 deg |
-| lna_noise_figure_hot_low | 2.31 dB | 2.65 dB | 2.02 dB | at most 3.0 dB |
-| input_match_hot_low | -27.61 dB | -22.72 dB | -20.37 dB | at most -10 dB |
-| lna_noise_figure_cold_high | 1.72 dB | 1.98 dB | 1.49 dB | at most 3.0 dB |
-| input_match_cold_high | -27.49 dB | -23.43 dB | -20.26 dB | at most -10 dB |
-| reference_loop_phase_margin | 64.61 deg | 64.16 deg | 64.90 deg | at least 45 deg |
-| reference_loop_gain_margin | 31.01 dB | 32.49 dB | 29.59 dB | at least 10 dB |
-| reference_pmos_saturation | 0.130 V | 0.106 V | 0.131 V | at least 0 V |
-| reference_loop_release | 2.50 us | 2.56 us | 2.35 us | at most 5 us |
-| lo_quadrature | 1.17 deg (20 samples) | not run | not run | at most 2 deg |
+| lna_noise_figure_hot_low | 2.30 dB | 2.67 dB | 2.03 dB | at most 3.0 dB |
+| input_match_hot_low | -27.89 dB | -21.98 dB | -20.52 dB | at most -10 dB |
+| lna_noise_figure_cold_high | 1.69 dB | 1.97 dB | 1.49 dB | at most 3.0 dB |
+| input_match_cold_high | -27.74 dB | -23.63 dB | -20.15 dB | at most -10 dB |
+| hbt_vce | 1.449 V | 1.455 V | 1.445 V | at most 1.5 V |
+| hbt_vce_dividing | 1.456 V | 1.462 V | 1.452 V | at most 1.5 V |
+| lna_current_trimmed | 2.38 % | 2.89 % | 2.74 % | at most 5 % (20 samples) |
+| bias_startup | 0.703 us | 0.645 us | 0.718 us | at most 2.0 us |
+| bias_loop_stability | -9.72 dB | -9.71 dB | -9.76 dB | at most -6 dB |
+| reference_loop_phase_margin | 64.31 deg | 64.10 deg | 64.44 deg | at least 45 deg |
+| reference_loop_gain_margin | 31.24 dB | 30.82 dB | 29.85 dB | at least 10 dB |
+| reference_pmos_saturation | 0.080 V | 0.040 V | 0.080 V | at least 0 V |
+| reference_loop_release | 2.49 us | 2.55 us | 2.31 us | at most 5 us |
+| iip3 (model) | -14.54 dBm | -14.14 dBm | -11.91 dBm | at least -18 dBm |
+| iip3_stretch (model, stretch) | -14.54 dBm | -14.14 dBm | -11.91 dBm | at least -14 dBm |
+| dsb_noise_figure (model, Friis estimate, stretch) | 2.43 dB | 2.64 dB | 2.69 dB | at most 3.5 dB |
+| mixer_iip3 (fitted mixer terms) | -14.26 dBm | -13.14 dBm | -12.16 dBm | at least -18 dBm |
+| lo_quadrature | 1.01 deg (20 samples) | not run | not run | at most 2 deg |
+| lo_quadrature_nominal | 0.137 deg | 0.124 deg | 0.114 deg | at most 2 deg |
 | divider_sensitivity | 43.56 mVpp | 43.57 mVpp | 43.55 mVpp | at most 250 mVpp |
+| power_down_current (85 C, 2.75 V) | 0.032 uA | 0.030 uA | 0.035 uA | at most 5 uA |
+| power_down_current_corner | 0.013 uA | 0.009 uA | 0.035 uA | at most 5 uA |
+| power_down_unpowered_logic | 0.0045 uA | 0.0042 uA | 0.0057 uA | at most 5 uA |
+| wake_up (-20 and 85 C) | 2.52 us | 2.72 us | 2.30 us | at most 5 us |
+| wake_return | 0.0013 % | 0.0013 % | 0.0013 % | at most 0.5 % |
+
+The pre-trim spread (stretch row lna_current_pretrim) was -10.9 % at 3 sigma at tt. The
+trimmed current and the headroom moved with the cascode tap at 0.43 of VDD - 2 Vbe and
+the rsil part of the PTAT resistor (doc/failures.rst, "Trimmed current and the LNA's
+avalanche"): the worst trimmed error fell from 5.34 to 2.89 %, and the largest Vce at an
+operating point rose from 1.404 to 1.455 V, now on the bias cell's tracking follower XQTF,
+whose emitter follows the lower cascode base.
 
 The conversion window runs from 0.3 to 2.3 us, two periods of the 1 MHz baseband. The
 I/Q errors of the conversion bench come from nominal devices and are near zero, because
 the two channels are built alike; the quadrature bench gives the mismatch of the LO path
-with 20 samples a corner. At tt the supply current divides as follows (2.5 V, 27 C, code
-9, LO quiet, from a copy of the conversion deck with a meter on each block's supply, on
-the schematic cells):
+with 20 samples at tt. Before the enable circuit and the cascode tap at 0.43 of
+VDD - 2 Vbe, the supply current at tt divided as follows (2.5 V, 27 C, code 9, LO quiet,
+from a copy of the conversion deck with a meter on each block's supply, on the schematic
+cells). The tap now draws about 0.12 mA in the LNA's divider and 0.14 mA in the bias
+cell's tracking branch, and supply_current reads the whole in the table above.
 
 | Block | Current |
 |---|---|
@@ -137,10 +138,12 @@ mixer-alone bench was left out of that run. Every open item, with its reason, is
 signoff/pending.
 
 A fresh operating point of the whole chain is fragile. Every RF deck, the headroom deck
-among them, reads its trim table at 27 C and 2.5 V, reaches its corner by a DC
-continuation, and fails when the fresh operating point of its analysis differs from the
-continuation's end (doc/failures.rst, "Operating point after the continuation"). The
-headroom deck therefore prints the same code as the trim and RF benches at each corner.
+among them, reads its trim table at 27 C and 2.5 V and reaches its corner by a DC
+continuation. The decks with analyses of their own fail when the fresh operating point
+of an analysis differs from the continuation's end (doc/failures.rst, "Operating point
+after the continuation"). The headroom deck reads its operating point at the
+continuation's last point, and prints the same code as the trim and RF benches at each
+corner.
 
 ## Model
 
@@ -162,18 +165,19 @@ model bench (`tokl1fe.mixer_model_bench`) runs lna_block and the mixer's convers
 decks alone and prints the intercepts of the fitted cubics. The DSB noise figure is
 a Friis estimate from each block's .noise, because ngspice has no periodic noise analysis.
 
-The model's figures and the transistors' conversion at each corner, from the same run of `.ci/run`:
+The model's figures and the transistors' conversion at each corner, from the `.ci/run` of
+commit 1fb6db8:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| conversion gain, model | 26.44 dB | 25.03 dB | 24.74 dB |
-| conversion gain, transistors | 26.42 dB | 24.91 dB | 24.82 dB |
-| IIP3, model two-tone | -14.51 dBm | -14.16 dBm | -11.61 dBm |
-| IIP3 from the fitted cubics | -14.41 dBm | -14.15 dBm | -11.51 dBm |
-| IIP3 of the LNA alone / the mixer alone, referred to the input | +2.2 / -14.3 dBm | -7.2 / -13.2 dBm | -1.0 / -11.9 dBm |
-| DSB noise figure, Friis estimate with both mixers | 2.46 dB | 2.65 dB | 2.67 dB |
-| LNA noise figure (lna_block) | 1.99 dB | 1.98 dB | 2.01 dB |
-| mixer-alone conversion at zero IF | 9.60 dB | 9.71 dB | 9.55 dB |
+| conversion gain, model | 26.54 dB | 25.04 dB | 24.66 dB |
+| conversion gain, transistors | 26.52 dB | 24.89 dB | 24.76 dB |
+| IIP3, model two-tone | -14.54 dBm | -14.14 dBm | -11.91 dBm |
+| IIP3 from the fitted cubics | -14.44 dBm | -14.12 dBm | -11.82 dBm |
+| IIP3 of the LNA alone / the mixer alone, referred to the input | -0.5 / -14.3 dBm | -7.2 / -13.1 dBm | -0.9 / -12.2 dBm |
+| DSB noise figure, Friis estimate with both mixers | 2.43 dB | 2.64 dB | 2.69 dB |
+| LNA noise figure (lna_block) | 1.96 dB | 1.98 dB | 2.02 dB |
+| mixer-alone conversion at zero IF | 9.65 dB | 9.71 dB | 9.48 dB |
 
 The mixer's third-order term sets the IIP3 at every corner. The LNA's own term is small and
 changes sign between corners, so its intercept moves widely without moving the cascade
