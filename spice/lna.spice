@@ -105,11 +105,11 @@ XQ2B4 LOUTN CASC CEN4 GND npn13G2 Nx=1
 * current, by 40 % from 1.09 to 1.37 V at ff and 85 C, and the base-resistor drop that
 * holds each device's area mismatch then changes with the supply. The tap is therefore
 * set low, so that Q1 stays near 1.3 V at 2.75 V and Q2 takes the rest, 1.40 V at tt.
-XRTOP VDD CASC GND rppd w=1e-6 l=17.6e-6 b=0 $ 4.63 kohm, 0.12 mA with XRBOT at 2.5 V
+XRTOP VDD CASC GND rppd w=1e-6 l=17.6e-6 b=0 $ 4.63 kohm, 0.11 mA with XRBOT at 2.5 V
 XRBOT CASC DTOP GND rppd w=1e-6 l=13.37e-6 b=0 $ 3.5 kohm, tap at 0.43 of VDD - 2 Vbe
 XQD1 DTOP DTOP DMID GND npn13G2 Nx=1 $ unit diode, same Vbe law as Q2
 XQD2 DMID DMID DBOT GND npn13G2 Nx=1 $ as XQD1
-XMEN DBOT EN GND GND sg13_hv_nmos w=40u l=0.5u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u $ opens the divider with EN low, thick oxide for the open drain; 15 mV at 0.12 mA from the 1.2 V EN
+XMEN DBOT EN GND GND sg13_hv_nmos w=40u l=0.5u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u $ opens the divider with EN low, thick oxide for the open drain; 15 mV at 0.11 mA from the 1.2 V EN
 XCCASC CASC GND cap_cmim w=58e-6 l=58e-6 $ 5 pF, 20 ohm at 1.575 GHz against the 2.4 kohm divider
 
 * tank, tuned with Ld = 8 nH and both mixer inputs

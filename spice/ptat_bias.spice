@@ -271,7 +271,7 @@ XMPGU PG RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd
 XMPCU PC RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ cascode gate to VDD
 XMXU X RUN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ holds the follower base at VDD
 XMSH SH RUN VB GND sg13_hv_nmos w=20u l=0.5u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u $ follower emitter switch, 8 mV at 50 uA
-XMTR TR RUN DT GND sg13_hv_nmos w=20u l=0.5u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u $ tracking switch, 22 mV at 0.14 mA, against 15 mV in the LNA's divider switch
+XMTR TR RUN DT GND sg13_hv_nmos w=20u l=0.5u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u $ tracking switch, 19 mV at 0.11 mA, against 15 mV in the LNA's divider switch
 XMVB VB PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ holds both LNA devices off
 XMOMI IMIXI PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ output clamps, so no line discharges through its diode reference
 XMOMQ IMIXQ PD GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u

@@ -117,7 +117,7 @@ the two channels are built alike; the quadrature bench gives the mismatch of the
 with 20 samples at tt. Before the enable circuit and the cascode tap at 0.43 of
 VDD - 2 Vbe, the supply current at tt divided as follows (2.5 V, 27 C, code 9, LO quiet,
 from a copy of the conversion deck with a meter on each block's supply, on the schematic
-cells). The tap now draws about 0.12 mA in the LNA's divider and 0.14 mA in the bias
+cells). The tap now draws about 0.11 mA in the LNA's divider and as much in the bias
 cell's tracking branch, and supply_current reads the whole in the table above.
 
 | Block | Current |
