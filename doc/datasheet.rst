@@ -60,8 +60,8 @@ Pins
      - Centre tap of the load inductor, fed from VCCLNA through 32 ohm inside the core.
    * - VCCLNA
      - supply
-     - LNA collector supply. It carries only the LNA collector current, which the trim
-       reads.
+     - LNA collector supply, from the same supply as VDD. It carries only the LNA
+       collector current, which the trim reads.
    * - LOP, LON
      - input
      - LO at twice its frequency, 3.15 GHz, 500 mVpp differential from 50 ohm a side.
@@ -94,7 +94,7 @@ Operating conditions
      - Min
      - Typ
      - Max
-   * - VDD and VCCLNA
+   * - VDD and VCCLNA, one supply on both pins
      - 2.25 V
      - 2.5 V
      - 2.75 V
@@ -123,10 +123,23 @@ Operating conditions
      - 2 pF / 20 kOhm
      -
 
-The board carries Lb (5 nH at a Q of 40) between each 50 ohm side of the source and its
-bond wire. Le (3.0 nH a side) and the centre-tapped Ld (8 nH) are taken as lumped parts at
-a Q of 15, and every pin as a 1 nH bond wire and a 0.3 pF pad. All benches include these
-parts.
+VDD and VCCLNA take one supply, each through its own pin. The cascode base CASC is divided
+from VDD, while the cascode collectors hang from VCCLNA through LOADTAP and Ld, so any
+excess of VCCLNA over VDD adds one for one to the cascodes' collector-emitter voltage:
+with VCCLNA above VDD the LNA cascodes exceed the 1.5 V ceiling.
+
+RFP, RFN, VDD and VCCLNA each reach the board through a 1 nH bond wire and a 0.3 pF pad,
+and GND through a 1 nH bond wire. The board carries Lb (5 nH at a Q of 40) between each 50
+ohm side of the source and its bond wire. Le (3.0 nH a side, to GND) and the centre-tapped
+Ld (8 nH) are lumped parts at a Q of 15 on the die, wired to LEP, LEN, LOUTP, LOUTN and
+LOADTAP with no bond wire or pad. Behind bond wires they tune the LNA below the band, and
+the conversion gain fails.
+
+The LO source (50 ohm a side, returned to the board ground), the baseband loads and the
+trim and EN drivers connect to their pins on the die, with no bond wire or pad, and the
+baseband loads return to GND. With the baseband pins bonded out to loads on the board, the
+common-mode Rollett K of the LNA falls below 1. Every bench that holds these parts places
+them so.
 
 Enable and power-down
 ---------------------

@@ -501,3 +501,9 @@ came from it.
      - ``make iip3`` at every corner, and the model's cubic terms refitted until each
        corner agrees within 1 dB, or an open item with both figures.
      - ``make iip3`` at three corners, recorded in the model document.
+   * - 42
+     - The datasheet let VCCLNA exceed VDD, lifting the LNA cascodes past 1.5 V, and gave
+       every pin a bond wire, under which Le, Ld or bonded-out baseband loads fail.
+     - medium
+     - The datasheet states both conditions.
+     - Datasheet, operating conditions.

@@ -76,8 +76,8 @@ slow_cold and gates nothing. That run used 300 CPU minutes, against the 180 budg
 | lna_noise_figure | 1.96 dB | 1.98 dB | 2.02 dB | at most 3.0 dB |
 | input_match | -27.89 dB | -23.52 dB | -20.43 dB | at most -10 dB |
 | lna_stability | 182 | 164 | 213 | at least 1.0 |
-| lna_stability_common_mode | 1.93 | 2.08 | 1.85 | at least 1.0 |
-| lna_stability_common_mode_mu | 1.23 | 1.25 | 1.21 | at least 1.0 |
+| lna_stability_common_mode (baseband loads on the die) | 1.93 | 2.08 | 1.85 | at least 1.0 |
+| lna_stability_common_mode_mu (baseband loads on the die) | 1.23 | 1.25 | 1.21 | at least 1.0 |
 | lna_noise_figure_hot_low | 2.30 dB | 2.67 dB | 2.03 dB | at most 3.0 dB |
 | input_match_hot_low | -27.89 dB | -21.98 dB | -20.52 dB | at most -10 dB |
 | lna_noise_figure_cold_high | 1.69 dB | 1.97 dB | 1.49 dB | at most 3.0 dB |
@@ -305,7 +305,7 @@ SIGNOFF PASS on the extracted layout in `.ci/run` on a clean clone of commit 524
 | LEP, LEN | inout | LNA emitters, to the emitter inductors (3.0 nH each) |
 | LOUTP, LOUTN | inout | LNA collectors, to the centre-tapped load inductor (8 nH) |
 | LOADTAP | inout | LNA load-inductor centre tap, fed from VCCLNA through 32 ohm inside the core |
-| VCCLNA | supply | LNA collector supply, decoupled in the core; carries only the LNA collector current, which the trim reads |
+| VCCLNA | supply | LNA collector supply, from the same supply as VDD, decoupled in the core; carries only the LNA collector current, which the trim reads |
 | LOP, LON | input | 2 x LO, 3.15 GHz, 500 mVpp differential from 50 ohm a side |
 | BBIP, BBIN | output | I baseband, into 2 pF on each pin and 20 kOhm differential |
 | BBQP, BBQN | output | Q baseband, leading I by 90 deg for RF above the LO, same load |
