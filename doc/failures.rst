@@ -235,6 +235,15 @@ TopMetal1 tabs at the gap of a split MIM
    and left notches under the 1.64 um of TM1.b (``signoff run --only drc``). Each tab
    now lands on the middle of one square.
 
+Diode straps beside the emitter Metal1
+   The Metal1 strap that joins collector and base of QD1 and QD2 stood 0.20 um from the
+   unit's 0.7 um emitter Metal1 over a 1.56 um run, under the 0.22 um of M1.e (2
+   places). Neither ``signoff run`` nor the kit's ``run_drc.py --table=metal1`` reported
+   them; a scratch KLayout separation check of each Metal1 part wider than 0.3 um
+   against the other Metal1 shapes found both. The strap and its two Metal1 lines start
+   at x = -61.42 um, 0.23 um from the emitter; the same scratch check then finds none in
+   the lna or ptat_bias cell, and ``signoff run`` passes.
+
 Benches
 -------
 

@@ -344,15 +344,17 @@ def draw_divider(draw, npn, casc_y):
     pad = top_pads[1]
     draw.pin("Metal1", "VDD", pad.left, pad.bottom, pad.right, pad.top)
 
-    # diodes QD1 over QD2, collector and base joined beside the emitter
+    # diodes QD1 over QD2, collector and base joined beside the emitter; the strap's left
+    # edge keeps 0.23 um from the 0.7 um emitter Metal1, which runs 1.56 um beside it, more
+    # than the 0.22 um that rule M1.e asks beside a line wider than 0.3 um
     for y in (131.4, 120.0):
         draw.place(npn, -62.0, y)
-        draw.box("Metal1", -61.45, y - 1.25, -60.5, y + 1.26)
+        draw.box("Metal1", -61.42, y - 1.25, -60.5, y + 1.26)
     # XRBOT ends below QD1's row, so its top pad rises on Metal1 to the QD1 strap
     pad = bottom_pads[1]
     draw.vline("Metal1", pad.center().x, pad.bottom, 131.68, 0.6)
-    draw.hline("Metal1", -61.45, pad.center().x + 0.3, 131.38, 0.6)
-    draw.hline("Metal1", -61.45, -57.15, 121.0, 0.6)
+    draw.hline("Metal1", -61.42, pad.center().x + 0.3, 131.38, 0.6)
+    draw.hline("Metal1", -61.42, -57.15, 121.0, 0.6)
     draw.hline("Metal2", -62.0, -57.15, 131.4, 0.7)
     draw.vline("Metal2", -57.5, 121.0, 131.75, 0.7)
     draw.via("Metal1", "Metal2", -57.5, 121.0, 2, 1)
