@@ -234,11 +234,11 @@ build/tokl1fe.osdi. In ngspice it is loaded with ``osdi build/tokl1fe.osdi`` in 
 start-up file, or ``pre_osdi`` in a control block ahead of the netlist, and is used as::
 
     NFE RFP RFN LOP LON BBP BBN GND front_end
-    .model front_end tokl1fe_model r_in=365 a1=7.15 a3=-21.9 en=0.75n
+    .model front_end tokl1fe_model r_in=365 a1=7.15 a3=-21.7 en=0.75n
     + r_lo=8.90k g_lo=3.28 v_q=0.249 v_sw=0.0862 gm1=7.35m gm3=-10.4m in_if=13.8p
     + r_load=713 r_lp=482 c_lp=20.9p
 
-These values are the fit at tt by the model bench in the CI run of commit 1fb6db8, with
+These values are the fit at tt by the model bench in the CI run of commit c03b6d4, with
 the LNA core and bias cell extracted and the other blocks on their schematics. Each corner
 has its own fit, which the model bench prints in its log. In that run the model's
 conversion gain was 26.54, 25.04 and 24.66 dB at tt, slow_cold and fast_hot, against

@@ -47,7 +47,7 @@ so Q lags I by a quarter LO period from every start.
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 1fb6db8 with an empty HOME
+The figures below are from `.ci/run` on a clean clone of commit c03b6d4 with an empty HOME
 and CI=true, on 8 cores. It ended in SIGNOFF PASS for signoff/lna.toml, signoff/ptat_bias.toml
 and signoff/tokl1fe.toml: every row met and every planted fault caught. The LNA core and
 the bias cell are simulated from their extracted layouts, with Magic's wiring capacitance
@@ -61,7 +61,7 @@ dsb_noise_figure and mixer_iip3 come from the Verilog-A model of the I channel a
 fitted terms, fitted at each corner to the block benches on the same netlists. The locked
 conversion rows judge the I channel, and supply_current the whole front end with both
 channels, the divider and the enable's pull-up. iip3_stretch is printed as missed at tt and
-slow_cold and gates nothing. That run used 300 CPU minutes, against the 180 budgeted
+slow_cold and gates nothing. That run used 227.4 CPU minutes, against the 180 budgeted
 (signoff/pending, ci_cpu_time).
 
 | Row | tt | slow_cold | fast_hot | Limit |
@@ -69,30 +69,30 @@ slow_cold and gates nothing. That run used 300 CPU minutes, against the 180 budg
 | conversion_gain_typical | 26.52 dB |  |  | at least 22 dB |
 | conversion_gain | 26.52 dB | 24.89 dB | 24.76 dB | at least 22 dB |
 | conversion_gain_q | 26.52 dB | 24.89 dB | 24.76 dB | at least 22 dB |
-| iq_gain_error (nominal) | 0.0000 dB | 0.0001 dB | 0.0000 dB | at most 0.5 dB |
-| iq_phase_error (nominal) | 0.001 deg | 0.003 deg | 0.001 deg | at most 3 deg |
+| iq_gain_error (nominal) | 0.0000 dB | 0.0002 dB | 0.0000 dB | at most 0.5 dB |
+| iq_phase_error (nominal) | 0.001 deg | 0.001 deg | 0.001 deg | at most 3 deg |
 | supply_current | 12.73 mA |  |  | at most 14 mA |
 | model_agreement | 0.02 dB | 0.15 dB | 0.09 dB | at most 1.0 dB |
-| lna_noise_figure | 1.96 dB | 1.98 dB | 2.02 dB | at most 3.0 dB |
+| lna_noise_figure | 1.96 dB | 1.97 dB | 2.02 dB | at most 3.0 dB |
 | input_match | -27.89 dB | -23.52 dB | -20.43 dB | at most -10 dB |
-| lna_stability | 182 | 164 | 213 | at least 1.0 |
+| lna_stability | 181 | 164 | 213 | at least 1.0 |
 | lna_stability_common_mode (baseband loads on the die) | 1.93 | 2.08 | 1.85 | at least 1.0 |
-| lna_stability_common_mode_mu (baseband loads on the die) | 1.23 | 1.25 | 1.21 | at least 1.0 |
-| lna_noise_figure_hot_low | 2.30 dB | 2.67 dB | 2.03 dB | at most 3.0 dB |
+| lna_stability_common_mode_mu (baseband loads on the die) | 1.22 | 1.25 | 1.21 | at least 1.0 |
+| lna_noise_figure_hot_low | 2.29 dB | 2.67 dB | 2.03 dB | at most 3.0 dB |
 | input_match_hot_low | -27.89 dB | -21.98 dB | -20.52 dB | at most -10 dB |
 | lna_noise_figure_cold_high | 1.69 dB | 1.97 dB | 1.49 dB | at most 3.0 dB |
 | input_match_cold_high | -27.74 dB | -23.63 dB | -20.15 dB | at most -10 dB |
 | hbt_vce | 1.449 V | 1.455 V | 1.445 V | at most 1.5 V |
 | hbt_vce_dividing | 1.456 V | 1.462 V | 1.452 V | at most 1.5 V |
 | lna_current_trimmed | 2.38 % | 2.89 % | 2.74 % | at most 5 % (20 samples) |
-| bias_startup | 0.703 us | 0.645 us | 0.718 us | at most 2.0 us |
+| bias_startup | 0.702 us | 0.644 us | 0.718 us | at most 2.0 us |
 | bias_loop_stability | -9.72 dB | -9.71 dB | -9.76 dB | at most -6 dB |
 | reference_loop_phase_margin | 64.31 deg | 64.10 deg | 64.44 deg | at least 45 deg |
 | reference_loop_gain_margin | 31.24 dB | 30.82 dB | 29.85 dB | at least 10 dB |
 | reference_pmos_saturation | 0.080 V | 0.040 V | 0.080 V | at least 0 V |
 | reference_loop_release | 2.49 us | 2.55 us | 2.31 us | at most 5 us |
-| iip3 (model) | -14.54 dBm | -14.14 dBm | -11.91 dBm | at least -18 dBm |
-| iip3_stretch (model, stretch) | -14.54 dBm | -14.14 dBm | -11.91 dBm | at least -14 dBm |
+| iip3 (model) | -14.53 dBm | -14.13 dBm | -11.92 dBm | at least -18 dBm |
+| iip3_stretch (model, stretch) | -14.53 dBm | -14.13 dBm | -11.92 dBm | at least -14 dBm |
 | dsb_noise_figure (model, Friis estimate, stretch) | 2.43 dB | 2.64 dB | 2.69 dB | at most 3.5 dB |
 | mixer_iip3 (fitted mixer terms) | -14.26 dBm | -13.14 dBm | -12.16 dBm | at least -18 dBm |
 | lo_quadrature | 1.01 deg (20 samples) | not run | not run | at most 2 deg |
@@ -166,15 +166,15 @@ decks alone and prints the intercepts of the fitted cubics. The DSB noise figure
 a Friis estimate from each block's .noise, because ngspice has no periodic noise analysis.
 
 The model's figures and the transistors' conversion at each corner, from the `.ci/run` of
-commit 1fb6db8:
+commit c03b6d4:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | conversion gain, model | 26.54 dB | 25.04 dB | 24.66 dB |
 | conversion gain, transistors | 26.52 dB | 24.89 dB | 24.76 dB |
-| IIP3, model two-tone | -14.54 dBm | -14.14 dBm | -11.91 dBm |
+| IIP3, model two-tone | -14.53 dBm | -14.13 dBm | -11.92 dBm |
 | IIP3 from the fitted cubics | -14.44 dBm | -14.12 dBm | -11.82 dBm |
-| IIP3 of the LNA alone / the mixer alone, referred to the input | -0.5 / -14.3 dBm | -7.2 / -13.1 dBm | -0.9 / -12.2 dBm |
+| IIP3 of the LNA alone / the mixer alone, referred to the input | -0.5 / -14.3 dBm | -7.2 / -13.1 dBm | -0.8 / -12.2 dBm |
 | DSB noise figure, Friis estimate with both mixers | 2.43 dB | 2.64 dB | 2.69 dB |
 | LNA noise figure (lna_block) | 1.96 dB | 1.98 dB | 2.02 dB |
 | mixer-alone conversion at zero IF | 9.65 dB | 9.71 dB | 9.48 dB |
